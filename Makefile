@@ -1,0 +1,52 @@
+KIT ?= sky130
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all setup views layout points cell signoff unit test calibrate wiring prediction
+
+all: signoff
+
+# SETUP
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -e .
+	touch $@
+
+# VIEWS AND LAYOUT
+views: setup
+	$(PYTHON) -m eggtimer.views --kit $(KIT)
+
+layout: setup
+	$(PYTHON) -m eggtimer.layout --kit $(KIT)
+
+points: setup
+	$(PYTHON) -m eggtimer.post points --kit $(KIT)
+
+cell: views layout points
+
+# SIGN-OFF
+# The pending list is printed whatever the verdict; the exit status is signoff's.
+signoff: cell
+	status=0; signoff run signoff/vco_$(KIT).toml || status=$$?; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# HAND CALCULATION
+calibrate: setup
+	$(PYTHON) -m eggtimer.hand calibrate --kit $(KIT)
+
+wiring: views layout
+	signoff extract signoff/vco_$(KIT).toml vco
+	$(PYTHON) -m eggtimer.hand wiring --kit $(KIT)
+
+prediction: views
+	$(PYTHON) -m eggtimer.hand predict --kit $(KIT)
+
+# TESTS
+unit: setup
+	$(PYTHON) -m pytest -q
+
+test: unit
+	$(MAKE) signoff KIT=sky130

@@ -1,0 +1,382 @@
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from eggtimer import post
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/post"
+KIT = "sky130"
+LIMITS = Path(f"signoff/vco_{KIT}.limits.toml")
+SIZES = Path(f"designs/{KIT}/vco.sizes.toml")
+PREDICTIONS = Path(f"designs/{KIT}/vco.prediction.csv")
+NETLIST = ROOT / f"build/{KIT}/vco.spice"
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
+# HELPERS
+
+def run_post(task, folder=None, *arguments):
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "eggtimer.post", task, *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(done):
+    found = {}
+    for line in done.stdout.splitlines():
+        name, value = line.split(" = ")
+        found.setdefault(name, []).append(float(value))
+    return found
+
+
+def tune(case):
+    done = run_post("tune", CASES / case)
+    assert done.returncode == 0, done.stderr
+    return {name: values[0] for name, values in figures(done).items()}
+
+
+def duty(case):
+    done = run_post("duty", CASES / case)
+    assert done.returncode == 0, done.stderr
+    return figures(done)["duty_pct"]
+
+
+def project_copy(folder):
+    for path in (LIMITS, SIZES, PREDICTIONS):
+        (folder / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / path, folder / path)
+    return folder
+
+
+def corners():
+    return {entry["name"]: (entry["vdd"], entry["temp"]) for entry in tomllib.loads((ROOT / LIMITS).read_text())["corner"]}
+
+
+def predictions():
+    table = {}
+    for line in (ROOT / PREDICTIONS).read_text().splitlines():
+        if line.startswith("#") or line.startswith("corner,"):
+            continue
+        corner, point, vctrl, frequency = line.split(",")
+        table.setdefault(corner, []).append((float(vctrl), float(frequency) * 1e6))
+    return table
+
+
+def composed(text):
+    """{corner: {vector: [values]}} from the control block of a points file."""
+    found, corner = {}, None
+    for line in text.splitlines():
+        if line.startswith("* corner "):
+            corner = found.setdefault(line.split()[2], {})
+        elif line.strip().startswith("compose "):
+            words = line.split()
+            corner[words[1]] = [float(word.strip("()")) for word in words[3:]]
+    return found
+
+
+def ibias_ua():
+    return tomllib.loads((ROOT / SIZES).read_text())["ibias_ua"]
+
+
+def ngspice(folder, deck):
+    if not NETLIST.exists():
+        pytest.fail(f"{NETLIST.relative_to(ROOT)} is missing; build the views first")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(deck)
+    return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=os.environ | {"SPICE_USERINIT_DIR": str(folder)},
+                          capture_output=True, text=True, timeout=300)
+
+
+def models(process):
+    return f".lib {os.environ['PDK_ROOT']}/{KIT}A/libs.tech/combined/sky130.lib.spice {process}"
+
+
+# TUNE FIGURES
+
+def test_nominal_ring():
+    found = tune("tune_nominal")
+    assert found["f_low_mhz"] == pytest.approx(3.0, abs=1e-3)
+    assert found["f_high_mhz"] == pytest.approx(99.0, abs=1e-3)
+    assert found["idd_20mhz_ua"] == pytest.approx(18.0, abs=1e-3)
+    assert found["lin_dev_mhz"] == pytest.approx(0.0, abs=1e-4)
+    assert found["predict_err_pct"] == pytest.approx(100 / 11, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, name, value, limit, side", [
+    ("tune_f_low_past", "f_low_mhz", 5.01, 5.0, "max"),
+    ("tune_f_high_past", "f_high_mhz", 19.9, 20.0, "min"),
+    ("tune_idd_past", "idd_20mhz_ua", 30.1, 30.0, "max"),
+    ("tune_linearity_past", "lin_dev_mhz", 2.05, 2.0, "max"),
+    ("tune_predict_past", "predict_err_pct", 20.1, 20.0, "max"),
+])
+def test_just_past_each_limit(case, name, value, limit, side):
+    found = tune(case)[name]
+    assert found == pytest.approx(value, abs=1e-3)
+    assert found > limit if side == "max" else found < limit
+
+
+def test_figures_left_out_where_their_span_is_not_reached():
+    assert "lin_dev_mhz" not in tune("tune_f_low_past")
+    found = tune("tune_f_high_past")
+    assert "idd_20mhz_ua" not in found and "lin_dev_mhz" not in found
+
+
+@pytest.mark.parametrize("case, name, value", [
+    ("tune_nominal", "f_low_mhz", 3.0),
+    ("tune_f_low_last", "f_low_mhz", 2.5),
+    ("tune_nominal", "f_high_mhz", 99.0),
+    ("tune_f_high_middle", "f_high_mhz", 150.0),
+    ("tune_predict_first", "predict_err_pct", 15.0),
+    ("tune_predict_past", "predict_err_pct", 20.1),
+])
+def test_extreme_found_in_either_order(case, name, value):
+    assert tune(case)[name] == pytest.approx(value, abs=1e-3)
+
+
+def test_linearity_fit_holds_its_end_points():
+    found = tune("tune_linearity_ends")["lin_dev_mhz"]
+    assert found == pytest.approx(2.0, abs=1e-3)
+    assert found != pytest.approx(0.6, abs=0.1)
+
+
+def test_no_oscillation_is_a_result():
+    done = run_post("tune", CASES / "tune_no_oscillation")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "f_high_mhz = 0\n"
+
+
+def test_dying_ring_reads_zero():
+    assert tune("tune_dying")["f_high_mhz"] == pytest.approx(91.0, abs=1e-3)
+
+
+def test_small_start_must_grow():
+    assert tune("tune_small_start_held")["predict_err_pct"] == pytest.approx(100.0)
+
+
+def test_short_or_partial_swings_read_zero():
+    assert tune("tune_count_rule")["f_low_mhz"] == pytest.approx(11.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["tune_missing_file", "tune_truncated_file", "tune_garbled_line", "tune_wrong_count"])
+def test_unreadable_tune_output_fails(case):
+    done = run_post("tune", CASES / case)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+def test_run_folder_must_be_named():
+    assert run_post("tune").returncode != 0
+
+
+# DUTY FIGURES
+
+@pytest.mark.parametrize("case, values", [
+    ("duty_nominal", [48.0, 52.0]),
+    ("duty_low_past", [44.9, 50.0]),
+    ("duty_high_past", [50.0, 55.1]),
+    ("duty_still", [48.0, 0.0]),
+])
+def test_duty_at_both_points(case, values):
+    assert duty(case) == pytest.approx(values, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["duty_missing_file", "duty_truncated_file", "duty_garbled_line"])
+def test_unreadable_duty_output_fails(case):
+    done = run_post("duty", CASES / case)
+    assert done.returncode != 0
+    assert done.stdout == ""
+
+
+# POINTS FILE
+
+def test_points_of_every_corner(tmp_path):
+    done = run_post("points", None, "--kit", KIT, "--root", str(project_copy(tmp_path)))
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / f"build/{KIT}/vco.points.sp").read_text()
+    assert f".param ibias_ua = {ibias_ua():g}" in text.splitlines()
+    tables, expected = composed(text), predictions()
+    assert set(tables) == set(corners())
+    for name, (vdd, _) in corners().items():
+        table = tables[name]
+        assert len(table["tune_vctrl"]) == 29 and len(table["duty_vctrl"]) == 2
+        sweep = [vdd * (0.1 + 0.8 * step / 18) for step in range(19)]
+        assert table["tune_vctrl"][:19] == pytest.approx(sweep, abs=1e-4)
+        assert table["tune_vctrl"][19:] == pytest.approx([vctrl for vctrl, _ in expected[name][1:] + expected[name][:1]])
+        assert table["tune_fpred"][19:] == pytest.approx([frequency for _, frequency in expected[name][1:] + expected[name][:1]])
+        assert table["duty_vctrl"] == pytest.approx([expected[name][0][0], expected[name][9][0]])
+        for bench in ("tune", "duty"):
+            for frequency, length, step in zip(table[f"{bench}_fpred"], table[f"{bench}_length"], table[f"{bench}_step"]):
+                assert length == pytest.approx(12 / max(frequency, 2e6), rel=1e-5)
+                assert step == pytest.approx(length / 1990, rel=1e-5)
+        assert table["tune_kick"] == [0.2] * 28 + [0.005]
+        above = [frequency for vctrl, frequency in zip(table["tune_vctrl"][:19], table["tune_fpred"][:19]) if vctrl >= expected[name][9][0]]
+        assert above and above == pytest.approx([expected[name][9][1]] * len(above))
+
+
+def test_points_of_unknown_kit_fail(tmp_path):
+    done = run_post("points", None, "--kit", "nokit", "--root", str(project_copy(tmp_path)))
+    assert done.returncode != 0
+    assert not (tmp_path / "build").exists()
+
+
+def test_points_with_a_missing_point_fail(tmp_path):
+    project_copy(tmp_path)
+    path = tmp_path / PREDICTIONS
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not line.startswith("tt,4,")) + "\n")
+    assert run_post("points", None, "--kit", KIT, "--root", str(tmp_path)).returncode != 0
+
+
+def test_points_of_indistinct_corners_fail(tmp_path):
+    project_copy(tmp_path)
+    path = tmp_path / LIMITS
+    path.write_text(path.read_text().replace("temp = 125", "temp = -40", 1))
+    assert run_post("points", None, "--kit", KIT, "--root", str(tmp_path)).returncode != 0
+
+
+# DECKS
+
+def deck_at(tmp_path, process, vdd, temp):
+    project_copy(tmp_path)
+    done = run_post("points", None, "--kit", KIT, "--root", str(tmp_path))
+    assert done.returncode == 0, done.stderr
+    body = (ROOT / "benches/duty.sp").read_text().replace("$ROOT", str(tmp_path))
+    folder = tmp_path / "run"
+    folder.mkdir()
+    deck = "\n".join([f"* duty bench at {vdd} V and {temp} C", models(process), f".temp {temp}", f".param vdd={vdd}",
+                      f".include {NETLIST}", "* " + body, ".end", ""])
+    return folder, ngspice(folder, deck)
+
+
+def test_duty_deck_runs_its_corner(tmp_path):
+    vdd, temp = corners()["ff_hot"]
+    folder, done = deck_at(tmp_path, "ff", vdd, temp)
+    assert done.returncode == 0, done.stdout[-2000:]
+    runs = post.read_runs(folder, "duty")
+    points = predictions()["ff_hot"]
+    assert [run.vctrl for run in runs] == pytest.approx([points[0][0], points[9][0]], abs=1e-4)
+    assert [run.vdd for run in runs] == pytest.approx([vdd, vdd])
+    result = run_post("duty", folder)
+    assert result.returncode == 0, result.stderr
+    assert len(figures(result)["duty_pct"]) == 2
+
+
+def test_deck_at_no_corner_fails_loudly(tmp_path):
+    folder, done = deck_at(tmp_path, "tt", 1.8, 50)
+    assert done.returncode != 0
+    assert re.search(r"(?m)^Error: ", done.stdout)
+    assert not (folder / "duty_runs.txt").exists()
+
+
+# AGAINST NGSPICE
+
+def crossings(times, values, level, upward):
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before < level <= after) if upward else (before >= level > after):
+            found.append(times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1]))
+    return found
+
+
+def printed(text):
+    """{vector: [values]} of the tables that the ngspice command print wrote."""
+    columns, found = [], {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ["Index", "time"]:
+            columns = words[1:]
+            for name in columns:
+                found.setdefault(name, [])
+        elif columns and len(words) == len(columns) + 1 and words[0].isdigit():
+            index = int(words[0])
+            for name, word in zip(columns, words[1:]):
+                if index == len(found[name]):
+                    found[name].append(float(word))
+    return found
+
+
+def ground_devices():
+    """(instance, device) of each NMOS of the ring and buffer with its source on vss, less the ibias diode.
+
+    By Kirchhoff's law their drain currents and ibias add up to all that vdd delivers.
+    """
+    cells, found, cell = {"vco_stage": [f"x{stage}" for stage in range(1, 6)], "vco_buffer": ["x6"]}, [], None
+    for line in NETLIST.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"]:
+            cell = words[1]
+        elif cell in cells and len(words) > 5 and words[5] == "sky130_fd_pr__nfet_01v8" and words[3] == "vss" and words[1] != "ibias":
+            found += [(instance, words[0].lower()) for instance in cells[cell]]
+    return found
+
+
+@pytest.fixture(scope="module")
+def ring_run(tmp_path_factory):
+    """One transient of the schematic at tt, written as the benches write it, and printed.
+
+    The drain currents spike at each edge, so this run takes eight times the benches' points for their average to
+    come within a percent.
+    """
+    folder = tmp_path_factory.mktemp("ring")
+    vdd, vctrl, f_run = 1.8, 1.44, 50e6
+    length = 12 / f_run
+    sinks = [f"@m.xdut.{instance}.{device}.msky130_fd_pr__nfet_01v8[id]" for instance, device in ground_devices()]
+    deck = "\n".join([
+        "* ring against the post script", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
+        "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
+        ".ic v(xdut.s1p)=1.3 v(xdut.s1n)=1.1",
+        ".control", "set wr_singlescale", "set wr_vecnames", "set nobreak", "set width=200",
+        "save v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl) " + " ".join(sinks),
+        f"tran {length / 16000:g} {length:g} 0 {length / 16000:g}",
+        "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)",
+        "let sinks = " + " + ".join(sinks),
+        "print v(out) sinks", ".endc", ".end", ""])
+    done = ngspice(folder, deck)
+    assert done.returncode == 0, done.stdout[-2000:]
+    (folder / "ring_runs.txt").write_text(" ".join(post.RUNS_COLUMNS) + f"\n0 1 9 {vdd} {vctrl} {f_run:g} {f_run:g} {length:g} 0.2\n")
+    run = post.read_runs(folder, "ring")[0]
+    result = post.measure(run, post.read_wave(folder, "ring", run))
+    table = printed(done.stdout)
+    rises = [time for time in crossings(table["time"], table["v(out)"], vdd / 2, True) if time >= length / 3]
+    falls = crossings(table["time"], table["v(out)"], vdd / 2, False)
+    assert result.oscillates and len(rises) >= 5, "the ring must run at this point for the comparison to mean anything"
+    return vdd, result, table, rises, falls
+
+
+def test_frequency_against_printed_crossings(ring_run):
+    _, result, _, rises, _ = ring_run
+    counted = (len(rises) - 1) / (rises[-1] - rises[0])
+    assert result.frequency == pytest.approx(counted, rel=2e-3)
+
+
+def test_duty_against_printed_crossings(ring_run):
+    _, result, _, rises, falls = ring_run
+    high = sum(min(time for time in falls if time > rise) - rise for rise in rises[:-1])
+    counted = high / (rises[-1] - rises[0])
+    assert abs(counted - 0.5) > 0.01, "at 50% a swapped edge would go unseen; choose a point with a skewed duty"
+    assert result.duty == pytest.approx(counted, abs=2e-3)
+
+
+def test_supply_current_against_device_currents(ring_run):
+    _, result, table, rises, _ = ring_run
+    start, stop = rises[0], rises[-1]
+    times, sinks = table["time"], table["sinks"]
+    area = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right > left:
+            slope = (sinks[index] - sinks[index - 1]) / (times[index] - times[index - 1])
+            middle = sinks[index - 1] + slope * ((left + right) / 2 - times[index - 1])
+            area += middle * (right - left)
+    drawn = area / (stop - start) + ibias_ua() * 1e-6
+    assert result.supply_current == pytest.approx(drawn, rel=1e-2)

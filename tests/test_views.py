@@ -1,0 +1,280 @@
+import os
+import re
+import shlex
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from eggtimer import views
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = Path("designs/sky130/vco.sizes.toml")
+NETLIST = Path("build/sky130/vco.spice")
+TOPOLOGY = ROOT / "tests/cases/views/topology.spice"
+
+
+# HELPERS
+
+def project(folder, text=None):
+    """A project root holding only the sizes file, so that nothing is written into the work tree."""
+    target = folder / SIZES
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text((ROOT / SIZES).read_text() if text is None else text)
+    return folder
+
+
+def subcircuits(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    cells, name = {}, None
+    for line in lines:
+        if not line.strip() or line.startswith("*"):
+            continue
+        words = shlex.split(line)
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            cells[name] = {"ports": words[2:], "elements": {}}
+        elif words[0].lower() == ".ends":
+            name = None
+        else:
+            nodes = [w for w in words[1:] if "=" not in w]
+            parameters = {k.lower(): v for k, v in (w.split("=", 1) for w in words[1:] if "=" in w)}
+            cells[name]["elements"][words[0].lower()] = (nodes[:-1], nodes[-1], parameters)
+    return cells
+
+
+def device_table(root):
+    with open(root / SIZES, "rb") as handle:
+        return tomllib.load(handle)["device"]
+
+
+def differences(netlist_text, devices):
+    """Differences between a netlist and the reference topology with the given sizes."""
+    reference = subcircuits(TOPOLOGY.read_text())
+    found = subcircuits(netlist_text)
+    out = []
+    for cell, expected in reference.items():
+        if cell not in found:
+            out.append(f"no {cell}")
+            continue
+        if found[cell]["ports"] != expected["ports"]:
+            out.append(f"{cell} ports {found[cell]['ports']}")
+        if set(found[cell]["elements"]) != set(expected["elements"]):
+            out.append(f"{cell} elements {sorted(found[cell]['elements'])}")
+            continue
+        for name, (nodes, model, _) in expected["elements"].items():
+            got_nodes, got_model, parameters = found[cell]["elements"][name]
+            if got_nodes != nodes:
+                out.append(f"{cell} {name} nodes {got_nodes}")
+            if not model.startswith("<"):
+                if got_model != model:
+                    out.append(f"{cell} {name} is {got_model}")
+                continue
+            entry = devices[model.strip("<>")]
+            if got_model != "sky130_fd_pr__" + entry["model"]:
+                out.append(f"{cell} {name} is {got_model}")
+            for key in ("w", "l", "nf"):
+                if float(parameters.get(key, "nan")) != float(entry[key]):
+                    out.append(f"{cell} {name} {key}={parameters.get(key)}")
+    return out
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    root = project(tmp_path_factory.mktemp("project"))
+    home = tmp_path_factory.mktemp("home")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("HOME", str(home))
+        views.build("sky130", root)
+    return root
+
+
+# NETLIST
+
+def test_netlist_holds_the_three_subcircuits_and_the_vco_ports(built):
+    cells = subcircuits((built / NETLIST).read_text())
+    assert {"vco", "vco_stage", "vco_buffer"} <= set(cells)
+    assert cells["vco"]["ports"] == ["vctrl", "ibias", "out", "vdd", "vss"]
+    assert "IS MISSING" not in (built / NETLIST).read_text()
+
+
+def test_netlist_matches_the_reference_topology(built):
+    assert differences((built / NETLIST).read_text(), device_table(built)) == []
+
+
+def test_first_stage_outputs_are_labelled_in_the_top_cell(built):
+    text = (built / "designs/sky130/vco.sch").read_text()
+    assert re.search(r"lab=s1p\b", text) and re.search(r"lab=s1n\b", text)
+
+
+def test_device_sizes_follow_a_changed_sizes_file(tmp_path):
+    text = (ROOT / SIZES).read_text()
+    text = re.sub(r"(\[device\.tail\]\n(?:.*\n)*?w = )[^\n]+", r"\g<1>2.37", text)
+    text = re.sub(r"(\[device\.pair\]\n(?:.*\n)*?nf = )[^\n]+", r"\g<1>4", text)
+    text = re.sub(r"(\[device\.buffer_mirror\]\n(?:.*\n)*?l = )[^\n]+", r"\g<1>1.55", text)
+    root = project(tmp_path, text)
+    devices = device_table(root)
+    assert (devices["tail"]["w"], devices["pair"]["nf"], devices["buffer_mirror"]["l"]) == (2.37, 4, 1.55)
+
+    views.build("sky130", root)
+    assert differences((root / NETLIST).read_text(), devices) == []
+    cells = subcircuits((root / NETLIST).read_text())
+    assert cells["vco_stage"]["elements"]["xm5"][2]["w"] == "2.37"
+
+
+def test_views_are_written_the_same_twice(tmp_path):
+    root = project(tmp_path)
+    first, _ = views.write_views(views.kit_for("sky130"), root)
+    before = {path: (root / path).read_bytes() for path in first}
+    views.write_views(views.kit_for("sky130"), root)
+    assert {path: (root / path).read_bytes() for path in first} == before
+    assert sorted(p.name for p in first) == [
+        "vco.sch", "vco_buffer.sch", "vco_buffer.sym", "vco_stage.sch", "vco_stage.sym"]
+    for data in before.values():
+        assert b"generated by eggtimer.views" in data.splitlines()[0]
+
+
+# SIZES FILE
+
+def without_device(text, name):
+    return re.sub(rf"\[device\.{name}\]\n(?:[^\[]*\n)", "", text)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("[device.pair]", "[device.pair"), "not a readable TOML"),
+    (lambda t: t + "\n[device.load]\nw = 1\n", "not a readable TOML"),
+    (lambda t: without_device(t, "buffer_mirror"), "buffer_mirror missing"),
+    (lambda t: without_device(t, "tail"), "tail missing"),
+    (lambda t: t.replace("w = 10.0", 'w = "ten"', 1), "is not a number"),
+    (lambda t: t.replace("w = 10.0", "w = 0.0", 1), "not a positive size"),
+    (lambda t: t.replace("nf = 2", "nf = 1.5", 1), "not a finger count"),
+    (lambda t: t.replace("nf = 2", "nf = 0", 1), "not a finger count"),
+    (lambda t: t.replace('model = "nfet_01v8"', 'model = "pfet_01v8"', 1), "needs an n-channel device"),
+    (lambda t: t.replace('model = "nfet_01v8"', 'model = "nfet_05v0"', 1), "not a device of kit"),
+    (lambda t: t.replace('cell = "vco_stage"', 'cell = "vco_buffer"', 1), "but the device is in vco_stage"),
+    (lambda t: t + "\n[device.spare]\ncell = \"vco_stage\"\n", "spare is used by no cell"),
+    (lambda t: "", "no [device.NAME] tables"),
+])
+def test_bad_sizes_file_fails_with_a_clear_message(tmp_path, capsys, edit, message):
+    root = project(tmp_path, edit((ROOT / SIZES).read_text()))
+    assert views.main(["--kit", "sky130", "--root", str(root)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (root / "designs/sky130/vco.sch").exists()
+    assert not (root / NETLIST).exists()
+
+
+def test_missing_sizes_file_fails(tmp_path, capsys):
+    assert views.main(["--kit", "sky130", "--root", str(tmp_path)]) == 1
+    assert "sizes file not found" in capsys.readouterr().err
+
+
+# KITS
+
+def test_nokit_fails_with_a_clear_message(capsys):
+    assert views.main(["--kit", "nokit"]) == 1
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+def test_nokit_fails_on_the_command_line(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "eggtimer.views", "--kit", "nokit"],
+                            cwd=tmp_path, capture_output=True, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)))
+    assert result.returncode != 0
+    assert "unknown kit 'nokit'" in result.stderr
+
+
+# NETLIST CHECK
+
+def edited_netlist(built, tmp_path, edit):
+    path = tmp_path / "vco.spice"
+    path.write_text(edit((built / NETLIST).read_text()))
+    kit = views.kit_for("sky130")
+    return views.check_netlist(path, kit, views.load_sizes(built / SIZES, kit))
+
+
+def test_unchanged_netlist_passes_the_check(built, tmp_path):
+    assert edited_netlist(built, tmp_path, lambda t: t) == []
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda t: t.replace("x6 s5p", "*  x6 -  vco_buffer  IS MISSING !!!!\nx6 s5p"), "IS MISSING"),
+    (lambda t: re.sub(r"\.subckt vco_buffer .*?\.ends\n", "", t, flags=re.S), "no subcircuit vco_buffer"),
+    (lambda t: re.sub(r"\.subckt vco_stage .*?\.ends\n", "", t, flags=re.S), "no subcircuit vco_stage"),
+    (lambda t: t.replace(".subckt vco vctrl", "**.subckt vco vctrl").replace(
+        ".ends\n", "**.ends\n", 1), "element outside a subcircuit"),
+    (lambda t: t.replace(".subckt vco vctrl ibias out", ".subckt vco vctrl out ibias"), "has ports"),
+    (lambda t: t.replace(".subckt vco vctrl ibias out", ".subckt vco ibias vctrl out"), "has ports"),
+    (lambda t: t.replace("x2 s1p s1n", "x2 s1n s1p"), "x2 on s1n s1p"),
+    (lambda t: t.replace("xm5 tail vctrl vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 ",
+                         "xm5 tail vctrl vss vss sky130_fd_pr__nfet_01v8 L=4 W=1.01 "), "xm5 has w=1.01"),
+    (lambda t: t.replace("xm5 tail vctrl vss vss sky130_fd_pr__nfet_01v8 L=4 ",
+                         "xm5 tail vctrl vss vss sky130_fd_pr__nfet_01v8 L=3.99 "), "xm5 has l=3.99"),
+    (lambda t: t.replace("xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=2",
+                         "xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 L=1 W=10 nf=3"), "xm1 has nf=3"),
+    (lambda t: t.replace("xm3 outn outn vdd vdd sky130_fd_pr__pfet_01v8",
+                         "xm3 outn outn vdd vdd sky130_fd_pr__nfet_01v8"), "xm3 is sky130_fd_pr__nfet_01v8"),
+    (lambda t: re.sub(r"xm14 .*\n\+.*\n", "", t), "no instance xm14"),
+])
+def test_netlist_check_rejects_a_wrong_netlist(built, tmp_path, edit, message):
+    text = (built / NETLIST).read_text()
+    assert edit(text) != text
+    try:
+        problems = edited_netlist(built, tmp_path, edit)
+    except views.ViewsError as error:
+        problems = [str(error)]
+    assert any(message in problem for problem in problems), problems
+
+
+def test_netlist_check_rejects_a_missing_netlist(built, tmp_path):
+    kit = views.kit_for("sky130")
+    problems = views.check_netlist(tmp_path / "vco.spice", kit, views.load_sizes(built / SIZES, kit))
+    assert problems and "not written" in problems[0]
+
+
+def test_missing_symbol_fails_and_leaves_no_old_netlist(tmp_path):
+    root = project(tmp_path)
+    kit = views.kit_for("sky130")
+    views.write_views(kit, root)
+    (root / "designs/sky130/vco_buffer.sym").unlink()
+    (root / NETLIST).parent.mkdir(parents=True)
+    (root / NETLIST).write_text("old netlist\n")
+
+    with pytest.raises(views.ViewsError):
+        views.write_netlist(kit, root)
+    if (root / NETLIST).exists():
+        text = (root / NETLIST).read_text()
+        assert "old netlist" not in text
+        assert views.check_netlist(root / NETLIST, kit, views.load_sizes(root / SIZES, kit))
+
+
+# SIMULATION
+
+def test_netlist_simulates_an_operating_point(built, tmp_path):
+    deck = tmp_path / "op.sp"
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    models = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    deck.write_text(
+        "* vco operating point\n"
+        f".lib {models} tt\n"
+        f".include {built / NETLIST}\n"
+        "vdd vdd 0 1.8\n"
+        "vctrl vctrl 0 0.8\n"
+        "ibias vdd ibias 1u\n"
+        "x1 vctrl ibias out vdd 0 vco\n"
+        ".control\nop\nprint v(out) i(vdd)\n.endc\n.end\n")
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    out = re.search(r"^v\(out\) = (\S+)", result.stdout, re.M)
+    current = re.search(r"^i\(vdd\) = (\S+)", result.stdout, re.M)
+    assert out and current, result.stdout
+    assert -0.01 < float(out.group(1)) < 1.81
+    assert float(current.group(1)) < 0

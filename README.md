@@ -1,0 +1,50 @@
+# eggtimer-sizer
+
+eggtimer sizes microwatt ring VCOs and their bias reference on open process kits. The design is the five-stage
+differential ring of the current-controlled differential delay cell (Sugimoto, IEICE letter, 1994, section 4) with a
+differential-to-single-ended buffer, drawn in SKY130 and, in a later release, in SG13G2.
+
+Each stage has an NMOS input pair, two diode-connected PMOS loads and an NMOS tail whose gate is the control input.
+The fifth stage feeds the first with its outputs crossed. The buffer is a push-pull converter: its PMOS loads are
+mirrored to the output node, one directly and one through an NMOS mirror, and two inverters make the rail-to-rail clock.
+
+| port | direction | meaning |
+|---|---|---|
+| vctrl | input | control voltage, swept from 10% to 90% of vdd |
+| ibias | input | bias current from the reference, sunk by the cell; sets the buffer's tail |
+| out | output | rail-to-rail clock |
+| vdd | supply | 1.80 V on SKY130 |
+| vss | supply | ground and substrate |
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | sets up the Python environment, writes the schematics and the netlist, draws the layout and signs off the VCO on SKY130 |
+| `make test` | the unit tests, then all of `make` on SKY130, then prints signoff/pending |
+
+`.ci/run` installs what it uses and calls `make test`. The hand calculation behind the committed sizes is rerun with
+`make calibrate`, `make wiring` and `make prediction` (see docs/sizing-sky130.md).
+
+## Tools
+
+The project needs these tools on the path, as the `chip` machines have them:
+
+- `signoff`, the sign-off command. It runs DRC, LVS, extraction, the benches and the planted faults from
+  signoff/vco_sky130.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+  failed is listed in signoff/pending with its reason.
+- ngspice 45, xschem 3.4, Magic 8.3, netgen and KLayout, with the kits in $PDK_ROOT (sky130A).
+- Python 3.11 with the packages of pyproject.toml: numpy, scipy, spicelib, jinja2, klayout and pytest. Each is served
+  under that name by PyPI, so no stand-in package is needed.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| eggtimer/ | views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures), hand (hand calculation) |
+| designs/sky130/ | sizes, prediction, calibration and wiring allowance, and the generated schematics |
+| benches/ | ngspice decks of the tune and duty benches |
+| layout/sky130/ | the Magic script that draws each device |
+| signoff/ | configuration, the locked limits files and the pending list |
+| tests/ | pytest; cases/ holds inputs written here, faults/ the planted faults |
+| docs/ | the hand calculation, the datasheet and the review table |

@@ -45,7 +45,8 @@ prediction: views
 	$(PYTHON) -m eggtimer.hand predict --kit $(KIT)
 
 # TESTS
-unit: setup
+# Some unit tests simulate the schematic netlist, so the views come first.
+unit: views
 	$(PYTHON) -m pytest -q
 
 test: unit

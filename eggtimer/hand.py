@@ -129,18 +129,20 @@ def header(kit, corner, netlist):
 # CHAIN
 
 def operating_points(kit, corner, netlist, vctrls, ibias_ua, folder):
-    """Per control voltage, the load gm and the differential node capacitance of every stage, and the tail currents."""
+    """Per control voltage and stage, the load's and the pair's gm, the tail's current and drain voltage, and the
+    differential node capacitance; and the supply current of the still ring."""
     deck = header(kit, corner, netlist) + [f".param ibias={ibias_ua}u"]
     for stage in range(1, STAGES + 1):
         deck += [f"ipos{stage} 0 xdut.s{stage}p dc 0 ac 0", f"ineg{stage} 0 xdut.s{stage}n dc 0 ac 0"]
     deck += [".control"]
     for vctrl in vctrls:
         deck += [f"alter vctl dc={vctrl:.4f}", "op"]
-        row = [f"{vctrl:.4f}"]
+        row = [f"{vctrl:.4f}", "$&vsup#branch"]
         for stage in range(1, STAGES + 1):
             load = f"@m.xdut.x{stage}.xm3.m{kit.pmos}"
+            pair = f"@m.xdut.x{stage}.xm1.m{kit.nmos}"
             tail = f"@m.xdut.x{stage}.xm5.m{kit.nmos}"
-            row += [f"$&{load}[gm]", f"$&{tail}[id]"]
+            row += [f"$&{load}[gm]", f"$&{pair}[gm]", f"$&{tail}[id]", f"$&v(xdut.x{stage}.tail)"]
         deck.append(f"echo {' '.join(row)} >> op.txt")
         for stage in range(1, STAGES + 1):
             deck += [f"alter @ipos{stage}[acmag]=1", f"alter @ineg{stage}[acmag]=1", f"alter @ineg{stage}[acphase]=180",
@@ -150,29 +152,31 @@ def operating_points(kit, corner, netlist, vctrls, ibias_ua, folder):
                      f"alter @ipos{stage}[acmag]=0", f"alter @ineg{stage}[acmag]=0", "destroy all"]
     deck += ["quit", ".endc", ".end"]
     folder = simulate(kit, "\n".join(deck) + "\n", folder)
-    op = read_rows(folder / "op.txt", 1 + 2 * STAGES, len(vctrls))
+    op = read_rows(folder / "op.txt", 2 + 4 * STAGES, len(vctrls))
     ac = read_rows(folder / "ac.txt", 3, len(vctrls) * STAGES)
     points = []
     for index, row in enumerate(op):
-        gm = row[1::2]
-        tail = row[2::2]
         capacitance = [entry[2] for entry in ac[index * STAGES:(index + 1) * STAGES]]
-        points.append({"vctrl": row[0], "gm": gm, "tail": tail, "capacitance": capacitance})
+        points.append({"vctrl": row[0], "supply": -row[1], "gm": row[2::4], "pair_gm": row[3::4], "tail": row[4::4],
+                       "tail_v": row[5::4], "capacitance": capacitance})
     return points
 
 
-def read_rows(path, width, count):
+def read_rows(path, width, count, first_word=False):
+    """Rows of numbers that ngspice echoed; with first_word, each row starts with a word that is kept as it is."""
     if not Path(path).is_file():
         raise HandError(f"{path}: ngspice wrote no results")
     rows = []
     for line in Path(path).read_text().splitlines():
+        words = line.split()
+        head = words[:1] if first_word else []
         try:
-            values = [float(word) for word in line.split()]
+            values = [float(word) for word in words[len(head):]]
         except ValueError:
             raise HandError(f"{path}: unreadable line '{line}'") from None
-        if len(values) != width or not all(map(math.isfinite, values)):
-            raise HandError(f"{path}: line '{line}' has not {width} finite numbers")
-        rows.append(values)
+        if len(head) + len(values) != width or not all(map(math.isfinite, values)):
+            raise HandError(f"{path}: line '{line}' has not {width} finite values")
+        rows.append(head + values)
     if len(rows) != count:
         raise HandError(f"{path}: {len(rows)} rows where {count} were expected")
     return rows
@@ -386,6 +390,14 @@ def crossing_voltage(vctrls, values, target):
     raise HandError(f"the predicted frequency never reaches {target / 1e6:g} MHz between {vctrls[0]} and {vctrls[-1]} V")
 
 
+def summary(name, target, vctrl, point, wiring):
+    """One line of the chain at the grid point just above a predicted control voltage."""
+    gain = min(pair / load for pair, load in zip(point["pair_gm"], point["gm"]))
+    return (f"{name:8} {target:4.0f} MHz at {vctrl:.3f} V: ring {sum(point['tail']) * 1e6:.2f} uA, still supply "
+            f"{point['supply'] * 1e6:.2f} uA, stage 2 gm {point['gm'][1] * 1e6:.2f} uS, C {point['capacitance'][1] * 1e15:.1f} fF "
+            f"+ wiring {wiring[1] * 1e15:.1f} fF, least gain {gain:.2f}, least tail drain {min(point['tail_v']):.3f} V")
+
+
 def predict(kit, root="."):
     root = Path(root)
     netlist = root / "build" / kit.name / "vco.spice"
@@ -402,6 +414,8 @@ def predict(kit, root="."):
         values = [frequency(point, crossing, wiring) for point in points]
         low = crossing_voltage(grid, values, F_LOW_MHZ * 1e6)
         high = crossing_voltage(grid, values, F_HIGH_MHZ * 1e6)
+        for target, vctrl in ((F_LOW_MHZ, low), (F_HIGH_MHZ, high)):
+            print(summary(corner["name"], target, vctrl, points[int(np.searchsorted(grid, vctrl))], wiring))
         for index in range(PREDICTION_POINTS):
             vctrl = low + (high - low) * index / (PREDICTION_POINTS - 1)
             rows.append((corner["name"], index, vctrl, float(np.interp(vctrl, grid, values)) / 1e6))
@@ -416,11 +430,42 @@ def predict(kit, root="."):
     return path
 
 
+# DEVICES
+
+DEVICE_LENGTHS = (0.15, 0.5, 1.0, 2.0)
+DEVICE_CURRENT_UA = 1.0
+
+
+def devices(kit, root="."):
+    """Threshold, gate-source voltage and gm/ID of a diode-connected 1 um wide device at 1 uA, at each corner."""
+    lines = ["| corner | device | L (um) | vth (V) | VGS (V) | gm/ID (1/V) |", "|---|---|---|---|---|---|"]
+    for corner in corners(kit, root):
+        library = Path(os.environ.get("PDK_ROOT", "")) / kit.library
+        deck = [f"* devices at {corner['name']}", f".lib {library} {corner['process']}", f".temp {corner['temp']}",
+                f"vsup vdd 0 {corner['vdd']}"]
+        for index, length in enumerate(DEVICE_LENGTHS):
+            deck += [f"in{index} vdd n{index} {DEVICE_CURRENT_UA}u", f"xn{index} n{index} n{index} 0 0 {kit.nmos} W=1 L={length} nf=1",
+                     f"ip{index} p{index} 0 {DEVICE_CURRENT_UA}u", f"xp{index} p{index} p{index} vdd vdd {kit.pmos} W=1 L={length} nf=1"]
+        deck += [".control", "op"]
+        for index in range(len(DEVICE_LENGTHS)):
+            for kind, model in (("n", kit.nmos), ("p", kit.pmos)):
+                device = f"@m.x{kind}{index}.m{model}"
+                deck.append(f"echo {kind} {index} $&{device}[vth] $&{device}[vgs] $&{device}[gm] $&{device}[id] >> devices.txt")
+        deck += ["quit", ".endc", ".end"]
+        folder = simulate(kit, "\n".join(deck) + "\n", Path(root) / "build" / "hand" / "devices" / corner["name"])
+        for line in read_rows(folder / "devices.txt", 6, 2 * len(DEVICE_LENGTHS), first_word=True):
+            kind, index, vth, vgs, gm, current = line
+            name = {"n": kit.nmos, "p": kit.pmos}[kind]
+            lines.append(f"| {corner['name']} | {name} | {DEVICE_LENGTHS[int(index)]:g} | {abs(vth):.3f} | "
+                         f"{abs(vgs):.3f} | {gm / abs(current):.1f} |")
+    return "\n".join(lines)
+
+
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m eggtimer.hand")
-    parser.add_argument("step", choices=["calibrate", "wiring", "predict"])
+    parser.add_argument("step", choices=["calibrate", "wiring", "predict", "devices"])
     parser.add_argument("--kit", required=True)
     parser.add_argument("--root", default=".")
     args = parser.parse_args(argv)
@@ -429,6 +474,8 @@ def main(argv=None):
         if args.step == "calibrate":
             path, crossing = calibrate(kit, args.root)
             print(f"wrote {path} (crossing = {crossing:.4f})")
+        elif args.step == "devices":
+            print(devices(kit, args.root))
         elif args.step == "wiring":
             print(f"wrote {write_wiring(kit, args.root)}")
         else:

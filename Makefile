@@ -45,8 +45,8 @@ prediction: views
 	$(PYTHON) -m eggtimer.hand predict --kit $(KIT)
 
 # TESTS
-# Some unit tests simulate the schematic netlist, so the views come first.
-unit: views
+# Some unit tests simulate the schematic netlist or read the layout, so both are built first.
+unit: views layout
 	$(PYTHON) -m pytest -q
 
 test: unit

@@ -39,6 +39,7 @@ class KitData:
     nmos: str
     pmos: str
     init: tuple
+    junctions: str
 
 
 KITS = {
@@ -48,6 +49,10 @@ KITS = {
         nmos="sky130_fd_pr__nfet_01v8",
         pmos="sky130_fd_pr__pfet_01v8",
         init=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        # The diffusion areas and perimeters of the kit's xschem symbols, so that a ring netlisted here carries the
+        # same junction capacitance as one netlisted by xschem.
+        junctions=("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                   "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'"),
     ),
 }
 
@@ -62,15 +67,19 @@ def design_dir(kit):
     return Path("designs") / kit.name
 
 
-def corners(kit, root="."):
-    path = Path(root) / "signoff" / f"vco_{kit.name}.limits.toml"
+def read_toml(path, missing):
+    path = Path(path)
     if not path.is_file():
-        raise HandError(f"{path}: limits file not found")
+        raise HandError(f"{path}: {missing}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise HandError(f"{path}: not a readable TOML file ({error})") from None
-    found = data.get("corner")
+
+
+def corners(kit, root="."):
+    path = Path(root) / "signoff" / f"vco_{kit.name}.limits.toml"
+    found = read_toml(path, "limits file not found").get("corner")
     if not found:
         raise HandError(f"{path}: no [[corner]] table")
     for corner in found:
@@ -84,13 +93,14 @@ def corners(kit, root="."):
 def plain_netlist(kit_name, sizes):
     """A SPICE netlist of the VCO from the views' topology, for rings that get no schematic of their own."""
     kit = views.kit_for(kit_name)
+    junctions = kit_data(kit_name).junctions
     lines = []
     for cell in views.CELLS:
         lines.append(f".subckt {cell.name} {' '.join(cell.ports)}")
         for device in cell.devices:
             size = sizes[device.size]
             lines.append(f"x{device.name} {' '.join(device.nets)} {kit.netlist_models[size.model]} "
-                         f"W={size.w:g} L={size.l:g} nf={size.nf}")
+                         f"W={size.w:g} L={size.l:g} nf={size.nf} {junctions}")
         for block in cell.blocks:
             lines.append(f"{block.name} {' '.join(block.nets)} {block.cell}")
         lines.append(".ends")
@@ -202,12 +212,7 @@ def ring_nets():
 
 def read_wiring(kit, root="."):
     path = Path(root) / design_dir(kit) / "vco.wiring.toml"
-    if not path.is_file():
-        raise HandError(f"{path}: wiring allowance not found; run 'python3 -m eggtimer.hand wiring --kit {kit.name}'")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: not a readable TOML file ({error})") from None
+    data = read_toml(path, f"wiring allowance not found; run 'python3 -m eggtimer.hand wiring --kit {kit.name}'")
     nets = data.get("net_ff", {})
     missing = [net for net in ring_nets() if not isinstance(nets.get(net), (int, float))]
     if missing:
@@ -361,20 +366,14 @@ def calibrate(kit, root="."):
 
 def read_crossing(kit, root="."):
     path = Path(root) / design_dir(kit) / "vco.calibration.toml"
-    if not path.is_file():
-        raise HandError(f"{path}: calibration not found; run 'python3 -m eggtimer.hand calibrate --kit {kit.name}'")
-    try:
-        value = tomllib.loads(path.read_text()).get("crossing")
-    except tomllib.TOMLDecodeError as error:
-        raise HandError(f"{path}: not a readable TOML file ({error})") from None
+    value = read_toml(path, f"calibration not found; run 'python3 -m eggtimer.hand calibrate --kit {kit.name}'").get("crossing")
     if not isinstance(value, float) or not 0.2 < value < 5.0:
         raise HandError(f"{path}: crossing = {value!r} is not a delay factor")
     return value
 
 
 def ibias_ua(path):
-    data = tomllib.loads(Path(path).read_text())
-    value = data.get("ibias_ua")
+    value = read_toml(path, "sizes file not found").get("ibias_ua")
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
         raise HandError(f"{path}: ibias_ua = {value!r} is not a current")
     return float(value)

@@ -3,11 +3,12 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
+
+from eggtimer import views
 
 # KITS
 # Layer numbers, design rules (um) and device generators of each kit. The placer reads nothing of a kit from
@@ -85,39 +86,21 @@ KITS = {
     },
 }
 
-# TOPOLOGY
-# Device rows from the top: P holds the PMOS with sources on vdd, M the NMOS whose sources are a net of their
-# own, N the NMOS with sources on vss. Each entry is instance, device, drain, gate, source, row, column.
+# PLACEMENT OF EACH CELL
+# Row and column of every device of a cell, in placing order. P holds the PMOS with sources on vdd, M the NMOS whose
+# sources are a net of their own, N the NMOS with sources on vss. The nets come from the views' topology.
 
-STAGE = (
-    ("m3", "load", "outn", "outn", "vdd", "P", 0),
-    ("m4", "load", "outp", "outp", "vdd", "P", 0),
-    ("m1", "pair", "outn", "inp", "tail", "M", 0),
-    ("m2", "pair", "outp", "inn", "tail", "M", 0),
-    ("m5", "tail", "tail", "vctrl", "vss", "N", 0),
-)
+PLACES = {
+    "vco_stage": {"m3": ("P", 0), "m4": ("P", 0), "m1": ("M", 0), "m2": ("M", 0), "m5": ("N", 0)},
+    "vco_buffer": {
+        "m5": ("P", 0), "m6": ("P", 0), "m3": ("M", 0), "m4": ("M", 0), "m1": ("N", 0), "m2": ("N", 0),
+        "m7": ("P", 1), "m8": ("P", 1), "m10": ("N", 1), "m9": ("N", 1),
+        "m12": ("P", 2), "m11": ("N", 2),
+        "m14": ("P", 3), "m13": ("N", 3),
+    },
+}
 
-BUFFER = (
-    ("m5", "buffer_load", "left", "left", "vdd", "P", 0),
-    ("m6", "buffer_load", "right", "right", "vdd", "P", 0),
-    ("m3", "buffer_pair", "left", "inp", "tail", "M", 0),
-    ("m4", "buffer_pair", "right", "inn", "tail", "M", 0),
-    ("m1", "bias", "ibias", "ibias", "vss", "N", 0),
-    ("m2", "buffer_tail", "tail", "ibias", "vss", "N", 0),
-    ("m7", "buffer_load", "amp", "left", "vdd", "P", 1),
-    ("m8", "buffer_load", "sink", "right", "vdd", "P", 1),
-    ("m10", "buffer_mirror", "amp", "sink", "vss", "N", 1),
-    ("m9", "buffer_mirror", "sink", "sink", "vss", "N", 1),
-    ("m12", "first_p", "mid", "amp", "vdd", "P", 2),
-    ("m11", "first_n", "mid", "amp", "vss", "N", 2),
-    ("m14", "second_p", "out", "mid", "vdd", "P", 3),
-    ("m13", "second_n", "out", "mid", "vss", "N", 3),
-)
-
-STAGE_PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vdd", "vss")
-BUFFER_PORTS = ("inp", "inn", "ibias", "out", "vdd", "vss")
-STAGES = 5
-PORTS = ("vctrl", "ibias", "out", "vdd", "vss")
+PORTS = views.TOP.ports
 PROBES = ("s1p", "s1n")
 ROWS = ("P", "M", "N")
 
@@ -129,38 +112,18 @@ class LayoutError(Exception):
 # SIZES
 
 def read_sizes(path, kit):
-    path = Path(path)
-    if not path.is_file():
-        raise LayoutError(f"sizes file {path} not found")
     try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"sizes file {path} cannot be read: {error}") from error
-    if data.get("kit") != kit:
-        raise LayoutError(f"sizes file {path} is for kit {data.get('kit')!r}, not {kit}")
+        table = views.load_sizes(path, views.kit_for(kit))
+    except views.ViewsError as error:
+        raise LayoutError(str(error)) from None
 
     rules = KITS[kit]["rules"]
     models = KITS[kit]["models"]
-    devices = data.get("device")
-    if not isinstance(devices, dict):
-        raise LayoutError(f"sizes file {path} has no [device.NAME] tables")
-    needed = {entry[1] for entry in STAGE + BUFFER}
-    missing = sorted(needed - set(devices))
-    if missing:
-        raise LayoutError(f"sizes file {path} lacks devices {', '.join(missing)}")
-
     sizes = {}
-    for name in sorted(needed):
-        entry = devices[name]
-        try:
-            model, w, l, nf = entry["model"], float(entry["w"]), float(entry["l"]), int(entry["nf"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise LayoutError(f"device {name} in {path} needs model, w, l and nf: {error}") from error
+    for name, size in sorted(table.items()):
+        model, w, l, nf = size.model, size.w, size.l, size.nf
         if model not in models:
             raise LayoutError(f"device {name}: model {model} is not a {kit} device of the placer")
-        if nf < 1:
-            raise LayoutError(f"device {name}: nf must be 1 or more")
         finger = snap(w / nf, rules["grid"])
         if finger < rules["w_min"] - 1e-9 or l < rules["l_min"] - 1e-9:
             raise LayoutError(f"device {name}: finger {finger} x {l} um is below the kit's {rules['w_min']} x {rules['l_min']} um")
@@ -284,21 +247,19 @@ def load_device(target, kit, name, path, size):
 
 def instances():
     """Every device of the VCO as (column, instance, device, drain, gate, source, row)."""
-    result = []
-    for k in range(1, STAGES + 1):
-        if k == 1:
-            inp, inn = f"s{STAGES}n", f"s{STAGES}p"
-        else:
-            inp, inn = f"s{k - 1}p", f"s{k - 1}n"
-        nets = dict(zip(STAGE_PORTS, (inp, inn, f"s{k}p", f"s{k}n", "vctrl", "vdd", "vss")))
-        for inst, device, d, g, s, row, column in STAGE:
-            names = [nets.get(n, f"x{k}.{n}") for n in (d, g, s)]
-            result.append((k - 1 + column, f"x{k}.{inst}", device, *names, row))
-    buffer = STAGES + 1
-    nets = dict(zip(BUFFER_PORTS, (f"s{STAGES}p", f"s{STAGES}n", "ibias", "out", "vdd", "vss")))
-    for inst, device, d, g, s, row, column in BUFFER:
-        names = [nets.get(n, f"x{buffer}.{n}") for n in (d, g, s)]
-        result.append((STAGES + column, f"x{buffer}.{inst}", device, *names, row))
+    cells = {cell.name: cell for cell in views.LEAF_CELLS}
+    result, first = [], 0
+    for block in views.TOP.blocks:
+        cell = cells[block.cell]
+        devices = {device.name: device for device in cell.devices}
+        if set(devices) != set(PLACES[cell.name]):
+            raise LayoutError(f"the placement of {cell.name} does not hold the devices {', '.join(sorted(devices))}")
+        nets = dict(zip(cell.ports, block.nets))
+        for name, (row, column) in PLACES[cell.name].items():
+            device = devices[name]
+            drain, gate, source = (nets.get(net, f"{block.name}.{net}") for net in device.nets[:3])
+            result.append((first + column, f"{block.name}.{name}", device.size, drain, gate, source, row))
+        first += 1 + max(column for _, column in PLACES[cell.name].values())
     return result
 
 

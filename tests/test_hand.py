@@ -165,4 +165,4 @@ def test_plain_netlist_follows_the_topology():
     devices = [line for line in text.splitlines() if line.startswith("xm")]
     assert len(devices) == 5 + 14
     pair = sizes["pair"]
-    assert f"xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 W={pair.w:g} L={pair.l:g} nf={pair.nf}" in text
+    assert f"xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 W={pair.w:g} L={pair.l:g} nf={pair.nf} ad=" in text

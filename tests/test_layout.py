@@ -29,14 +29,14 @@ def test_missing_sizes_file_fails(tmp_path, capsys):
 def test_garbled_sizes_file_fails(tmp_path):
     sizes = tmp_path / "vco.sizes.toml"
     sizes.write_text('kit = "sky130"\n[device.pair\n')
-    with pytest.raises(layout.LayoutError, match="cannot be read"):
+    with pytest.raises(layout.LayoutError, match="not a readable TOML file"):
         layout.read_sizes(sizes, "sky130")
 
 
 def test_sizes_without_a_device_fail(tmp_path):
     sizes = tmp_path / "vco.sizes.toml"
     sizes.write_text(SIZES.read_text().replace("[device.tail]", "[device.spare]"))
-    with pytest.raises(layout.LayoutError, match="lacks devices tail"):
+    with pytest.raises(layout.LayoutError, match="device tail missing"):
         layout.read_sizes(sizes, "sky130")
 
 
@@ -72,7 +72,7 @@ def test_ring_closes_crossed_into_the_first_stage():
     assert devices["x1.m2"] == ("s1p", "s5p", "x1.tail")
     assert devices["x2.m1"] == ("s2n", "s1p", "x2.tail")
     assert devices["x6.m3"][1] == "s5p" and devices["x6.m4"][1] == "s5n"
-    assert len(devices) == 5 * len(layout.STAGE) + len(layout.BUFFER)
+    assert len(devices) == 5 * len(layout.PLACES["vco_stage"]) + len(layout.PLACES["vco_buffer"])
 
 
 # BUILT LAYOUT

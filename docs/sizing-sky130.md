@@ -18,7 +18,8 @@ gate is vctrl itself. The buffer takes the fifth stage's outputs.
 | buffer_pair | vco_buffer | nfet_01v8 | 4 | 1 | 2 | input pair on s5p and s5n |
 | buffer_load | vco_buffer | pfet_01v8 | 2 | 0.5 | 1 | two diodes and their two mirror outputs |
 | buffer_mirror | vco_buffer | nfet_01v8 | 2 | 1 | 1 | turns the second mirror output round |
-| first_n, first_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.5 | 1 | first inverter, slow input |
+| first_n | vco_buffer | nfet_01v8 | 0.42 | 0.5 | 1 | first inverter, slow input |
+| first_p | vco_buffer | pfet_01v8 | 0.42 | 0.15 | 1 | first inverter, threshold near mid-supply |
 | second_n, second_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | output inverter |
 
 The buffer is a push-pull converter. One load diode's current is mirrored straight onto the node amp, and the other's
@@ -27,6 +28,13 @@ A first buffer, a mirror-load amplifier driving an inverter, gave 52 to 72% duty
 transients, because the ring's common mode sits 0.35 to 0.9 V below vdd and the amplifier's low level stayed above the
 inverter's threshold at the fast corners. The push-pull converter gave 49.4 to 51.8% in the same runs. Neither run is
 kept; the signed-off figures are in the results below.
+
+The node amp swings rail to rail but slowly, since the converter integrates the pair's current, so the first
+inverter's threshold sets the duty. With a 0.84/0.5 um PMOS that threshold sat at 0.40 to 0.43 vdd, because at 1.60 V
+both devices switch near their thresholds, and the extracted duty reached 54.3% at ss_cold's 20 MHz point. A 0.42/0.15
+um PMOS puts it at 0.44 to 0.52 vdd (scratch DC sweeps of the inverter alone, not kept), which brings the extracted duty to 47.3 to 52.3%
+for 1.3 uA more at ff_hot's 20 MHz point (`signoff sim` duty and tune runs in a copy of the project). A first inverter of minimum length on both sides centred it better still,
+but drew 4.8 uA more there.
 
 ## Hand calculation
 
@@ -82,15 +90,15 @@ The chain at the predicted 20 MHz point (`python3 -m eggtimer.hand predict --kit
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (700 um2), figure per corner:
+`signoff run signoff/vco_sky130.toml` on the extracted layout (699 um2), figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | f_low (MHz) | at most 5 | 1.53 | 2.15 | 0.90 | 3.15 | 0.86 |
-| f_high (MHz) | at least 20 | 118.1 | 42.7 | 66.6 | 133.6 | 87.2 |
-| idd_20mhz (uA) | at most 30 | 15.98 | 13.37 | 17.93 | 14.92 | 19.38 |
-| linearity (MHz) | at most 2 | 1.00 | 0.48 | 0.81 | 0.98 | 1.07 |
-| duty at 5 / 20 MHz (%) | 45 to 55 | 50.2 / 51.9 | 51.4 / 54.3 | 50.0 / 51.2 | 50.2 / 52.3 | 49.4 / 50.4 |
+| f_high (MHz) | at least 20 | 118.1 | 42.7 | 66.6 | 97.2 | 87.2 |
+| idd_20mhz (uA) | at most 30 | 16.13 | 13.31 | 17.97 | 15.50 | 20.64 |
+| linearity (MHz) | at most 2 | 1.00 | 0.48 | 0.81 | 0.98 | 1.06 |
+| duty at 5 / 20 MHz (%) | 45 to 55 | 49.3 / 49.7 | 50.5 / 52.3 | 49.1 / 49.4 | 49.0 / 49.5 | 47.7 / 47.3 |
 | prediction (%) | at most 20 | 14.4 | 12.7 | 13.5 | 17.9 | 20.5 |
 
 The prediction row holds at tt only; the other corners are the stretch row prediction_corners, which ff_hot misses by
@@ -106,18 +114,18 @@ The rows duty_mc and duty_mc_corners are out of reach with this cell at 30 uA, a
 
 | run | duty values (%) | outside 45 to 55 |
 |---|---|---|
-| tt, 40 samples, both points | 19.6 to 74.3 | 46 of 80 |
-| ss_cold, ss_hot, ff_cold, ff_hot, 40 samples each | 0 to 86.9 | 179 of 320 |
+| tt, 40 samples, both points | 33.4 to 66.4 | 38 of 80 |
+| ss_cold, ss_hot, ff_cold, ff_hot, 40 samples each | 18.4 to 90.6 | 181 of 320 |
 
 A ring's duty error is the sum of every stage's output offset over the slope of its differential waveform, about
 sum(delta_k)/(pi A) for a waveform of differential amplitude A. The loads' threshold mismatch appears at the output
-one for one, and the pair's is multiplied by the gain. A is only 0.31 V at tt and 0.2 V at ss_cold, where some samples
-stop switching the buffer at all. Holding 40 of 40 samples inside 5 points needs a sigma near 1.2%, and with the
-loads at 0.15 um that means gate areas many times the present ones.
+one for one, and the pair's is multiplied by the gain. A is only 0.31 V at tt and 0.2 V at ss_cold. Holding 40 of
+40 samples inside 5 points needs a sigma near 1.2%, and with the loads at 0.15 um that means gate areas many times the
+present ones.
 
-Three attempts were run, each in a copy of the project with the sizes changed, the views and layout rebuilt and
-extracted, then `signoff sim signoff/vco_sky130.toml tune --corner ss_cold` and `signoff sim ... duty --corner tt
---samples 40` at the design's prediction points:
+Three attempts were run with the first inverter of the time (0.84/0.5 um PMOS). Each ran in a copy of the project with
+the sizes changed, the views and layout rebuilt and extracted, then `signoff sim signoff/vco_sky130.toml tune --corner
+ss_cold` and `signoff sim ... duty --corner tt --samples 40` at the design's prediction points:
 
 | attempt | change | duty at tt, 40 samples | f_high at ss_cold |
 |---|---|---|---|

@@ -166,3 +166,28 @@ def test_plain_netlist_follows_the_topology():
     assert len(devices) == 5 + 14
     pair = sizes["pair"]
     assert f"xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 W={pair.w:g} L={pair.l:g} nf={pair.nf} ad=" in text
+
+
+# NODE CAPACITANCE
+
+def test_node_capacitance_against_known_capacitors(tmp_path):
+    kit = hand.kit_data("sky130")
+    tt = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27}
+    points = hand.operating_points(kit, tt, CASES / "known_caps.spice", [0.9], 1.0, tmp_path / "run")
+    capacitance = points[0]["capacitance"]
+    # 1 pF on each side; the 0.25 pF across the first pair sees twice the swing when the pair is driven in antiphase.
+    assert capacitance[0] == pytest.approx(1.5e-12, rel=0.02)
+    for value in capacitance[1:]:
+        assert value == pytest.approx(1.0e-12, rel=0.02)
+
+
+def test_rows_with_a_first_word(tmp_path):
+    path = tmp_path / "rows.txt"
+    path.write_text("n 0 0.5 0.6\np 1 0.7 0.8\n")
+    assert hand.read_rows(path, 4, 2, first_word=True) == [["n", 0.0, 0.5, 0.6], ["p", 1.0, 0.7, 0.8]]
+    path.write_text("n 0 0.5 nan\n")
+    with pytest.raises(hand.HandError, match="finite"):
+        hand.read_rows(path, 4, 1, first_word=True)
+    path.write_text("n 0 0.5\n")
+    with pytest.raises(hand.HandError, match="4 finite"):
+        hand.read_rows(path, 4, 1, first_word=True)

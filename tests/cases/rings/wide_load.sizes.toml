@@ -1,4 +1,4 @@
-# Calibration ring for the hand calculation; hand-written, not a design of the project.
+# Calibration ring for the hand calculation, not a design of the project; only the stage devices differ from the design.
 kit = "sky130"
 cell = "vco"
 vdd = 1.8

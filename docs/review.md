@@ -30,6 +30,6 @@ it or the open row that will.
 
 ## Timed run
 
-| run | machine | result |
-|---|---|---|
-| `taskset -c 0,1 .ci/run` on a clean clone, HOME empty | 8-core machine held to 2 cores | see below |
+| run | result |
+|---|---|
+| `taskset -c 0,1 .ci/run` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores | exit 0 after 390 s; 107 unit tests passed in 42 s; SIGNOFF OPEN, with spec taking 300 s of it |

@@ -380,3 +380,34 @@ def test_supply_current_against_device_currents(ring_run):
             area += middle * (right - left)
     drawn = area / (stop - start) + ibias_ua() * 1e-6
     assert result.supply_current == pytest.approx(drawn, rel=1e-2)
+
+
+def test_supply_current_against_an_operating_point(tmp_path):
+    """At a mid-range point the tails are current sources, so the running ring draws what the still one's tails and
+    buffer legs carry at its operating point. The inverters are left out, since the still ring holds their inputs
+    at mid-supply; their share in the running ring stays within the tolerance."""
+    vdd, vctrl, f_run = 1.8, 0.75, 12e6
+    length = 12 / f_run
+    device = "@m.xdut.{}.msky130_fd_pr__nfet_01v8[id]"
+    legs = [f"x{stage}.xm5" for stage in range(1, 6)] + ["x6.xm1", "x6.xm2", "x6.xm9", "x6.xm10"]
+    deck = "\n".join([
+        "* running ring against its operating point", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
+        "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
+        ".control", "set wr_singlescale", "set wr_vecnames", "op",
+        "let legs = " + " + ".join(device.format(leg) for leg in legs),
+        "print legs",
+        "destroy all",
+        ".endc", ""])
+    # The transient starts from a kick on the first stage, as the benches do.
+    deck = deck.replace(".control", ".ic v(xdut.s1p)=1.2 v(xdut.s1n)=1.0\n.control", 1)
+    deck += "\n".join([".control", f"tran {length / 1990:g} {length:g} 0 {length / 1990:g}",
+                       "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)", ".endc", ".end", ""])
+    done = ngspice(tmp_path, deck)
+    assert done.returncode == 0, done.stdout[-2000:]
+    held = float(next(line for line in done.stdout.splitlines() if line.startswith("legs =")).split("=")[1])
+    (tmp_path / "ring_runs.txt").write_text(" ".join(post.RUNS_COLUMNS) + f"\n0 1 5 {vdd} {vctrl} {f_run:g} {f_run:g} {length:g} 0.2\n")
+    run = post.read_runs(tmp_path, "ring")[0]
+    result = post.measure(run, post.read_wave(tmp_path, "ring", run))
+    assert result.oscillates
+    # The bias device carries ibias, which the source from vdd feeds, so it counts once.
+    assert result.supply_current == pytest.approx(held, rel=0.1), (result.supply_current, held)

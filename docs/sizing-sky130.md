@@ -32,9 +32,9 @@ kept; the signed-off figures are in the results below.
 The node amp swings rail to rail but slowly, since the converter integrates the pair's current, so the first
 inverter's threshold sets the duty. With a 0.84/0.5 um PMOS that threshold sat at 0.40 to 0.43 vdd, because at 1.60 V
 both devices switch near their thresholds, and the extracted duty reached 54.3% at ss_cold's 20 MHz point. A 0.42/0.15
-um PMOS puts it at 0.44 to 0.52 vdd (scratch DC sweeps of the inverter alone, not kept), which brings the extracted duty to 47.3 to 52.3%
-for 1.3 uA more at ff_hot's 20 MHz point (`signoff sim` duty and tune runs in a copy of the project). A first inverter of minimum length on both sides centred it better still,
-but drew 4.8 uA more there.
+um PMOS puts it at 0.44 to 0.52 vdd (scratch DC sweeps of the inverter alone, not kept). That brings the extracted duty
+to 47.3 to 52.3% for 1.3 uA more at ff_hot's 20 MHz point (`signoff sim` duty and tune runs in a copy of the project).
+A first inverter of minimum length on both sides centred it better still, but drew 4.8 uA more there.
 
 ## Hand calculation
 
@@ -119,18 +119,19 @@ The rows duty_mc and duty_mc_corners are out of reach with this cell at 30 uA, a
 
 A ring's duty error is the sum of every stage's output offset over the slope of its differential waveform, about
 sum(delta_k)/(pi A) for a waveform of differential amplitude A. The loads' threshold mismatch appears at the output
-one for one, and the pair's is multiplied by the gain. A is only 0.31 V at tt and 0.2 V at ss_cold. Holding 40 of
-40 samples inside 5 points needs a sigma near 1.2%, and with the loads at 0.15 um that means gate areas many times the
-present ones.
+one for one, and the pair's is multiplied by the gain. A is only 0.25 V peak to peak at tt and 0.2 V at ss_cold
+(first stage, duty runs of the signed-off run). Holding 40 of 40 samples inside 5 points needs a sigma near 1.2%, and
+with the loads at 0.15 um that means gate areas many times the present ones.
 
 Three attempts were run with the first inverter of the time (0.84/0.5 um PMOS). Each ran in a copy of the project with
 the sizes changed, the views and layout rebuilt and extracted, then `signoff sim signoff/vco_sky130.toml tune --corner
-ss_cold` and `signoff sim ... duty --corner tt --samples 40` at the design's prediction points:
+ss_cold` and `signoff sim ... duty --corner tt --samples 40` at the design's prediction points. The figures below are
+the final post script's reading of those runs:
 
 | attempt | change | duty at tt, 40 samples | f_high at ss_cold |
 |---|---|---|---|
-| 1 | loads 4/0.6 um, 16 times the area | 38.8 to 60.9%, sigma 4.0, 13 of 80 outside | 1.8 MHz |
-| 2 | loads 2.4/0.35 um, pair 20/1 um | 0%, no oscillation at the points | 0, no point oscillates |
+| 1 | loads 4/0.6 um, 16 times the area | 38.8 to 60.9%, sigma 4.0, 13 of 80 outside | 3.6 MHz |
+| 2 | loads 2.4/0.35 um, pair 20/1 um | 41.2 to 58.2%, sigma 4.2, 23 of 80 outside | 0.75 MHz |
 | 3 | pair 40/2 um, 16 times the area | 0%, no oscillation at the points | 0, no point oscillates |
 
 Each larger device either raises the load's threshold past the headroom at 1.60 V or multiplies the node
@@ -143,7 +144,7 @@ cross-coupled pair beside the diodes, would change the letter's cell and its cha
   from 5 mV and requires growth, and any point whose first-stage amplitude falls by more than 10% over the measured
   periods reads 0 Hz.
 - The linearity fit runs over the interpolated 5 and 20 MHz end points and every sweep and prediction point between.
-- ibias sets only the buffer. With 1.33 times the nominal ibias at ff_hot, idd_20mhz reads 21.9 uA, and with 0.78 times
-  at ss_cold f_low reads 2.16 MHz (`signoff sim ... tune` in a copy with ibias_ua changed).
+- ibias sets only the buffer. With 1.33 times the nominal ibias at ff_hot, idd_20mhz reads 23.0 uA against 20.6, and
+  with 0.78 times at ss_cold f_low reads 2.16 MHz (`signoff sim ... tune` in a copy with ibias_ua changed).
 - With the tail width halved, f_high still reads 32.0 MHz at ss_cold (extracted, tune bench), so the half_tail fault
   would not be caught by spec:f_high. The design is not narrowed to catch it, and the case stands as a miss row.

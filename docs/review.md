@@ -14,7 +14,7 @@ it or the open row that will.
 | R5. KLayout LVS and own rules never saw the SG13G2 layout | brief:lvs:klayout_sg13g2, brief:rules:lu_b_sg13g2 and brief:rules:wide_metal_sg13g2 | open, SG13G2 is not drawn yet |
 | R6. The crossed-stage fault could end as a crash | tests/test_post.py: a sweep with no oscillating point prints f_high_mhz = 0 and exits 0; the benches start the ring by .ic on s1p and s1n, labelled in the top cell (tests/test_layout.py) | covered; the fault itself is brief:fault:crossed_stage_sky130 |
 | R7. Halving the tail might not push the range out | superseded by case 4 below: no halved-tail constraint; the tune bench on the half-tail layout reads f_high = 32.0 MHz at ss_cold | open as miss:half_tail_sky130 |
-| R8. xschem under an empty HOME dropped every device | `eggtimer.views` runs xschem with the kit's rcfile, `-o build/sky130`, a HOME of its own and the old netlist deleted, and fails on IS MISSING or a missing subcircuit; tests/test_views.py | covered |
+| R8. xschem under an empty HOME dropped every device | `eggtimer.views` runs xschem with the kit's rcfile, `-o build/sky130`, a HOME of its own and the old netlist deleted, and fails on IS MISSING or a missing subcircuit; tests/test_views.py. The plan's command also needs `--tcl 'set top_is_subckt 1'`, without which xschem writes the top cell's .subckt as a comment | covered |
 | R9. Duty under mismatch held at tt only | the binding row duty_mc_corners runs the duty bench in 40 samples at each extreme corner, at the predicted 5 and 20 MHz voltages | measured, out of reach (signoff/pending) |
 | R10. The budget left out faults, jitter and signoff | tune runs 29 transients a corner, every transient 12 periods and at most 2,000 points; the timed run below | covered for this release's benches |
 | R11. A 3-sigma duty margin does not hold 40 of 40 | brief:tool:size_vco, whose search carries the 3.5 sigma constraint | open; the first sizing's mismatch is in docs/sizing-sky130.md |

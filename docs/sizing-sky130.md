@@ -138,6 +138,20 @@ Each larger device either raises the load's threshold past the headroom at 1.60 
 capacitance, so the range rows fail long before the duty rows are met. A cell with more swing, such as loads with a
 cross-coupled pair beside the diodes, would change the letter's cell and its chain, and is left to a later release.
 
+## Crossings outside CI
+
+The shortest benches were run once at two supply crossings on the extracted layout, with `signoff sim
+signoff/vco_sky130.toml tune --corner C --at vdd=V` and the same for duty with `--samples 0`. The decks find their
+points by supply and temperature, so each crossing ran at the points of the specified corner that shares them, ss_hot's
+for ff at 1.60 V and ff_cold's for ss at 1.95 V, and its prediction figure means nothing.
+
+| crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty (%) |
+|---|---|---|---|---|---|
+| ff, 125 C, 1.60 V | 0.73 | 91.4 | 18.5 | 0.92 | 48.0 to 48.1 |
+| ss, -40 C, 1.95 V | 1.17 | 129.6 | 14.7 | 0.81 | 49.4 to 50.3 |
+
+Passives against transistors changes nothing here, since the cell holds no resistor or capacitor device.
+
 ## Second review
 
 - A ring whose gain is too low to sustain oscillation is not counted: the tune bench starts the corner's 5 MHz point

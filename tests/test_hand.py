@@ -33,6 +33,11 @@ def test_frequency_against_hand_calculation():
     assert value == pytest.approx(17.094e6, rel=1e-3)
 
 
+def test_square_law_step_against_hand_calculation():
+    # tanh(0.6837) (1 + 0.6837) = 0.5940 x 1.6837 = 1.000, and sqrt(2) x 0.6837 = 0.9669
+    assert hand.square_law_step() == pytest.approx(0.9669, abs=2e-4)
+
+
 def test_frequency_sums_unequal_stages():
     fast = {"gm": [20e-6, 10e-6, 10e-6, 10e-6, 10e-6], "capacitance": [40e-15] * 5}
     slow = {"gm": [10e-6, 10e-6, 10e-6, 10e-6, 20e-6], "capacitance": [40e-15] * 5}

@@ -50,9 +50,10 @@ We follow the letter's chain with device parameters from ngspice operating point
 4. The stage delay is t_d = k C_s / g_m, and f = 1/(2 N t_d) with N = 5, summed over the five stages.
 
 The letter's eq. (1) has k = ln 2, for a linear load driven by a step. A square-law diode driven by a step gives a
-crossing at x = 0.683, where tanh(x)(1 + x) = 1, and k = 0.97 in terms of the balanced g_m. In the ring the input is no
+crossing at x = 0.684, where tanh(x)(1 + x) = 1, and k = 0.97 in terms of the balanced g_m. In the ring the input is no
 step, and the loads sit near weak inversion, so both values run fast. We fit k on four rings of other sizes in
-tests/cases/rings, never on this design (`make calibrate`): k = 1.32, with single points from 1.20 to 1.56.
+tests/cases/rings, never on this design (`make calibrate`, which also writes the step value 0.967 and the letter's
+0.693 beside it): k = 1.32, with single points from 1.20 to 1.56.
 
 Device parameters at 1 uA of a diode-connected 1 um device (`python3 -m eggtimer.hand devices --kit sky130`):
 

@@ -32,4 +32,4 @@ it or the open row that will.
 
 | run | result |
 |---|---|
-| `taskset -c 0,1 .ci/run` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores | exit 0 after 391 s; 108 unit tests passed in 40 s; SIGNOFF OPEN, with spec taking about 300 s of it |
+| `taskset -c 0,1 .ci/run` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores | exit 0 after 412 s; 109 unit tests passed in 55 s; SIGNOFF OPEN, with spec taking about 300 s of it |

@@ -126,11 +126,15 @@ def simulate(kit, deck, folder):
     return folder
 
 
-def header(kit, corner, netlist):
+def model_library(kit):
     library = Path(os.environ.get("PDK_ROOT", "")) / kit.library
     if not library.is_file():
         raise HandError(f"{library}: model library not found (is PDK_ROOT set?)")
-    return [f"* hand calculation at {corner['name']}", f".lib {library} {corner['process']}",
+    return library
+
+
+def header(kit, corner, netlist):
+    return [f"* hand calculation at {corner['name']}", f".lib {model_library(kit)} {corner['process']}",
             f".temp {corner['temp']}", f".include {Path(netlist).resolve()}",
             "xdut vctrl ibias out vdd 0 vco", f"vsup vdd 0 {corner['vdd']}", "vctl vctrl 0 0",
             f"iref vdd ibias {{ibias}}"]
@@ -448,8 +452,7 @@ def devices(kit, root="."):
     """Threshold, gate-source voltage and gm/ID of a diode-connected 1 um wide device at 1 uA, at each corner."""
     lines = ["| corner | device | L (um) | vth (V) | VGS (V) | gm/ID (1/V) |", "|---|---|---|---|---|---|"]
     for corner in corners(kit, root):
-        library = Path(os.environ.get("PDK_ROOT", "")) / kit.library
-        deck = [f"* devices at {corner['name']}", f".lib {library} {corner['process']}", f".temp {corner['temp']}",
+        deck = [f"* devices at {corner['name']}", f".lib {model_library(kit)} {corner['process']}", f".temp {corner['temp']}",
                 f"vsup vdd 0 {corner['vdd']}"]
         for index, length in enumerate(DEVICE_LENGTHS):
             deck += [f"in{index} vdd n{index} {DEVICE_CURRENT_UA}u", f"xn{index} n{index} n{index} 0 0 {kit.nmos} W=1 L={length} nf=1",

@@ -393,15 +393,13 @@ def test_supply_current_against_an_operating_point(tmp_path):
     deck = "\n".join([
         "* running ring against its operating point", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
         "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
+        ".ic v(xdut.s1p)=1.2 v(xdut.s1n)=1.0",
         ".control", "set wr_singlescale", "set wr_vecnames", "op",
         "let legs = " + " + ".join(device.format(leg) for leg in legs),
-        "print legs",
-        "destroy all",
-        ".endc", ""])
-    # The transient starts from a kick on the first stage, as the benches do.
-    deck = deck.replace(".control", ".ic v(xdut.s1p)=1.2 v(xdut.s1n)=1.0\n.control", 1)
-    deck += "\n".join([".control", f"tran {length / 1990:g} {length:g} 0 {length / 1990:g}",
-                       "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)", ".endc", ".end", ""])
+        "print legs", "destroy all",
+        f"tran {length / 1990:g} {length:g} 0 {length / 1990:g}",
+        "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)",
+        ".endc", ".end", ""])
     done = ngspice(tmp_path, deck)
     assert done.returncode == 0, done.stdout[-2000:]
     held = float(next(line for line in done.stdout.splitlines() if line.startswith("legs =")).split("=")[1])

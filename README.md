@@ -48,3 +48,4 @@ The project needs these tools on the path, as the `chip` machines have them:
 | signoff/ | configuration, the locked limits files and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, faults/ the planted faults |
 | docs/ | the hand calculation, the datasheet and the review table |
+| doc/ | the cases of the second review of the plan, as that review asked for them |

@@ -1,7 +1,6 @@
 # Review table
 
-Each finding of the design review of the plan, and each case of the second review, with the test or run that covers
-it or the open row that will.
+Each finding of the design review of the plan, with the test or run that covers it or the open row that will.
 
 ## Design review
 
@@ -21,12 +20,8 @@ it or the open row that will.
 
 ## Second review
 
-| case | answer | covered by |
-|---|---|---|
-| 1. A dying ring counted as oscillating | fixed | the tune bench starts the 5 MHz point from 5 mV and requires growth; a point whose first-stage amplitude falls by more than 10% reads 0 Hz (tests/test_post.py, tune_dying and tune_small_start_held) |
-| 2. A corner-independent bias the reference can't deliver | not built yet | ibias sets only the buffer here; the rows brief:tool:size_vco and release2:bias_beside_vco_sky130 carry the rule that the VCO is benched with the reference's current at each corner |
-| 3. Linearity leaving out the span's ends | fixed | the fit runs over the interpolated 5 and 20 MHz points and every point between (tests/test_post.py, end points case) |
-| 4. The sizer limiting headroom to catch half_tail | not built yet | brief:tool:size_vco carries the rule; the half-tail layout still meets f_high, listed as miss:half_tail_sky130 |
+The four cases of the second review are entered, each with its answer and the test or row that covers it, in the
+project's note Second review of the plan.
 
 ## Timed run
 

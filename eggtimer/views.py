@@ -191,11 +191,13 @@ def load_sizes(path, kit):
     except tomllib.TOMLDecodeError as error:
         raise ViewsError(f"{path}: not a readable TOML file ({error})") from None
 
-    if data.get("kit", kit.name) != kit.name:
-        raise ViewsError(f"{path}: written for kit '{data['kit']}', not '{kit.name}'")
     table = data.get("device")
     if not isinstance(table, dict) or not table:
         raise ViewsError(f"{path}: no [device.NAME] tables")
+    if "kit" not in data:
+        raise ViewsError(f"{path}: names no kit")
+    if data["kit"] != kit.name:
+        raise ViewsError(f"{path}: written for kit '{data['kit']}', not '{kit.name}'")
 
     used = {}
     for cell in LEAF_CELLS:

@@ -173,6 +173,15 @@ def test_plain_netlist_follows_the_topology():
     assert f"xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 W={pair.w:g} L={pair.l:g} nf={pair.nf} ad=" in text
 
 
+def test_plain_netlist_junctions_match_the_symbols():
+    netlist = Path(__file__).parents[1] / "build" / "sky130" / "vco.spice"
+    text = netlist.read_text().replace("\n+ ", " ")
+    devices = [line for line in text.splitlines() if line.startswith("xm")]
+    assert len(devices) == 5 + 14
+    for line in devices:
+        assert hand.kit_data("sky130").junctions in line, line
+
+
 # NODE CAPACITANCE
 
 def test_node_capacitance_against_known_capacitors(tmp_path):
@@ -196,3 +205,30 @@ def test_rows_with_a_first_word(tmp_path):
     path.write_text("n 0 0.5\n")
     with pytest.raises(hand.HandError, match="4 finite"):
         hand.read_rows(path, 4, 1, first_word=True)
+
+
+# DEVICES
+
+def test_device_gm_over_id_against_a_finite_difference(tmp_path):
+    kit = hand.kit_data("sky130")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "vco_sky130.limits.toml").write_text(
+        '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.80\ntemp = 27\n')
+    table = hand.devices(kit, tmp_path)
+    row = next(line for line in table.splitlines() if line.startswith(f"| tt | {kit.nmos} | 1 |"))
+    reported = float(row.strip("| ").split("|")[-1])
+
+    # Two diodes at 5% either side of 1 uA; dI/dV of a diode is gm + gds, which at L = 1 um is within a few percent.
+    deck = ["* diode finite difference", f".lib {hand.model_library(kit)} tt", ".temp 27", "vsup vdd 0 1.8",
+            "ilow vdd low 0.95u", f"xlow low low 0 0 {kit.nmos} W=1 L=1 nf=1",
+            "ihigh vdd high 1.05u", f"xhigh high high 0 0 {kit.nmos} W=1 L=1 nf=1",
+            ".control", "op", "echo $&v(low) $&v(high) >> diode.txt", "quit", ".endc", ".end"]
+    folder = hand.simulate(kit, "\n".join(deck) + "\n", tmp_path / "diode")
+    low, high = hand.read_rows(folder / "diode.txt", 2, 1)[0]
+    difference = (1.05e-6 - 0.95e-6) / (high - low) / 1e-6
+    assert reported == pytest.approx(difference, rel=0.08), (reported, difference)
+
+
+def test_devices_without_a_limits_file_fail(tmp_path):
+    with pytest.raises(hand.HandError, match="limits file not found"):
+        hand.devices(hand.kit_data("sky130"), tmp_path)

@@ -47,6 +47,13 @@ def test_sizes_of_another_kit_fail(tmp_path):
         layout.read_sizes(sizes, "sky130")
 
 
+def test_sizes_naming_no_kit_fail(tmp_path):
+    sizes = tmp_path / "vco.sizes.toml"
+    sizes.write_text(SIZES.read_text().replace('kit = "sky130"\n', ""))
+    with pytest.raises(layout.LayoutError, match="names no kit"):
+        layout.read_sizes(sizes, "sky130")
+
+
 def test_finger_just_below_the_kit_minimum_fails(tmp_path):
     text = SIZES.read_text()
     block = text.index("[device.load]")

@@ -162,6 +162,7 @@ def without_device(text, name):
     (lambda t: t.replace('cell = "vco_stage"', 'cell = "vco_buffer"', 1), "but the device is in vco_stage"),
     (lambda t: t + "\n[device.spare]\ncell = \"vco_stage\"\n", "spare is used by no cell"),
     (lambda t: "", "no [device.NAME] tables"),
+    (lambda t: t.replace('kit = "sky130"\n', "", 1), "names no kit"),
 ])
 def test_bad_sizes_file_fails_with_a_clear_message(tmp_path, capsys, edit, message):
     root = project(tmp_path, edit((ROOT / SIZES).read_text()))

@@ -27,4 +27,4 @@ project's note Second review of the plan.
 
 | run | result |
 |---|---|
-| `taskset -c 0,1 .ci/run` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores | exit 0 after 412 s; 109 unit tests passed in 55 s; SIGNOFF OPEN, with spec taking about 300 s of it |
+| `taskset -c 0,1 .ci/run` on a clean clone of commit 71a120d, with an empty HOME, on an 8-core machine held to 2 cores | exit 0 after 528 s; 114 unit tests passed in 68 s; SIGNOFF OPEN, with spec taking 403 s of it |

@@ -75,6 +75,7 @@ KITS = {
             "m1_mcon": 0.06,
             "implant_tap": 0.125,
             "nwell_tap": 0.18,
+            "nwell_width": 0.84,
             "nwell_pdiff": 0.18,
             "nwell_ndiff": 0.34,
             "rail": 0.6,
@@ -93,10 +94,19 @@ KITS = {
 PLACES = {
     "vco_stage": {"m3": ("P", 0), "m4": ("P", 0), "m1": ("M", 0), "m2": ("M", 0), "m5": ("N", 0)},
     "vco_buffer": {
-        "m5": ("P", 0), "m6": ("P", 0), "m3": ("M", 0), "m4": ("M", 0), "m1": ("N", 0), "m2": ("N", 0),
-        "m7": ("P", 1), "m8": ("P", 1), "m10": ("N", 1), "m9": ("N", 1),
-        "m12": ("P", 2), "m11": ("N", 2),
+        "m5": ("P", 0), "m6": ("P", 0), "m3": ("M", 0), "m4": ("M", 0), "m2": ("N", 0), "m1": ("N", 0),
+        "m8": ("P", 1), "m7": ("P", 1), "m9": ("N", 1), "m10": ("N", 1),
+        "m12": ("P", 2), "m11": ("M", 2), "m15": ("N", 2),
         "m14": ("P", 3), "m13": ("N", 3),
+    },
+    "vco_divider": {
+        "m8": ("P", 0), "m7": ("P", 0), "m5": ("M", 0), "m6": ("N", 0),
+        "m3": ("P", 1), "m4": ("P", 1), "m1": ("M", 1), "m2": ("N", 1),
+        "m14": ("P", 2), "m13": ("P", 2), "m12": ("P", 2), "m10": ("M", 2), "m9": ("M", 2), "m11": ("N", 2),
+        "m17": ("P", 3), "m18": ("P", 3), "m15": ("M", 3), "m16": ("N", 3),
+        "m22": ("P", 4), "m21": ("P", 4), "m19": ("M", 4), "m20": ("N", 4),
+        "m26": ("P", 5), "m25": ("P", 5), "m23": ("M", 5), "m24": ("N", 5),
+        "m28": ("P", 6), "m27": ("N", 6),
     },
 }
 
@@ -144,6 +154,10 @@ def snap(value, grid):
 
 def snap_up(value, grid):
     return round(math.ceil(value / grid - 1e-6) * grid, 6)
+
+
+def snap_down(value, grid):
+    return round(math.floor(value / grid + 1e-6) * grid, 6)
 
 
 # DEVICE GENERATION
@@ -308,6 +322,15 @@ class Bar:
     row: str
     columns: set = field(default_factory=set)
     group: int = -1
+    contacts: list = field(default_factory=list)
+
+
+@dataclass
+class Stack:
+    column: int
+    members: list
+    top: float
+    well_low: float | None
 
 
 class Placer:
@@ -317,6 +340,7 @@ class Placer:
         self.grid = r["grid"]
         self.on = lambda value: snap(value, self.grid)
         self.up = lambda value: snap_up(value, self.grid)
+        self.down = lambda value: snap_down(value, self.grid)
         self.pad1 = (r["via1"] + 2 * r["via1_m1"][0], r["via1"] + 2 * r["via1_m1"][1])
         self.bar = self.up(max(r["via2"] + 2 * r["via2_m2"][1], r["via1"] + 2 * r["via1_m2"][1]))
         self.gate_bar = self.up(r["via1"] + 2 * r["via1_m1"][1])
@@ -329,9 +353,13 @@ class Placer:
         self.lane = self.up(max(r["m3_width"], self.pad3))
         self.lane_pitch = self.up(self.lane + r["m3_space"] + r["slack"])
         self.lane_margin = self.up(max(self.pad2, self.lane) / 2 + r["slack"])
+        self.strap_end = self.up(self.pad2 / 2)
         self.track = self.up(max(r["m4_width"], self.pad4))
         self.track_pitch = self.up(self.track + r["m4_space"] + r["slack"])
         self.row_gap = r["row_space"]
+        self.tap = self.up(r["licon"] + 2 * r["tap_licon"])
+        self.well_top = self.up(r["rail"] / 2 + self.tap / 2 + r["nwell_tap"])
+        self.well_strip = self.up(max(self.tap + 2 * r["nwell_tap"], r["nwell_width"]))
         self.edge = r["edge"]
         self.placed = [Placed(inst, devices[dev], d, g, s, row, col)
                        for col, inst, dev, d, g, s, row in instances()]
@@ -347,11 +375,28 @@ class Placer:
     # ROWS
 
     def place_rows(self):
+        """Stack the rows of each column from its own devices, then hang every column from the one vdd rail.
+
+        A column of small devices gets short lanes whatever the tallest device of the cell; the source strips of its
+        row N run down to the vss rail instead.
+        """
+        self.stacks = [self.stack(c, [p for p in self.placed if p.column == c]) for c in range(self.columns)]
+        self.vdd_rail = max(s.top for s in self.stacks)
+        for s in self.stacks:
+            shift = self.vdd_rail - s.top
+            for p in s.members:
+                p.y = self.on(p.y + shift)
+            if s.well_low is not None:
+                s.well_low = self.on(s.well_low + shift)
+            s.top = self.vdd_rail
+        self.height = self.vdd_rail + self.rules["rail"]
+
+    def stack(self, column, members):
         r = self.rules
         rail = r["rail"]
         half_bar = self.bar / 2
         half_pad = self.pad2 / 2
-        rows = {row: [p for p in self.placed if p.row == row] for row in ROWS}
+        rows = {row: [p for p in members if p.row == row] for row in ROWS}
 
         # Row N hangs from one gate line and its drain straps lie above the vss rail
         line = 0.0
@@ -369,10 +414,14 @@ class Placer:
             for p in rows["M"]:
                 p.y = base - min(s[1] for s in p.device.stripes)
             top = max(p.ty(p.device.gate[1]) + self.gate_bar / 2 + half_pad for p in rows["M"])
+        ndiff = max((p.ty(p.device.diff[3]) for p in members if p.row != "P"), default=-math.inf)
+        if not rows["P"]:
+            # Without PMOS the column still keeps its NMOS clear of the well strip under the vdd tie
+            strip = self.well_strip - self.well_top
+            return Stack(column, members, self.up(max(top + self.row_gap, ndiff + r["nwell_ndiff"] + strip)), None)
 
         # Row P stands on its gate line, high enough to keep the well off the NMOS diffusion
         line = self.up(top + self.row_gap + half_pad - self.gate_bar / 2)
-        ndiff = max(p.ty(p.device.diff[3]) for p in self.placed if p.row != "P")
         for p in rows["P"]:
             p.y = line + p.device.gate[1] + self.gate_bar
         low = min(self.well_bottom(p) for p in rows["P"])
@@ -380,10 +429,9 @@ class Placer:
             shift = self.up(ndiff + r["nwell_ndiff"] - low)
             for p in rows["P"]:
                 p.y += shift
-        self.well_low = min(self.well_bottom(p) for p in rows["P"])
+        well_low = min(self.well_bottom(p) for p in rows["P"])
         top = max(p.bar_end + self.bar_offset + half_bar for p in rows["P"])
-        self.vdd_rail = self.up(top + self.row_gap)
-        self.height = self.vdd_rail + rail
+        return Stack(column, members, self.up(top + self.row_gap), well_low)
 
     def well_bottom(self, p):
         d = p.device
@@ -420,6 +468,27 @@ class Placer:
             x = self.on(x + width + r["device_space"])
         self.width = self.on(x - r["device_space"] + self.edge)
 
+    # WELLS
+
+    def wells(self):
+        """N-well boxes: a strip under the vdd tie along the whole cell and one box per column down to its P row."""
+        r = self.rules
+        grow = r["nwell_tap"]
+        top = self.vdd_rail + self.well_top
+        result = [(self.edge - grow, top - self.well_strip, self.width - self.edge + grow, top)]
+        for s in self.stacks:
+            if s.well_low is not None:
+                x0, x1 = self.column_span[s.column]
+                result.append((x0, s.well_low, x1, top))
+
+        # Neighbouring wells join across the column gap at the shallower depth of the two, since a deeper fill
+        # would come nearer the other column's NMOS than the gap does
+        for left, right in zip(self.stacks, self.stacks[1:]):
+            if left.well_low is not None and right.well_low is not None:
+                result.append((self.column_span[left.column][1], max(left.well_low, right.well_low),
+                               self.column_span[right.column][0], top))
+        return result
+
     # BARS
 
     def make_bars(self):
@@ -428,11 +497,16 @@ class Placer:
             end = p.bar_end
             near = self.on(end + p.outward * self.bar_offset)
             g0, g1 = p.span(p.device.gate[1], p.device.gate[1] + self.gate_bar)
-            bars.append(Bar(p.gate, "m1", p.slot[0], p.slot[1], self.on((g0 + g1) / 2), p.row, {p.column}))
-            bars.append(Bar(p.drain, "m2", p.slot[0], p.slot[1], near, p.row, {p.column}))
+            vias = [self.on(p.x + (s[0] + s[2]) / 2) for s in p.device.stripes]
+            gate = [(p.x + p.device.gate[0], p.x + p.device.gate[2])]
+            bars.append(Bar(p.gate, "m1", p.slot[0], p.slot[1], self.on((g0 + g1) / 2), p.row, {p.column},
+                            contacts=gate))
+            bars.append(Bar(p.drain, "m2", p.slot[0], p.slot[1], near, p.row, {p.column},
+                            contacts=[(x - self.strap_end, x + self.strap_end) for x in vias[::2]]))
             if p.row == "M":
                 far = self.on(near + p.outward * self.bar_pitch)
-                bars.append(Bar(p.source, "m2", p.slot[0], p.slot[1], far, p.row, {p.column}))
+                bars.append(Bar(p.source, "m2", p.slot[0], p.slot[1], far, p.row, {p.column},
+                                contacts=[(x - self.strap_end, x + self.strap_end) for x in vias[1::2]]))
 
         # Neighbouring straps of one net at one height become one, unless another strap lies between them
         merged = []
@@ -445,8 +519,9 @@ class Placer:
                         not any(abs(o.y - b.y) < reach and last.x1 <= o.x0 < b.x0 for o in level):
                     last.x1 = max(last.x1, b.x1)
                     last.columns |= b.columns
+                    last.contacts += b.contacts
                 else:
-                    merged.append(Bar(b.net, b.layer, b.x0, b.x1, b.y, b.row, set(b.columns)))
+                    merged.append(Bar(b.net, b.layer, b.x0, b.x1, b.y, b.row, set(b.columns), -1, list(b.contacts)))
         for i, b in enumerate(merged):
             b.group = i
         self.bars = merged
@@ -454,7 +529,7 @@ class Placer:
     # LANES
 
     def plan_lanes(self):
-        """Choose the nets that need a vertical third-metal lane in each column and the span each may use."""
+        """Choose the vertical third-metal lanes of each net in each column and the span each may use."""
         nets = {}
         for b in self.bars:
             if b.net in ("vdd", "vss"):
@@ -469,67 +544,170 @@ class Placer:
                     g = parent[g]
                 return g
 
-            lanes = {}
+            lanes = []
             for c in range(self.columns):
                 here = [b for b in bars if c in b.columns]
-                if len(here) >= 2:
-                    lanes[c] = here
-                    for b in here[1:]:
-                        parent[find(b.group)] = find(here[0].group)
+                for cluster in self.clusters(here, c):
+                    if len(cluster) >= 2:
+                        lanes.append((c, cluster))
+                        for b in cluster[1:]:
+                            parent[find(b.group)] = find(cluster[0].group)
             roots = {find(b.group) for b in bars}
             if len(roots) > 1:
                 for root in roots:
-                    if any(find(b.group) == root for c in lanes for b in lanes[c]):
+                    if any(find(b.group) == root for _, here in lanes for b in here):
                         continue
                     member = min((b for b in bars if find(b.group) == root), key=lambda b: b.x0)
-                    c = min(member.columns)
-                    lanes[c] = [member]
-            for c, here in lanes.items():
+                    lanes.append((min(member.columns), [member]))
+            for index, (c, here) in enumerate(lanes):
                 lo, hi = self.column_span[c]
                 for b in here:
                     lo, hi = max(lo, b.x0), min(hi, b.x1)
-                wanted[(net, c)] = (here, lo + self.lane_margin, hi - self.lane_margin)
+                wanted[(net, c, index)] = (here, lo + self.lane_margin, hi - self.lane_margin)
         self.wanted = wanted
+
+    def clusters(self, bars, c):
+        """Split the straps of one net in a column into the fewest groups whose common span holds a lane.
+
+        The inner node of a stack of two row M devices is a drain strap on one and a source strap on the other, side
+        by side with no common span. Each group gets a lane of its own and a fourth-metal track joins them.
+        """
+        lo, hi = self.column_span[c]
+        spans = sorted(((min(hi, b.x1), max(lo, b.x0), b) for b in bars), key=lambda item: item[:2])
+        groups = []
+        for right, left, b in spans:
+            if groups and max(groups[-1][1], left) + self.lane_margin <= groups[-1][0] - self.lane_margin:
+                groups[-1][1] = max(groups[-1][1], left)
+                groups[-1][2].append(b)
+            else:
+                groups.append([right, left, [b]])
+        return [members for _, _, members in groups]
 
     def assign_lanes(self):
         """Earliest-deadline packing of lanes in each column; returns the columns that ran out of room."""
         self.lanes = {}
         short = set()
         for c in range(self.columns):
-            items = sorted(((hi, lo, net) for (net, col), (_, lo, hi) in self.wanted.items() if col == c))
+            items = sorted((hi, lo, key) for key, (_, lo, hi) in self.wanted.items() if key[1] == c)
             last = -math.inf
-            for hi, lo, net in items:
+            for hi, lo, key in items:
                 x = self.up(max(lo, last + self.lane_pitch))
                 if x > hi + 1e-9:
                     short.add(c)
                     continue
-                self.lanes[(net, c)] = x
+                self.lanes[key] = x
                 last = x
         return short
+
+    def settle_lanes(self):
+        """Slide the packed lanes of each column, in their packed order, toward their favourite spots."""
+        for c in range(self.columns):
+            order = [key for _, key in sorted((x, key) for key, x in self.lanes.items() if key[1] == c)]
+            favourite = {key: self.favourite(key) for key in order}
+            for _ in range(len(order)):
+                for i, key in enumerate(order):
+                    _, lo, hi = self.wanted[key]
+                    if i > 0:
+                        lo = max(lo, self.lanes[order[i - 1]] + self.lane_pitch)
+                    if i + 1 < len(order):
+                        hi = min(hi, self.lanes[order[i + 1]] - self.lane_pitch)
+                    self.lanes[key] = min(max(favourite[key], self.up(lo)), self.down(hi))
+
+    def favourite(self, key):
+        """Spot where a lane adds least strap beyond its contacts, leaning toward the net's other columns."""
+        net, column, _ = key
+        bars, lo, hi = self.wanted[key]
+        spans = [(min(x0 for x0, _ in b.contacts), max(x1 for _, x1 in b.contacts)) for b in bars if b.contacts]
+        others = {k[1] for k in self.wanted if k[0] == net and k[1] != column}
+        lean = 0
+        if others and min(others) > column:
+            lean = -1
+        elif others and max(others) < column:
+            lean = 1
+
+        def cost(x):
+            grow = sum(max(0.0, x0 - x + self.strap_end) + max(0.0, x + self.strap_end - x1) for x0, x1 in spans)
+            return round(grow + lean * x, 6), x
+
+        first, last = self.up(lo), self.down(hi)
+        spots = [self.on(x) for x0, x1 in spans for x in (x0 + self.strap_end, x1 - self.strap_end)]
+        return min([first, last] + [x for x in spots if first <= x <= last], key=cost)
 
     # TRACKS
 
     def assign_tracks(self):
-        nets = {}
-        for (net, c), x in self.lanes.items():
-            nets.setdefault(net, []).append(x)
-        spans = sorted((min(xs), max(xs), net) for net, xs in nets.items() if len(xs) > 1)
-        rows_m = [p for p in self.placed if p.row == "M"] or self.placed
-        centre = sum(p.ty((p.device.diff[1] + p.device.diff[3]) / 2) for p in rows_m) / len(rows_m)
+        """Give each net with more than one lane a fourth-metal track, at the free level that costs least."""
+        reach = {}
+        for key, x in self.lanes.items():
+            ys = [b.y for b in self.wanted[key][0]]
+            reach.setdefault(key[0], []).append((x, min(ys), max(ys)))
+        spans = sorted((min(x for x, _, _ in lanes), max(x for x, _, _ in lanes), net)
+                       for net, lanes in reach.items() if len(lanes) > 1)
         low, high = self.rules["rail"] + self.track_pitch, self.vdd_rail - self.track_pitch
         count = int((high - low) / self.track_pitch)
-        levels = sorted((self.on(low + i * self.track_pitch) for i in range(count + 1)), key=lambda y: abs(y - centre))
+        levels = [self.on(low + i * self.track_pitch) for i in range(count + 1)]
         taken = {}
         self.tracks = {}
         gap = self.track + self.rules["m4_space"]
         for x0, x1, net in spans:
-            for y in levels:
+            lanes = reach[net]
+            middle = sum(y0 + y1 for _, y0, y1 in lanes) / (2 * len(lanes))
+
+            # A track on the next level couples to this one along their overlap, which is charged like added lane
+            def cost(y):
+                stretch = sum(max(0.0, y0 - y, y - y1) for _, y0, y1 in lanes)
+                beside = sum(max(0.0, min(x1, b) - max(x0, a)) for level in (y - self.track_pitch, y + self.track_pitch)
+                             for a, b in taken.get(self.on(level), []))
+                return round(stretch + beside, 4), abs(y - middle)
+
+            for y in sorted(levels, key=cost):
                 if all(x0 > b + gap or x1 < a - gap for a, b in taken.get(y, [])):
                     taken.setdefault(y, []).append((x0, x1))
                     self.tracks[net] = (x0, x1, y)
                     break
             else:
                 raise LayoutError(f"no room for a fourth-metal track of net {net}")
+
+    # STRAP RUNS
+
+    def cut_straps(self):
+        """Cut every strap down to the runs of metal that tie its contacts to its lanes."""
+        lanes = {b.group: [] for b in self.bars}
+        for key, x in self.lanes.items():
+            for b in self.wanted[key][0]:
+                lanes[b.group].append(x)
+        pieces = []
+        for b in self.bars:
+            for x0, x1 in self.strap_runs(b, lanes[b.group]):
+                pieces.append(Bar(b.net, b.layer, max(b.x0, self.on(x0)), min(b.x1, self.on(x1)), b.y, b.row,
+                                  set(b.columns), b.group, b.contacts))
+        self.bars = pieces
+
+    def strap_runs(self, bar, lanes):
+        """Runs that keep every contact joined to a lane; a strap with no lane stays whole across its contacts.
+
+        Between two lanes of one strap the widest gap is left open, since every lane of a net meets its track.
+        """
+        islands = []
+        spans = sorted([(lo, hi, False) for lo, hi in bar.contacts] +
+                       [(x - self.strap_end, x + self.strap_end, True) for x in lanes])
+        for lo, hi, lane in spans:
+            if islands and lo - islands[-1][1] < self.rules[f"{bar.layer}_space"]:
+                islands[-1][1] = max(islands[-1][1], hi)
+                islands[-1][2] = islands[-1][2] or lane
+            else:
+                islands.append([lo, hi, lane])
+
+        anchors = [i for i, island in enumerate(islands) if island[2]]
+        opened = {max(range(left, right), key=lambda i: islands[i + 1][0] - islands[i][1])
+                  for left, right in zip(anchors, anchors[1:])}
+        runs = [islands[0][:2]]
+        for i in range(1, len(islands)):
+            if i - 1 in opened:
+                runs.append(islands[i][:2])
+            else:
+                runs[-1][1] = islands[i][1]
+        return runs
 
     def build(self):
         self.place_rows()
@@ -545,7 +723,9 @@ class Placer:
                 extra[c] += self.lane_pitch
         else:
             raise LayoutError("lanes do not fit in the columns")
+        self.settle_lanes()
         self.assign_tracks()
+        self.cut_straps()
 
 
 # DRAWING
@@ -608,9 +788,10 @@ def draw(placer, layout, kit):
         canvas.box(b.layer, b.x0, b.y - height / 2, b.x1, b.y + height / 2)
 
     # LANES
-    for (net, c), x in placer.lanes.items():
+    for key, x in placer.lanes.items():
+        net = key[0]
         ys = []
-        for bar in placer.wanted[(net, c)][0]:
+        for bar in placer.wanted[key][0]:
             if bar.layer == "m1":
                 canvas.square("via1", x, bar.y, r["via1"])
                 canvas.square("m2", x, bar.y, placer.pad2)
@@ -632,7 +813,7 @@ def draw(placer, layout, kit):
     width = placer.width
     canvas.box("m1", 0, 0, width, rail)
     canvas.box("m1", 0, placer.vdd_rail, width, placer.height)
-    tap = placer.up(r["licon"] + 2 * r["tap_licon"])
+    tap = placer.tap
     inset = placer.edge
     for y, implant in ((rail / 2, "pplus"), (placer.vdd_rail + rail / 2, "nplus")):
         canvas.box("tap", inset, y - tap / 2, width - inset, y + tap / 2)
@@ -646,9 +827,8 @@ def draw(placer, layout, kit):
             cx = start + i * pitch
             canvas.square("licon", cx, y, r["licon"])
             canvas.square("mcon", cx, y, r["mcon"])
-    grow = r["nwell_tap"]
-    canvas.box("nwell", inset - grow, placer.well_low, width - inset + grow,
-               placer.vdd_rail + rail / 2 + tap / 2 + grow)
+    for box in placer.wells():
+        canvas.box("nwell", *box)
 
     # LABELS
     canvas.label("m1", "vss", width / 2, rail / 2)
@@ -667,9 +847,9 @@ def label_spot(placer, net):
     if net in placer.tracks:
         x0, x1, y = placer.tracks[net]
         return ("m4", (x0 + x1) / 2, y)
-    for (name, c), x in sorted(placer.lanes.items(), key=lambda item: -item[0][1]):
-        if name == net:
-            bar = placer.wanted[(name, c)][0][0]
+    for key, x in sorted(placer.lanes.items(), key=lambda item: -item[0][1]):
+        if key[0] == net:
+            bar = placer.wanted[key][0][0]
             return ("m3", x, bar.y)
     for b in placer.bars:
         if b.net == net:

@@ -26,6 +26,8 @@ SMALL_KICK_V = 0.005
 
 # JUDGEMENT OF A RUN
 FULL_SWING_PERIODS = 2
+DIVIDE_RATIO = 2
+RATIO_TOLERANCE = 0.01
 SWING_LOW = 0.1
 SWING_HIGH = 0.9
 DYING_FALL = 0.1
@@ -184,29 +186,46 @@ def amplitude(wave, start, stop):
     return (max(difference) - min(difference)) / 2 if difference else 0.0
 
 
+def ring_rises(wave, start):
+    """Rising crossings of the first stage's differential signal through its mean from start to the end of the run."""
+    difference = [p - n for p, n in zip(wave.first_p, wave.first_n)]
+    level = average(wave.time, difference, start, wave.time[-1])
+    crossings = [_crossing(wave.time, difference, index, level) for index in range(1, len(wave.time))
+                 if difference[index - 1] < level <= difference[index]]
+    return [time for time in crossings if time >= start]
+
+
 # ONE RUN
 
 def measure(run, wave):
     window = run.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS)
+    crossings = ring_rises(wave, window)
     rises, falls = full_swing_edges(wave.time, wave.out, run.vdd)
     rises = [time for time in rises if time >= window]
     periods = len(rises) - 1
-    if periods < FULL_SWING_PERIODS:
+
+    # Counts go before the ratio, since a latched ring has no period at either node and 0 is half of 0.
+    if periods < FULL_SWING_PERIODS or len(crossings) - 1 < DIVIDE_RATIO * FULL_SWING_PERIODS:
         return Result(run, periods=max(periods, 0))
 
-    # A ring started small must have grown since its first period; any other may not fall by more than a tenth.
-    last = amplitude(wave, rises[-2], rises[-1])
+    # ratio at the divider
+    span = rises[-1] - rises[0]
+    ring = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+    if abs(periods / span / (ring / DIVIDE_RATIO) - 1) > RATIO_TOLERANCE:
+        return Result(run, periods=periods)
+
+    # A ring started small must have grown since the run's first output period; any other may not fall by more than a tenth.
+    last = amplitude(wave, crossings[-2], crossings[-1])
     if run.kick < KICK_V:
         dying = last <= amplitude(wave, 0, run.length / (SETTLE_PERIODS + MEASURED_PERIODS))
     else:
-        dying = last < (1 - DYING_FALL) * amplitude(wave, rises[0], rises[1])
+        dying = last < (1 - DYING_FALL) * amplitude(wave, crossings[0], crossings[1])
     if dying:
         return Result(run, periods=periods)
 
-    span = rises[-1] - rises[0]
     high = sum(next(time for time in falls if time > rise) - rise for rise in rises[:-1])
     current = -average(wave.time, wave.supply, rises[0], rises[-1])
-    return Result(run, periods / span, high / span, current, periods)
+    return Result(run, ring / DIVIDE_RATIO, high / span, current, periods)
 
 
 def results(folder, bench):

@@ -117,7 +117,7 @@ STAGE = Cell(
 
 BUFFER = Cell(
     name="vco_buffer",
-    ports=("inp", "inn", "ibias", "out", "vdd", "vss"),
+    ports=("inp", "inn", "ibias", "clk", "vdd", "vss"),
     directions=("in", "in", "in", "out", "inout", "inout"),
     devices=(
         Device("m1", "bias", "n", ("ibias", "ibias", "vss", "vss"), 0, 2),
@@ -130,10 +130,63 @@ BUFFER = Cell(
         Device("m8", "buffer_load", "p", ("sink", "right", "vdd", "vdd"), 3, 0),
         Device("m9", "buffer_mirror", "n", ("sink", "sink", "vss", "vss"), 3, 2),
         Device("m10", "buffer_mirror", "n", ("amp", "sink", "vss", "vss"), 4, 2),
-        Device("m11", "first_n", "n", ("mid", "amp", "vss", "vss"), 5, 2),
+        Device("m11", "first_n", "n", ("mid", "amp", "starve", "vss"), 5, 1),
         Device("m12", "first_p", "p", ("mid", "amp", "vdd", "vdd"), 5, 0),
-        Device("m13", "second_n", "n", ("out", "mid", "vss", "vss"), 6, 2),
-        Device("m14", "second_p", "p", ("out", "mid", "vdd", "vdd"), 6, 0),
+        Device("m15", "buffer_starve", "n", ("starve", "ibias", "vss", "vss"), 5, 2),
+        Device("m13", "clock_n", "n", ("clk", "mid", "vss", "vss"), 6, 2),
+        Device("m14", "clock_p", "p", ("clk", "mid", "vdd", "vdd"), 6, 0),
+    ),
+)
+
+# A positive-edge flip-flop of six NAND gates, with D on its own qb, and an output inverter. Each stack lists its NMOS
+# from the output down to vss in the order of the gate's inputs, then a PMOS for each input. Keep that order: the
+# first input drives the device on the output, which keeps the charge of the inner node off the latch nodes.
+DIVIDER = Cell(
+    name="vco_divider",
+    ports=("clk", "out", "vdd", "vss"),
+    directions=("in", "out", "inout", "inout"),
+    devices=(
+        # x1 = nand(x2, x4)
+        Device("m1", "nand_n", "n", ("x1", "x2", "stack1", "vss"), 0, 1),
+        Device("m2", "nand_n", "n", ("stack1", "x4", "vss", "vss"), 0, 2),
+        Device("m3", "nand_p", "p", ("x1", "x2", "vdd", "vdd"), 0, 0),
+        Device("m4", "nand_p", "p", ("x1", "x4", "vdd", "vdd"), 1, 0),
+
+        # x2 = nand(x1, clk)
+        Device("m5", "nand_n", "n", ("x2", "x1", "stack2", "vss"), 2, 1),
+        Device("m6", "nand_n", "n", ("stack2", "clk", "vss", "vss"), 2, 2),
+        Device("m7", "nand_p", "p", ("x2", "x1", "vdd", "vdd"), 2, 0),
+        Device("m8", "nand_p", "p", ("x2", "clk", "vdd", "vdd"), 3, 0),
+
+        # x3 = nand(x4, x2, clk)
+        Device("m9", "nand_n", "n", ("x3", "x4", "stack3_upper", "vss"), 4, 1),
+        Device("m10", "nand_n", "n", ("stack3_upper", "x2", "stack3_lower", "vss"), 4, 2),
+        Device("m11", "nand_n", "n", ("stack3_lower", "clk", "vss", "vss"), 4, 3),
+        Device("m12", "nand_p", "p", ("x3", "x4", "vdd", "vdd"), 4, 0),
+        Device("m13", "nand_p", "p", ("x3", "x2", "vdd", "vdd"), 5, 0),
+        Device("m14", "nand_p", "p", ("x3", "clk", "vdd", "vdd"), 6, 0),
+
+        # x4 = nand(x3, qb)
+        Device("m15", "nand_n", "n", ("x4", "x3", "stack4", "vss"), 7, 1),
+        Device("m16", "nand_n", "n", ("stack4", "qb", "vss", "vss"), 7, 2),
+        Device("m17", "nand_p", "p", ("x4", "x3", "vdd", "vdd"), 7, 0),
+        Device("m18", "nand_p", "p", ("x4", "qb", "vdd", "vdd"), 8, 0),
+
+        # q = nand(qb, x2)
+        Device("m19", "nand_n", "n", ("q", "qb", "stack5", "vss"), 9, 1),
+        Device("m20", "nand_n", "n", ("stack5", "x2", "vss", "vss"), 9, 2),
+        Device("m21", "nand_p", "p", ("q", "qb", "vdd", "vdd"), 9, 0),
+        Device("m22", "nand_p", "p", ("q", "x2", "vdd", "vdd"), 10, 0),
+
+        # qb = nand(q, x3)
+        Device("m23", "nand_n", "n", ("qb", "q", "stack6", "vss"), 11, 1),
+        Device("m24", "nand_n", "n", ("stack6", "x3", "vss", "vss"), 11, 2),
+        Device("m25", "nand_p", "p", ("qb", "q", "vdd", "vdd"), 11, 0),
+        Device("m26", "nand_p", "p", ("qb", "x3", "vdd", "vdd"), 12, 0),
+
+        # out = not q
+        Device("m27", "out_n", "n", ("out", "q", "vss", "vss"), 13, 1),
+        Device("m28", "out_p", "p", ("out", "q", "vdd", "vdd"), 13, 0),
     ),
 )
 
@@ -148,12 +201,13 @@ VCO = Cell(
         Block("x3", "vco_stage", ("s2p", "s2n", "s3p", "s3n", "vctrl", "vdd", "vss"), 2),
         Block("x4", "vco_stage", ("s3p", "s3n", "s4p", "s4n", "vctrl", "vdd", "vss"), 3),
         Block("x5", "vco_stage", ("s4p", "s4n", "s5p", "s5n", "vctrl", "vdd", "vss"), 4),
-        Block("x6", "vco_buffer", ("s5p", "s5n", "ibias", "out", "vdd", "vss"), 5),
+        Block("x6", "vco_buffer", ("s5p", "s5n", "ibias", "clk", "vdd", "vss"), 5),
+        Block("x7", "vco_divider", ("clk", "out", "vdd", "vss"), 6),
     ),
 )
 
-CELLS = (STAGE, BUFFER, VCO)
-LEAF_CELLS = (STAGE, BUFFER)
+CELLS = (STAGE, BUFFER, DIVIDER, VCO)
+LEAF_CELLS = (STAGE, BUFFER, DIVIDER)
 TOP = VCO
 
 

@@ -165,10 +165,11 @@ def test_plain_netlist_follows_the_topology():
     root = Path(__file__).parents[1]
     sizes = views.load_sizes(root / "designs" / "sky130" / "vco.sizes.toml", views.kit_for("sky130"))
     text = hand.plain_netlist("sky130", sizes)
-    assert text.count(".subckt") == 3
+    assert text.count(".subckt") == len(views.CELLS)
     assert "x1 s5n s5p s1p s1n vctrl vdd vss vco_stage" in text
+    assert "x7 clk out vdd vss vco_divider" in text
     devices = [line for line in text.splitlines() if line.startswith("xm")]
-    assert len(devices) == 5 + 14
+    assert len(devices) == sum(len(cell.devices) for cell in views.LEAF_CELLS) == 5 + 15 + 28
     pair = sizes["pair"]
     assert f"xm1 outn inp tail vss sky130_fd_pr__nfet_01v8 W={pair.w:g} L={pair.l:g} nf={pair.nf} ad=" in text
 
@@ -177,7 +178,7 @@ def test_plain_netlist_junctions_match_the_symbols():
     netlist = Path(__file__).parents[1] / "build" / "sky130" / "vco.spice"
     text = netlist.read_text().replace("\n+ ", " ")
     devices = [line for line in text.splitlines() if line.startswith("xm")]
-    assert len(devices) == 5 + 14
+    assert len(devices) == 5 + 15 + 28
     for line in devices:
         assert hand.kit_data("sky130").junctions in line, line
 

@@ -166,6 +166,29 @@ def test_short_or_partial_swings_read_zero():
     assert tune("tune_count_rule")["f_low_mhz"] == pytest.approx(11.0, abs=1e-3)
 
 
+def test_first_stage_needs_twice_the_periods_of_out():
+    assert tune("tune_ring_count")["f_low_mhz"] == pytest.approx(11.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, name, value", [
+    ("tune_missed_edge", "f_high_mhz", 91.0),
+    ("tune_extra_edge", "f_low_mhz", 11.0),
+    ("tune_ratio_inside", "f_low_mhz", 3.0),
+    ("tune_ratio_inside", "f_high_mhz", 99.0),
+    ("tune_ratio_past", "f_low_mhz", 11.0),
+    ("tune_ratio_past", "f_high_mhz", 91.0),
+])
+def test_out_counts_only_at_half_the_ring(case, name, value):
+    assert tune(case)[name] == pytest.approx(value, abs=1e-3)
+
+
+@pytest.mark.parametrize("case", ["tune_undivided", "tune_latched"])
+def test_ring_without_a_divided_output_is_a_result(case):
+    done = run_post("tune", CASES / case)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == "f_high_mhz = 0\n"
+
+
 @pytest.mark.parametrize("case", ["tune_missing_file", "tune_truncated_file", "tune_garbled_line", "tune_wrong_count"])
 def test_unreadable_tune_output_fails(case):
     done = run_post("tune", CASES / case)
@@ -186,6 +209,16 @@ def test_run_folder_must_be_named():
     ("duty_still", [48.0, 0.0]),
 ])
 def test_duty_at_both_points(case, values):
+    assert duty(case) == pytest.approx(values, abs=1e-3)
+
+
+@pytest.mark.parametrize("case, values", [
+    ("duty_missed_edge", [0.0, 52.0]),
+    ("duty_extra_edge", [48.0, 0.0]),
+    ("duty_latched", [0.0, 52.0]),
+    ("duty_ring_still", [48.0, 0.0]),
+])
+def test_duty_reads_zero_without_a_divided_output(case, values):
     assert duty(case) == pytest.approx(values, abs=1e-3)
 
 
@@ -306,11 +339,12 @@ def printed(text):
 
 
 def ground_devices():
-    """(instance, device) of each NMOS of the ring and buffer with its source on vss, less the ibias diode.
+    """(instance, device) of each NMOS with its source on vss, less the ibias diode.
 
     By Kirchhoff's law their drain currents and ibias add up to all that vdd delivers.
     """
-    cells, found, cell = {"vco_stage": [f"x{stage}" for stage in range(1, 6)], "vco_buffer": ["x6"]}, [], None
+    cells = {"vco_stage": [f"x{stage}" for stage in range(1, 6)], "vco_buffer": ["x6"], "vco_divider": ["x7"]}
+    found, cell = [], None
     for line in NETLIST.read_text().splitlines():
         words = line.split()
         if words[:1] == [".subckt"]:
@@ -320,27 +354,40 @@ def ground_devices():
     return found
 
 
+def spice_options():
+    """The simulator settings that signoff gives every bench of the configuration."""
+    return tomllib.loads((ROOT / "signoff/vco_sky130.toml").read_text())["spice"]["options"]
+
+
+def twenty_megahertz():
+    """Control voltage of the predicted 20 MHz point at tt."""
+    return predictions()["tt"][9][0]
+
+
 @pytest.fixture(scope="module")
 def ring_run(tmp_path_factory):
-    """One transient of the schematic at tt, written as the benches write it, and printed.
+    """One transient of the schematic at tt's 20 MHz point, written as the benches write it, and printed.
 
-    The drain currents spike at each edge, so this run takes eight times the benches' points for their average to
-    come within a percent.
+    A 0.2 pF load on out makes its rise slower than its fall, so that a swapped edge would show in the duty. The drain
+    currents spike at each edge, so this run takes eight times the benches' points for their average to come within a
+    percent.
     """
     folder = tmp_path_factory.mktemp("ring")
-    vdd, vctrl, f_run = 1.8, 1.44, 50e6
+    vdd, vctrl, f_run = 1.8, twenty_megahertz(), 20e6
     length = 12 / f_run
     sinks = [f"@m.xdut.{instance}.{device}.msky130_fd_pr__nfet_01v8[id]" for instance, device in ground_devices()]
     deck = "\n".join([
         "* ring against the post script", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
+        f".options {spice_options()}",
         "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
-        ".ic v(xdut.s1p)=1.3 v(xdut.s1n)=1.1",
+        "cload out 0 0.2p", ".ic v(xdut.s1p)=1.3 v(xdut.s1n)=1.1",
         ".control", "set wr_singlescale", "set wr_vecnames", "set nobreak", "set width=200",
         "save v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl) " + " ".join(sinks),
         f"tran {length / 16000:g} {length:g} 0 {length / 16000:g}",
         "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)",
         "let sinks = " + " + ".join(sinks),
-        "print v(out) sinks", ".endc", ".end", ""])
+        "let first = v(xdut.s1p) - v(xdut.s1n)",
+        "print v(out) first sinks", ".endc", ".end", ""])
     done = ngspice(folder, deck)
     assert done.returncode == 0, done.stdout[-2000:]
     (folder / "ring_runs.txt").write_text(" ".join(post.RUNS_COLUMNS) + f"\n0 1 9 {vdd} {vctrl} {f_run:g} {f_run:g} {length:g} 0.2\n")
@@ -354,16 +401,20 @@ def ring_run(tmp_path_factory):
 
 
 def test_frequency_against_printed_crossings(ring_run):
-    _, result, _, rises, _ = ring_run
+    _, result, table, rises, _ = ring_run
     counted = (len(rises) - 1) / (rises[-1] - rises[0])
     assert result.frequency == pytest.approx(counted, rel=2e-3)
+
+    # The first stage runs at twice the output frequency.
+    first = [time for time in crossings(table["time"], table["first"], 0.0, True) if time >= rises[0]]
+    assert result.frequency == pytest.approx((len(first) - 1) / (first[-1] - first[0]) / 2, rel=5e-3)
 
 
 def test_duty_against_printed_crossings(ring_run):
     _, result, _, rises, falls = ring_run
     high = sum(min(time for time in falls if time > rise) - rise for rise in rises[:-1])
     counted = high / (rises[-1] - rises[0])
-    assert abs(counted - 0.5) > 0.01, "at 50% a swapped edge would go unseen; choose a point with a skewed duty"
+    assert abs(counted - 0.5) > 0.01, "at 50% a swapped edge would go unseen; choose a load with a skewed duty"
     assert result.duty == pytest.approx(counted, abs=2e-3)
 
 
@@ -379,33 +430,56 @@ def test_supply_current_against_device_currents(ring_run):
             middle = sinks[index - 1] + slope * ((left + right) / 2 - times[index - 1])
             area += middle * (right - left)
     drawn = area / (stop - start) + ibias_ua() * 1e-6
-    assert result.supply_current == pytest.approx(drawn, rel=1e-2)
+
+    # The drain currents that ngspice reports for BSIM4 devices leave out each terminal's charge current. With the
+    # divider's many fast nodes the two sums part by about 2.4% here (23.04 against 23.59 uA without the load), where
+    # the ring and buffer alone kept within 1%.
+    assert result.supply_current == pytest.approx(drawn, rel=3e-2)
 
 
-def test_supply_current_against_an_operating_point(tmp_path):
-    """At a mid-range point the tails are current sources, so the running ring draws what the still one's tails and
-    buffer legs carry at its operating point. The inverters are left out, since the still ring holds their inputs
-    at mid-supply; their share in the running ring stays within the tolerance."""
-    vdd, vctrl, f_run = 1.8, 0.75, 12e6
+# Toggles of each switched node in one period of the first stage: the clock and the buffer's inverter output switch
+# every period, and the flip-flop's nodes every other one.
+SWITCHED_NODES = {"xdut.clk": 1.0, "xdut.x6.mid": 1.0, "xdut.x7.x1": 0.5, "xdut.x7.x2": 0.5, "xdut.x7.x3": 0.5,
+                  "xdut.x7.x4": 0.5, "xdut.x7.q": 0.5, "xdut.x7.qb": 0.5, "out": 0.5}
+
+
+def test_supply_current_against_tails_legs_and_switched_nodes(tmp_path):
+    """At the 20 MHz point the supply current is the ring's tail currents, the buffer's bias, tail and mirror legs,
+    and C V f of every switched node. The tails and legs are current sources, so the still ring's operating point
+    gives them; each node's capacitance is read at 1 GHz with a unit current injected into it."""
+    vdd, vctrl, f_run = 1.8, twenty_megahertz(), 20e6
     length = 12 / f_run
-    device = "@m.xdut.{}.msky130_fd_pr__nfet_01v8[id]"
-    legs = [f"x{stage}.xm5" for stage in range(1, 6)] + ["x6.xm1", "x6.xm2", "x6.xm9", "x6.xm10"]
-    deck = "\n".join([
-        "* running ring against its operating point", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
+    nfet = "@m.xdut.{}.msky130_fd_pr__nfet_01v8[id]"
+    pfet = "@m.xdut.{}.msky130_fd_pr__pfet_01v8[id]"
+    tails = [nfet.format(f"x{stage}.xm5") for stage in range(1, 6)]
+    legs = [nfet.format("x6.xm2"), pfet.format("x6.xm7"), pfet.format("x6.xm8")]
+    sources = {node: f"iprobe{index}" for index, node in enumerate(SWITCHED_NODES)}
+    deck = [
+        "* running ring against its tails, legs and switched nodes", models("tt"), ".temp 27", f".param vdd={vdd}",
+        f".include {NETLIST}", f".options {spice_options()}",
         "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
+        *(f"{source} 0 {node} dc 0 ac 0" for node, source in sources.items()),
         ".ic v(xdut.s1p)=1.2 v(xdut.s1n)=1.0",
         ".control", "set wr_singlescale", "set wr_vecnames", "op",
-        "let legs = " + " + ".join(device.format(leg) for leg in legs),
-        "print legs", "destroy all",
-        f"tran {length / 1990:g} {length:g} 0 {length / 1990:g}",
-        "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)",
-        ".endc", ".end", ""])
-    done = ngspice(tmp_path, deck)
+        "let held = " + " + ".join(tails + legs), "print held"]
+    for node, source in sources.items():
+        deck += [f"alter @{source}[acmag]=1", "ac lin 1 1e9 1e9", f"let node = imag(1/v({node}))/(2*pi*1e9)",
+                 f"echo capacitance {node} $&node", f"alter @{source}[acmag]=0", "destroy all"]
+    deck += [f"tran {length / 1990:g} {length:g} 0 {length / 1990:g}",
+             "wrdata ring_0.txt v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)", ".endc", ".end", ""]
+    done = ngspice(tmp_path, "\n".join(deck))
     assert done.returncode == 0, done.stdout[-2000:]
-    held = float(next(line for line in done.stdout.splitlines() if line.startswith("legs =")).split("=")[1])
-    (tmp_path / "ring_runs.txt").write_text(" ".join(post.RUNS_COLUMNS) + f"\n0 1 5 {vdd} {vctrl} {f_run:g} {f_run:g} {length:g} 0.2\n")
+    held = float(next(line for line in done.stdout.splitlines() if line.startswith("held =")).split("=")[1])
+    capacitance = {line.split()[1]: float(line.split()[2]) for line in done.stdout.splitlines() if line.startswith("capacitance ")}
+    assert set(capacitance) == set(SWITCHED_NODES) and all(value > 0 for value in capacitance.values())
+
+    (tmp_path / "ring_runs.txt").write_text(" ".join(post.RUNS_COLUMNS) + f"\n0 1 9 {vdd} {vctrl} {f_run:g} {f_run:g} {length:g} 0.2\n")
     run = post.read_runs(tmp_path, "ring")[0]
     result = post.measure(run, post.read_wave(tmp_path, "ring", run))
     assert result.oscillates
-    # The bias device carries ibias, which the source from vdd feeds, so it counts once.
-    assert result.supply_current == pytest.approx(held, rel=0.1), (result.supply_current, held)
+    switched = sum(capacitance[node] * vdd * 2 * result.frequency * rate for node, rate in SWITCHED_NODES.items())
+
+    # The bias device carries ibias, which the source from vdd feeds, so it counts once. The inverters' crossover
+    # current is left out; it stays within the tolerance.
+    estimate = held + ibias_ua() * 1e-6 + switched
+    assert result.supply_current == pytest.approx(estimate, rel=0.15), (result.supply_current, held, switched)

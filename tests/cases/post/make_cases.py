@@ -12,9 +12,12 @@ FLOOR_HZ = 2e6
 KICK_V, SMALL_KICK_V = 0.2, 0.005
 AMPLITUDE_V = 0.15
 
-# Edges take 4% of a period each, and the first rise comes at 0.3 of a period.
+# Edges at out take 4% of its period each, and its first rise comes at 0.3 of a period, on a rise of the ring.
+# The ring's edges pass their middle at the slope that the nominal amplitude has over 4% of a ring period. A crossing
+# near the middle then keeps its time when the amplitude changes from one period to the next.
 EDGE_SHARE = 0.04
 FIRST_RISE_SHARE = 0.3
+DIVIDE_RATIO = 2
 
 SWEEP_VCTRL = [round(VDD * (0.1 + 0.8 * step / 18), 4) for step in range(19)]
 PREDICTED_VCTRL = [round(0.68 + 0.15 * point / 9, 4) for point in range(10)]
@@ -24,7 +27,11 @@ WAVE_HEADER = "time v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)"
 
 @dataclass(frozen=True)
 class Ring:
-    """One run: what the bench asked for, and what the synthetic ring does."""
+    """One run: what the bench asked for, and what the synthetic ring does.
+
+    frequency is that of out, and the first stage runs at twice it. out_ratio scales out's frequency, with the
+    first stage left where it is, and out_lag delays out's rises by that share of its period.
+    """
 
     kind: int
     point: int
@@ -38,6 +45,11 @@ class Ring:
     start_amplitude: float = AMPLITUDE_V
     first_amplitude: float = AMPLITUDE_V
     last_amplitude: float = AMPLITUDE_V
+    out_ratio: float = 1.0
+    out_lag: float = 0.0
+    missed_rise: bool = False
+    extra_pulse: bool = False
+    latched: bool = False
 
     @property
     def f_run(self):
@@ -51,31 +63,22 @@ class Ring:
 
 # WAVEFORMS
 
-def _corners(ring):
-    """(time, share of the swing, period) of each corner of the trapezoid at out, to past the run's end."""
-    period = 1 / ring.frequency
-    edge = EDGE_SHARE * period
-    corners, index = [(0.0, 0.0, -1)], 0
-    while True:
-        rise = (FIRST_RISE_SHARE + index) * period
-        for time, share, owner in ((rise - edge / 2, 0.0, index - 1), (rise + edge / 2, 1.0, index),
-                                   (rise + ring.duty * period - edge / 2, 1.0, index), (rise + ring.duty * period + edge / 2, 0.0, index)):
-            corners.append((time, share, owner))
-        if rise > ring.length:
-            return corners
-        index += 1
+def _window(ring):
+    return ring.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS)
+
+
+def _ring_rise(ring, index):
+    return (FIRST_RISE_SHARE + index / DIVIDE_RATIO) / ring.frequency
 
 
 def _amplitudes(ring):
-    """Amplitude of each period: the start before the first rise, then a steady change over the measured periods.
+    """Amplitude of each ring period: the start before the first rise, then a steady change over the measured periods.
 
     The change ends a period early, so that the last measured period holds the last amplitude whether or not the
     rise nearest the end of the run is counted.
     """
-    period = 1 / ring.frequency
-    window = ring.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS)
-    measured = [index for index in range(int(ring.length * ring.frequency) + 2)
-                if window <= (FIRST_RISE_SHARE + index) * period <= ring.length]
+    measured = [index for index in range(int(ring.length * ring.frequency * DIVIDE_RATIO) + 2)
+                if _window(ring) <= _ring_rise(ring, index) <= ring.length]
     first, last = measured[0], max(measured[0] + 1, measured[-3] if len(measured) > 2 else measured[-1])
 
     def amplitude(index):
@@ -85,14 +88,66 @@ def _amplitudes(ring):
             return ring.first_amplitude
         if index >= last:
             return ring.last_amplitude
-        return ring.first_amplitude * (ring.last_amplitude / ring.first_amplitude) ** ((index - first) / (last - first))
+        return ring.first_amplitude + (ring.last_amplitude - ring.first_amplitude) * (index - first) / (last - first)
 
     return amplitude
 
 
-def _row(ring, time, share, amplitude):
+def _ring_corners(ring):
+    """(time, s1p - s1n) at each corner of the first stage's signal, to past the run's end."""
+    amplitude = _amplitudes(ring)
+    period = 1 / (DIVIDE_RATIO * ring.frequency)
+    slope = 2 * AMPLITUDE_V / (EDGE_SHARE * period)
+    corners, index = [(0.0, -amplitude(-1))], 0
+    while True:
+        rise = _ring_rise(ring, index)
+        fall = rise + period / 2
+        before, now = amplitude(index - 1), amplitude(index)
+        corners += [(rise - before / slope, -before), (rise + now / slope, now), (fall - now / slope, now), (fall + now / slope, -now)]
+        if rise > ring.length:
+            return corners
+        index += 1
+
+
+def _out_pulses(ring):
+    """(rise, fall) at half swing of each pulse at out, to past the run's end, with a pulse dropped or added mid-window."""
+    period = 1 / (ring.frequency * ring.out_ratio)
+    middle = round(((_window(ring) + ring.length) / 2 - _ring_rise(ring, 0)) / period)
+    pulses, index = [], 0
+    while True:
+        rise = _ring_rise(ring, 0) + (index + ring.out_lag) * period
+        fall = rise + ring.duty * period
+        if not (ring.missed_rise and index == middle):
+            pulses.append((rise, fall))
+        if ring.extra_pulse and index == middle:
+            low = rise + period - fall
+            pulses.append((fall + low / 4, fall + 3 * low / 4))
+        if rise > ring.length:
+            return pulses
+        index += 1
+
+
+def _out_corners(ring):
+    """(time, share of the swing) at each corner of the trapezoid at out."""
+    edge = EDGE_SHARE / (ring.frequency * ring.out_ratio)
+    corners = [(0.0, 0.0)]
+    for rise, fall in _out_pulses(ring):
+        corners += [(rise - edge / 2, 0.0), (rise + edge / 2, 1.0), (fall - edge / 2, 1.0), (fall + edge / 2, 0.0)]
+    return corners
+
+
+def _sampled(corners, times):
+    values, index = [], 1
+    for time in times:
+        while corners[index][0] < time:
+            index += 1
+        (before, low), (after, high) = corners[index - 1], corners[index]
+        values.append(high if time == after else low + (high - low) * (time - before) / (after - before))
+    return values
+
+
+def _row(ring, time, share, difference):
     low, high = ring.swing
-    difference = amplitude * (2 * share - 1)
     current = ring.current + ring.current / 2 * (share - ring.duty)
     return (f"{time:.9g} {VDD * (low + (high - low) * share):.6g} {COMMON_MODE + difference / 2:.6g} "
             f"{COMMON_MODE - difference / 2:.6g} {-current:.6g} {ring.vctrl:.6g}")
@@ -100,17 +155,17 @@ def _row(ring, time, share, amplitude):
 
 def waveform(ring):
     if not ring.frequency:
-        return "\n".join([WAVE_HEADER, _row(ring, 0.0, 0.0, 0.0), _row(ring, ring.length, 0.0, 0.0), ""])
-    amplitude = _amplitudes(ring)
-    corners = _corners(ring)
-    rows = [WAVE_HEADER]
-    for (time, share, owner), (later, next_share, _) in zip(corners, corners[1:]):
-        rows.append(_row(ring, time, share, amplitude(owner)))
-        if later >= ring.length:
-            end = share + (next_share - share) * (ring.length - time) / (later - time)
-            rows.append(_row(ring, ring.length, end, amplitude(owner)))
-            break
-    return "\n".join([*rows, ""])
+        share, difference = (1.0, ring.last_amplitude) if ring.latched else (0.0, 0.0)
+        return "\n".join([WAVE_HEADER, _row(ring, 0.0, share, difference), _row(ring, ring.length, share, difference), ""])
+
+    # Both signals are straight between their corners, so rows at the corners of either carry both exactly. The
+    # corners are moved to the times as they are written, so that no two rows share a time.
+    out = [(float(f"{time:.9g}"), share) for time, share in _out_corners(ring)]
+    first_stage = [(float(f"{time:.9g}"), difference) for time, difference in _ring_corners(ring)]
+    times = sorted({time for time, _ in out + first_stage if time < ring.length} | {ring.length})
+    rows = [_row(ring, time, share, difference)
+            for time, share, difference in zip(times, _sampled(out, times), _sampled(first_stage, times))]
+    return "\n".join([WAVE_HEADER, *rows, ""])
 
 
 def write_case(name, bench, rings, about):
@@ -171,8 +226,8 @@ def bowed(step, bow):
 
 def tune_cases():
     sweep, predicted = nominal_tune()
-    cases = {"tune_nominal": (sweep, predicted, "The nominal ring: f = 3 MHz + 100 MHz/V (vctrl - 0.66 V) from 0.66 V up, "
-                              "supply current 2 uA + 0.8 uA/MHz f, and each prediction 10% above the ring.")}
+    cases = {"tune_nominal": (sweep, predicted, "The nominal ring: out at f = 3 MHz + 100 MHz/V (vctrl - 0.66 V) from 0.66 V up "
+                              "and the first stage at 2 f, supply current 2 uA + 0.8 uA/MHz f, and each prediction 10% above the ring.")}
 
     shifted = [sweep_ring(step, nominal_frequency(vctrl) + 2.01e6 if nominal_frequency(vctrl) else 0.0) for step, vctrl in enumerate(SWEEP_VCTRL)]
     cases["tune_f_low_past"] = (shifted, predicted, "The nominal ring with every sweep point 2.01 MHz faster, so the lowest is 5.01 MHz.")
@@ -220,9 +275,38 @@ def tune_cases():
     cases["tune_count_rule"] = (counted, predicted, "The nominal ring run too short at the sweep point 6 (1.5 measured periods), long enough at "
                                 "the point 7 (3.2), and swinging from 15% to 85% of vdd only at the point 8.")
 
+    short = list(sweep)
+    short[6] = replace(sweep[6], f_pred=sweep[6].frequency / 0.2625, out_lag=0.8)
+    short[7] = replace(sweep[7], f_pred=sweep[7].frequency / 0.4)
+    cases["tune_ring_count"] = (short, predicted, "The nominal ring run short at the sweep points 6 and 7, with two whole periods "
+                                "at out at both. The first stage shows three at the point 6, where out lags it by 0.8 of a period, "
+                                "and six at the point 7.")
+
+    missed = sweep[:18] + [replace(sweep[18], missed_rise=True)]
+    cases["tune_missed_edge"] = (missed, predicted, "The nominal ring with out missing one rise in the middle of the measured window "
+                                 "at the sweep point 18, the fastest.")
+
+    extra = sweep[:6] + [replace(sweep[6], extra_pulse=True)] + sweep[7:]
+    cases["tune_extra_edge"] = (extra, predicted, "The nominal ring with an extra full-swing pulse at out in the middle of the "
+                                "measured window at the sweep point 6, the slowest.")
+
+    for name, low_ratio, high_ratio in (("tune_ratio_inside", 0.995, 1.009), ("tune_ratio_past", 1.012, 0.988)):
+        slipped = sweep[:6] + [replace(sweep[6], out_ratio=low_ratio)] + sweep[7:18] + [replace(sweep[18], out_ratio=high_ratio)]
+        cases[name] = (slipped, predicted, f"The nominal ring with out at {low_ratio:g} times half the first stage's frequency "
+                       f"at the sweep point 6, the slowest, and at {high_ratio:g} times at the point 18, the fastest.")
+
+    undivided = [replace(ring, out_ratio=DIVIDE_RATIO) for ring in sweep]
+    undivided_predicted = [replace(ring, out_ratio=DIVIDE_RATIO) for ring in predicted]
+    cases["tune_undivided"] = (undivided, undivided_predicted, "The nominal ring with out at the first stage's own frequency "
+                               "at every run, as if the divider passed the ring through.")
+
     still = [sweep_ring(step, 0.0) for step in range(19)]
     still_all = [replace(ring, frequency=0.0) for ring in predicted]
     cases["tune_no_oscillation"] = (still, still_all, "No run oscillates.")
+
+    latched = [replace(ring, latched=True) for ring in still]
+    latched_all = [replace(ring, latched=True) for ring in still_all]
+    cases["tune_latched"] = (latched, latched_all, "Every run latched, with s1p 150 mV above s1n and out held at vdd from start to end.")
     return {name: (in_deck_order(sweep, predicted), about) for name, (sweep, predicted, about) in cases.items()}
 
 
@@ -251,11 +335,25 @@ def duty_rings(low_duty, high_duty, high_frequency=20e6):
             Ring(1, 9, PREDICTED_VCTRL[9], 20e6, frequency=high_frequency, duty=high_duty)]
 
 
+def broken_at(index, **changes):
+    rings = duty_rings(0.48, 0.52)
+    rings[index] = replace(rings[index], **changes)
+    return rings
+
+
 def duty_cases():
     return {"duty_nominal": (duty_rings(0.48, 0.52), "Duty 48% at the 5 MHz point and 52% at the 20 MHz point."),
             "duty_low_past": (duty_rings(0.449, 0.50), "Duty 44.9% at the 5 MHz point and 50% at the 20 MHz point."),
             "duty_high_past": (duty_rings(0.50, 0.551), "Duty 50% at the 5 MHz point and 55.1% at the 20 MHz point."),
-            "duty_still": (duty_rings(0.48, 0.52, 0.0), "Duty 48% at the 5 MHz point, and no oscillation at the 20 MHz point.")}
+            "duty_still": (duty_rings(0.48, 0.52, 0.0), "Duty 48% at the 5 MHz point, and no oscillation at the 20 MHz point."),
+            "duty_missed_edge": (broken_at(0, missed_rise=True), "Duty 48% at the 5 MHz point, which misses one rise at out in the "
+                                 "middle of the measured window, and 52% at the 20 MHz point."),
+            "duty_extra_edge": (broken_at(1, extra_pulse=True), "Duty 48% at the 5 MHz point, and 52% at the 20 MHz point, which has "
+                                "an extra full-swing pulse at out in the middle of the measured window."),
+            "duty_latched": (broken_at(0, frequency=0.0, latched=True), "The 5 MHz point latched, with s1p 150 mV above s1n and out "
+                             "held at vdd, and duty 52% at the 20 MHz point."),
+            "duty_ring_still": (broken_at(1, start_amplitude=0.0, first_amplitude=0.0, last_amplitude=0.0),
+                                "Duty 48% at the 5 MHz point, and 52% at out at the 20 MHz point with s1p and s1n held together.")}
 
 
 def broken_duty_cases():

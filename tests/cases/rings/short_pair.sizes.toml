@@ -8,22 +8,22 @@ ibias_ua = 1.0
 [device.pair]
 cell = "vco_stage"
 model = "nfet_01v8"
-w = 6.0
-l = 0.5
-nf = 2
+w = 5.0
+l = 0.3
+nf = 1
 
 [device.load]
 cell = "vco_stage"
 model = "pfet_01v8"
-w = 1.0
-l = 0.2
+w = 3.0
+l = 0.15
 nf = 1
 
 [device.tail]
 cell = "vco_stage"
 model = "nfet_01v8"
 w = 1.0
-l = 2.0
+l = 4.0
 nf = 1
 
 # BUFFER
@@ -31,34 +31,34 @@ nf = 1
 cell = "vco_buffer"
 model = "nfet_01v8"
 w = 2.0
-l = 2.0
+l = 1.0
 nf = 1
 
 [device.buffer_tail]
 cell = "vco_buffer"
 model = "nfet_01v8"
 w = 8.0
-l = 2.0
+l = 1.0
 nf = 4
 
 [device.buffer_pair]
 cell = "vco_buffer"
 model = "nfet_01v8"
-w = 4.0
-l = 1.0
+w = 6.0
+l = 0.5
 nf = 2
 
 [device.buffer_load]
 cell = "vco_buffer"
 model = "pfet_01v8"
-w = 2.0
-l = 0.5
-nf = 1
+w = 8.0
+l = 0.26
+nf = 4
 
 [device.buffer_mirror]
 cell = "vco_buffer"
 model = "nfet_01v8"
-w = 2.0
+w = 1.0
 l = 1.0
 nf = 1
 
@@ -66,25 +66,61 @@ nf = 1
 cell = "vco_buffer"
 model = "nfet_01v8"
 w = 0.42
-l = 0.5
+l = 0.15
 nf = 1
 
 [device.first_p]
 cell = "vco_buffer"
 model = "pfet_01v8"
-w = 0.84
-l = 0.5
+w = 0.42
+l = 0.15
 nf = 1
 
-[device.second_n]
+[device.buffer_starve]
+cell = "vco_buffer"
+model = "nfet_01v8"
+w = 8.0
+l = 1.0
+nf = 4
+
+[device.clock_n]
 cell = "vco_buffer"
 model = "nfet_01v8"
 w = 0.42
 l = 0.15
 nf = 1
 
-[device.second_p]
+[device.clock_p]
 cell = "vco_buffer"
+model = "pfet_01v8"
+w = 0.84
+l = 0.15
+nf = 1
+
+# DIVIDER
+[device.nand_n]
+cell = "vco_divider"
+model = "nfet_01v8"
+w = 0.84
+l = 0.15
+nf = 1
+
+[device.nand_p]
+cell = "vco_divider"
+model = "pfet_01v8"
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.out_n]
+cell = "vco_divider"
+model = "nfet_01v8"
+w = 0.42
+l = 0.15
+nf = 1
+
+[device.out_p]
+cell = "vco_divider"
 model = "pfet_01v8"
 w = 0.84
 l = 0.15

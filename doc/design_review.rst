@@ -1,37 +1,148 @@
-Second review of the plan
-=========================
+Review table
+============
 
-Four cases were raised by reading the plan and the specification. Each held for the plan as written, and each is
-entered here with what we built or listed for it.
+Every finding of the three reviews of the plan, with its severity, what we did about it and the test or run that
+covers it. Severity is high where the finding would let a wrong figure pass or a right design fail, medium where it
+would cost accuracy, budget or a check, and low otherwise. Figures named "the signoff run" are from
+``signoff run signoff/vco_sky130.toml`` on the extracted layout of the tree that carries this table, as listed in
+the SKY130 sizing note, section Results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 8 26 20
+
+   * - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - The reference configurations had no layout and only stretch rows, so they could never pass.
+     - high
+     - Not built in this release. The reference is planned as its own cell with two binding rows.
+     - the rows bias_sky130:* and bias_sg13g2:* in signoff/pending
+   * - R2
+     - Prediction points spread from 10% to 90% of vdd fell where the ring does not run, so the prediction row
+       failed for any sizing.
+     - high
+     - The ten points lie between the predicted 5 and 20 MHz output voltages of each corner
+       (``make prediction``), and a point that does not run counts as 100%.
+     - designs/sky130/vco.prediction.csv; tests/test_post.py (tune_no_oscillation, tune_predict_past); the
+       signoff run reads 3.5% at tt
+   * - R3
+     - The device tables stopped at VSB = 0.4 V, below the pair's source.
+     - medium
+     - Not built in this release.
+     - brief:tool:tables_sky130 and brief:tool:tables_sg13g2 in signoff/pending
+   * - R4
+     - A whole-cell wiring total put every ring node 40 to 60% high.
+     - medium
+     - ``eggtimer.hand wiring`` sums the extracted capacitors of each ring net, with s5p and s5n apart.
+     - tests/test_hand.py; designs/sky130/vco.wiring.toml
+   * - R5
+     - No make target ran the kit's KLayout LVS or our rule scripts on the SG13G2 layout.
+     - medium
+     - Not built in this release; SG13G2 is not drawn yet.
+     - brief:lvs:klayout_sg13g2, brief:rules:lu_b_sg13g2 and brief:rules:wide_metal_sg13g2 in signoff/pending
+   * - R6
+     - With one stage crossed, a post script that treats an empty sweep as bad input crashes, and a crash is no
+       catch; an .ic on an inner net fails under a layout fault.
+     - high
+     - A sweep with no running point prints f_high_mhz = 0 and exits 0. The ring is started on s1p and s1n,
+       labelled in the top cell.
+     - tests/test_post.py (tune_no_oscillation, tune_latched, tune_undivided); tests/test_layout.py (labels). The
+       fault itself is brief:fault:crossed_stage_sky130.
+   * - R7
+     - With the letter's slope a halved tail might keep the range.
+     - medium
+     - Withdrawn by S4: a constraint that exists to catch a fault narrows the design.
+     - miss:half_tail_sky130 in signoff/pending, with the measured figure
+   * - R8
+     - xschem under an empty HOME wrote its netlist into HOME and marked every kit device missing.
+     - high
+     - The views run xschem with the kit's rcfile, ``-o build/sky130``, a HOME of their own, the old netlist
+       deleted and ``set top_is_subckt 1``.
+     - tests/test_views.py; CI runs with an empty HOME (timed run below)
+   * - R9
+     - Duty under mismatch was held at tt only.
+     - high
+     - The binding row duty_mc_corners runs 40 samples at each extreme corner.
+     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 314 of 320, open in signoff/pending
+   * - R10
+     - The budget left out the fault passes, jitter and everything around signoff.
+     - medium
+     - Every transient runs 12 output periods and asks for 1990 points; the timed CI run is recorded below.
+       Since the divider came in, ngspice adds points inside the logic edges (2,000 to 10,000 a run), see the
+       sizing note, section Simulator settings.
+     - the timed run below
+   * - R11
+     - A 3-sigma duty margin does not hold 40 of 40 samples.
+     - medium
+     - The 3.5 sigma toggling rule belongs to the sizer, which is not built yet.
+     - brief:tool:size_vco in signoff/pending; the buffer's offsets are in the sizing note
+   * - S1
+     - A ring with too little gain, started large, still drives the output after 12 periods.
+     - high
+     - The 5 MHz point starts from 5 mV and must grow; any other point may lose at most a tenth of its first-stage
+       amplitude over the counted ring periods.
+     - tests/test_post.py (tune_dying, tune_small_start_held)
+   * - S2
+     - A VCO benched at the nominal ibias can miss its rows with the reference's current at hot or cold.
+     - medium
+     - Not built in this release; ibias sets the buffer's tail and the starving of its first inverter.
+     - brief:tool:size_vco and release2:bias_beside_vco_sky130 in signoff/pending, with the measured sensitivity
+   * - S3
+     - Sweep points inside the span can miss the bow of a curved tuning law.
+     - medium
+     - The fit runs over the interpolated 5 and 20 MHz ends and every point between.
+     - tests/test_post.py (tune_linearity_ends, tune_linearity_past)
+   * - S4
+     - The R7 constraint would drop rings with more range.
+     - medium
+     - The search holds no halved-tail constraint and prefers no narrow tail.
+     - miss:half_tail_sky130 in signoff/pending
+   * - D1
+     - No saturated tail reaches 40 MHz of ring at ss_cold, and the old ring's linearity over the new span was
+       2.9 MHz.
+     - high
+     - The linearity row is held on the extracted ring itself; the tail runs in triode at ss_cold's 20 MHz point
+       (drain at 0.10 V in the hand calculation).
+     - the signoff run: linearity 0.36 MHz at ss_cold and at most 1.06 MHz at any corner
+   * - D2
+     - The divider needs the buffer to toggle every period, and the old buffer's offset reached 0.9 of the
+       ring's amplitude.
+     - high
+     - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
+       study in the sizing note.
+     - the signoff run: duty_mc 80 of 80, duty_mc_corners 314 of 320; the six misses stand open in
+       signoff/pending with the attempts
+   * - D3
+     - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
+     - high
+     - Smaller ring devices, a divider of six NAND gates and a placement that keeps the logic nets short.
+     - the signoff run: idd_20mhz at most 28.3 uA (ff_hot); tests/test_post.py
+       (test_supply_current_against_tails_legs_and_switched_nodes)
+   * - D4
+     - Behind a divider every output edge is full swing, so a missed or extra buffer edge or a dying ring would
+       still read as a frequency.
+     - high
+     - The frequency comes from the first stage; out must run at half of it within 1%, and the ring's amplitude
+       must hold.
+     - tests/test_post.py (tune_missed_edge, tune_extra_edge, tune_ratio_inside, tune_ratio_past, tune_undivided,
+       tune_ring_count)
+   * - D5
+     - With a latched ring both counts are 0, and 0 is half of 0.
+     - high
+     - The counts are checked before any ratio; a duty run without them reads 0%.
+     - tests/test_post.py (duty_latched, duty_ring_still, duty_missed_edge, duty_extra_edge)
+
+Timed run
+---------
 
 .. list-table::
    :header-rows: 1
 
-   * - case
-     - what held
-     - answer
-     - covered by
-   * - 1. A dying ring counted as oscillating
-     - A ring with too little gain, started by .ic at 0.3 V, still drives the buffer after 12 periods, so the 5 MHz
-       point would read as running.
-     - fixed
-     - The tune bench starts each corner's 5 MHz point from 5 mV and requires the first-stage amplitude to grow. A
-       point whose amplitude falls by more than 10% over the measured periods reads 0 Hz (tests/test_post.py,
-       tune_dying and tune_small_start_held).
-   * - 2. A corner-independent bias the reference can't deliver
-     - The benches feed the nominal ibias at every corner, while the reference's current moves with temperature.
-     - not built yet
-     - ibias sets only the buffer in this cell. The rows brief:tool:size_vco and release2:bias_beside_vco_sky130 in
-       signoff/pending carry the rule that the VCO is sized and benched with the reference's own current at each
-       corner, with the measured sensitivity.
-   * - 3. Linearity leaving out the span's ends
-     - Sweep points between 5 and 20 MHz can all miss the ends of a curved tuning law, where the deviation is largest.
-     - fixed
-     - The fit and the largest deviation run over the interpolated 5 and 20 MHz end points and every sweep and
-       prediction point between (tests/test_post.py, end points case).
-   * - 4. The sizer limiting headroom to catch half_tail
-     - A halved-tail constraint in the search would throw out rings with more tuning headroom.
-     - not built yet
-     - brief:tool:size_vco carries the rule that the search holds no halved-tail constraint and no narrower-tail
-       preference. The drawn ring with its tail halved still reaches f_high, so the case stands as
-       miss:half_tail_sky130.
+   * - run
+     - result
+   * - ``taskset -c 0,1 .ci/run`` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores
+     - TIMED_RUN_RESULT

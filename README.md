@@ -1,18 +1,21 @@
 # eggtimer-sizer
 
 eggtimer sizes microwatt ring VCOs and their bias reference on open process kits. The design is the five-stage
-differential ring of the current-controlled differential delay cell (Sugimoto, IEICE letter, 1994, section 4) with a
-differential-to-single-ended buffer, drawn in SKY130 and, in a later release, in SG13G2.
+differential ring of the current-controlled differential delay cell (Sugimoto, IEICE letter, 1994, section 4), a
+low-offset buffer and a static divide-by-two, drawn in SKY130 and, in a later release, in SG13G2.
 
 Each stage has an NMOS input pair, two diode-connected PMOS loads and an NMOS tail whose gate is the control input.
-The fifth stage feeds the first with its outputs crossed. The buffer is a push-pull converter: its PMOS loads are
-mirrored to the output node, one directly and one through an NMOS mirror, and two inverters make the rail-to-rail clock.
+The fifth stage feeds the first with its outputs crossed, and the ring runs at 10 to 40 MHz. The buffer is a push-pull
+converter on the fifth stage: its PMOS loads are mirrored to one node, one directly and one through an NMOS mirror,
+and a starved inverter and a clock inverter make a rail-to-rail clock. A flip-flop of six NAND gates divides that
+clock by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the same kind, not by the buffer's
+offset.
 
 | port | direction | meaning |
 |---|---|---|
 | vctrl | input | control voltage, swept from 10% to 90% of vdd |
-| ibias | input | bias current from the reference, sunk by the cell; sets the buffer's tail |
-| out | output | rail-to-rail clock |
+| ibias | input | bias current from the reference, sunk by the cell; sets the buffer's tail and the starving of its first inverter |
+| out | output | rail-to-rail clock from the divider, at half the ring's frequency |
 | vdd | supply | 1.80 V on SKY130 |
 | vss | supply | ground and substrate |
 
@@ -24,7 +27,7 @@ mirrored to the output node, one directly and one through an NMOS mirror, and tw
 | `make test` | the unit tests, then all of `make` on SKY130, then prints signoff/pending |
 
 `.ci/run` installs what it uses and calls `make test`. The hand calculation behind the committed sizes is rerun with
-`make calibrate`, `make wiring` and `make prediction` (see docs/sizing-sky130.md).
+`make calibrate`, `make wiring` and `make prediction` (see doc/sizing-sky130.md).
 
 ## Tools
 
@@ -47,5 +50,4 @@ The project needs these tools on the path, as the `chip` machines have them:
 | layout/sky130/ | the Magic script that draws each device |
 | signoff/ | configuration, the locked limits files and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, faults/ the planted faults |
-| docs/ | the hand calculation, the datasheet and the review table |
-| doc/ | the cases of the second review of the plan, as that review asked for them |
+| doc/ | the sizing note with the hand calculation and the output-path study, and the review table |

@@ -208,7 +208,7 @@ def measure(run, wave):
     if periods < FULL_SWING_PERIODS or len(crossings) - 1 < DIVIDE_RATIO * FULL_SWING_PERIODS:
         return Result(run, periods=max(periods, 0))
 
-    # ratio at the divider
+    # Divide ratio at out
     span = rises[-1] - rises[0]
     ring = (len(crossings) - 1) / (crossings[-1] - crossings[0])
     if abs(periods / span / (ring / DIVIDE_RATIO) - 1) > RATIO_TOLERANCE:

@@ -368,7 +368,7 @@ def twenty_megahertz():
 def ring_run(tmp_path_factory):
     """One transient of the schematic at tt's 20 MHz point, written as the benches write it, and printed.
 
-    A 0.2 pF load on out makes its rise slower than its fall, so that a swapped edge would show in the duty. The drain
+    A 0.4 pF load on out makes its rise slower than its fall, so that a swapped edge would show in the duty. The drain
     currents spike at each edge, so this run takes eight times the benches' points for their average to come within a
     percent.
     """
@@ -380,7 +380,7 @@ def ring_run(tmp_path_factory):
         "* ring against the post script", models("tt"), ".temp 27", f".param vdd={vdd}", f".include {NETLIST}",
         f".options {spice_options()}",
         "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 {vdd}", f"vctl vctrl 0 {vctrl}", f"iib vdd ibias {ibias_ua()}u",
-        "cload out 0 0.2p", ".ic v(xdut.s1p)=1.3 v(xdut.s1n)=1.1",
+        "cload out 0 0.4p", ".ic v(xdut.s1p)=1.3 v(xdut.s1n)=1.1",
         ".control", "set wr_singlescale", "set wr_vecnames", "set nobreak", "set width=200",
         "save v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl) " + " ".join(sinks),
         f"tran {length / 16000:g} {length:g} 0 {length / 16000:g}",

@@ -1,165 +1,275 @@
-# SKY130 VCO: first sizing
+# SKY130 VCO: sizing
 
-This note gives the hand calculation behind designs/sky130/vco.sizes.toml, which is hand-written, and the results of
-the first signed-off run. The sizer of a later release replaces the calculation and writes the sizes file itself.
+This note gives the design of the SKY130 VCO, the hand calculation behind designs/sky130/vco.sizes.toml (hand-written),
+the study that chose its output path, and the results of the signed-off run. The sizer of a later release replaces the
+calculation and writes the sizes file itself.
 
 ## Design
 
-The ring has five stages of the letter's delay cell (Sugimoto, IEICE letter, 1994, section 4, Fig. 3(a)). The tail's
-gate is vctrl itself. The buffer takes the fifth stage's outputs.
+The ring has five stages of the letter's delay cell (Sugimoto, IEICE letter, 1994, section 4, Fig. 3(a)), with the
+tail's gate on vctrl. It runs at 10 to 40 MHz. A push-pull buffer reads the fifth stage and makes a rail-to-rail clock,
+and a static flip-flop divides that clock by two into out, at 5 to 20 MHz.
 
 | device | cell | model | W (um) | L (um) | nf | role |
 |---|---|---|---|---|---|---|
-| pair | vco_stage | nfet_01v8 | 10 | 0.5 | 2 | input pair, weak inversion |
-| load | vco_stage | pfet_01v8 | 1 | 0.15 | 1 | diode load, R_L = 1/g_m |
-| tail | vco_stage | nfet_01v8 | 1 | 4 | 1 | control current, strong inversion over the 5 to 20 MHz span |
-| bias | vco_buffer | nfet_01v8 | 2 | 2 | 1 | takes ibias (1 uA) |
-| buffer_tail | vco_buffer | nfet_01v8 | 8 | 2 | 4 | 4 uA, four fingers of the bias device |
-| buffer_pair | vco_buffer | nfet_01v8 | 4 | 1 | 2 | input pair on s5p and s5n |
-| buffer_load | vco_buffer | pfet_01v8 | 2 | 0.5 | 1 | two diodes and their two mirror outputs |
-| buffer_mirror | vco_buffer | nfet_01v8 | 2 | 1 | 1 | turns the second mirror output round |
-| first_n | vco_buffer | nfet_01v8 | 0.42 | 0.5 | 1 | first inverter, slow input |
-| first_p | vco_buffer | pfet_01v8 | 0.42 | 0.15 | 1 | first inverter, threshold near mid-supply |
-| second_n, second_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | output inverter |
+| pair | vco_stage | nfet_01v8 | 8 | 0.3 | 2 | input pair, weak inversion |
+| load | vco_stage | pfet_01v8 | 3 | 0.15 | 1 | diode load, R_L = 1/g_m |
+| tail | vco_stage | nfet_01v8 | 1 | 4 | 1 | control current |
+| bias | vco_buffer | nfet_01v8 | 2 | 1 | 1 | takes ibias (1 uA) |
+| buffer_tail | vco_buffer | nfet_01v8 | 8 | 1 | 4 | 4 uA, four fingers of the bias device |
+| buffer_pair | vco_buffer | nfet_01v8 | 6 | 0.5 | 2 | input pair on s5p and s5n |
+| buffer_load | vco_buffer | pfet_01v8 | 8 | 0.26 | 4 | two diodes and their two mirror outputs |
+| buffer_mirror | vco_buffer | nfet_01v8 | 1 | 1 | 1 | turns the second mirror output round onto amp |
+| first_n, first_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | first inverter on amp |
+| buffer_starve | vco_buffer | nfet_01v8 | 8 | 1 | 4 | limits the first inverter's pull-down to 4 uA |
+| clock_n, clock_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | clock inverter, drives clk |
+| nand_n, nand_p | vco_divider | nfet_01v8, pfet_01v8 | 0.84, 0.42 | 0.15 | 1 | six NAND gates of the flip-flop |
+| out_n, out_p | vco_divider | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | output inverter |
 
-The buffer is a push-pull converter. One load diode's current is mirrored straight onto the node amp, and the other's
-is mirrored through the NMOS mirror to pull amp down, so amp crosses mid-supply where the two pair currents are equal.
-A first buffer, a mirror-load amplifier driving an inverter, gave 52 to 72% duty over the corners in schematic
-transients, because the ring's common mode sits 0.35 to 0.9 V below vdd and the amplifier's low level stayed above the
-inverter's threshold at the fast corners. The push-pull converter gave 49.4 to 51.8% in the same runs. Neither run is
-kept; the signed-off figures are in the results below.
+### Output path
 
-The node amp swings rail to rail but slowly, since the converter integrates the pair's current, so the first
-inverter's threshold sets the duty. With a 0.84/0.5 um PMOS that threshold sat at 0.40 to 0.43 vdd, because at 1.60 V
-both devices switch near their thresholds, and the extracted duty reached 54.3% at ss_cold's 20 MHz point. A 0.42/0.15
-um PMOS puts it at 0.44 to 0.52 vdd (scratch DC sweeps of the inverter alone, not kept). That brings the extracted duty
-to 47.3 to 52.3% for 1.3 uA more at ff_hot's 20 MHz point (`signoff sim` duty and tune runs in a copy of the project).
-A first inverter of minimum length on both sides centred it better still, but drew 4.8 uA more there.
+- The buffer's pair currents are mirrored onto the node amp, one directly and one through the NMOS mirror, so amp
+  slews towards the side whose pair current is larger. Its offset only shifts the clock's duty, which the divider does
+  not see. What it must do is reach the first inverter's threshold once in every ring period.
+- The first inverter's pull-down runs through buffer_starve, four fingers of the bias device. This caps the crossover
+  current while amp slews through the threshold; at ff_hot it saved 0.7 uA against two fingers and 1.9 uA against
+  none (schematic runs with the extracted wiring modelled as capacitors, scratch, not kept).
+- The divider is the classic positive-edge flip-flop of six NAND gates with D on qb. It needs a single clock, so no
+  clock skew can make both of its latches transparent at once, and every node is driven at all times. In each NMOS
+  stack the latch's own feedback input is on top and the input that releases the latch at the bottom, which keeps the
+  stack's inner charge off the latch nodes.
+- out rises on every second rising edge of clk, so its high time is one ring period plus the difference between the
+  flip-flop's rise and fall delays. The nominal duty reads 49.53 to 49.95% over the corners (Results).
+
+The ibias port sets the buffer's tail and the starving device. It sets no ring current.
+
+### Placement
+
+Each column of the layout stacks its own rows under the shared vdd rail, so the small logic devices hang short under
+it instead of taking the height of the ring's devices. Against one row height for the whole cell this cut the wiring
+of the twelve logic nets from 105 to 65 fF and of each ring net by about 1.5 fF (`signoff extract`, sum of every
+capacitor on each net). At 20 to 40 MHz and 1.95 V each fF costs 40 to 80 nA, so the placement is worth 2 to 3 uA
+at ff_hot.
 
 ## Hand calculation
 
 We follow the letter's chain with device parameters from ngspice operating points of the schematic netlist
-(`python3 -m eggtimer.hand predict --kit sky130`).
+(`make prediction`, which runs `python3 -m eggtimer.hand predict --kit sky130`).
 
 1. The tail sets I_cont from vctrl (eq. 4). The operating point gives each tail's current.
 2. The load is R_L = 1/g_m of the PMOS diode (eq. 3), with g_m read at the balanced point, I_cont/2 a side.
 3. C_s is the differential capacitance of each ring node, read from a 1 GHz AC analysis at the same point with the
-   node pair driven in antiphase. It holds the next pair's gate, the own pair's drain and the load. The wiring
-   allowance of each ring net is added from the extracted netlist (designs/sky130/vco.wiring.toml, written by
-   `make wiring` from `signoff extract`).
-4. The stage delay is t_d = k C_s / g_m, and f = 1/(2 N t_d) with N = 5, summed over the five stages.
+   node pair driven in antiphase. It holds the next pair's gate, the own pair's drain, the load and, on the fifth
+   stage, the buffer's pair. The wiring allowance of each ring net is added from the extracted netlist
+   (designs/sky130/vco.wiring.toml, written by `make wiring` from `signoff extract`): 6.9 to 7.8 fF on s1 to s4 and
+   13.0 and 14.1 fF on the feedback pair.
+4. The stage delay is t_d = k C_s / g_m, and the ring runs at f = 1/(2 N t_d) with N = 5, summed over the five
+   stages. The output runs at f/2.
 
-The letter's eq. (1) has k = ln 2, for a linear load driven by a step. A square-law diode driven by a step gives a
-crossing at x = 0.684, where tanh(x)(1 + x) = 1, and k = 0.97 in terms of the balanced g_m. In the ring the input is no
-step, and the loads sit near weak inversion, so both values run fast. We fit k on four rings of other sizes in
-tests/cases/rings, never on this design (`make calibrate`, which also writes the step value 0.967 and the letter's
-0.693 beside it): k = 1.32, with single points from 1.20 to 1.56.
+The letter's eq. (1) has k = ln 2, for a linear load driven by a step, and a square-law diode driven by a step gives
+k = 0.97. We fit k on six rings of other sizes in tests/cases/rings, never on this design (`make calibrate`): k = 1.110,
+with single points from 0.987 to 1.248. The rings bracket the drawn ring, with pairs of 5 to 10 um at 0.3 and 0.5 um,
+loads of 2 to 5 um and tails of 4 and 8 um. The first calibration set bracketed the first drawn ring, whose narrow
+loads sat near moderate inversion, and gave k = 1.32. On the present ring, whose wide loads sit in weak inversion, that
+value predicted 20% low at tt.
 
-Device parameters at 1 uA of a diode-connected 1 um device (`python3 -m eggtimer.hand devices --kit sky130`):
+The chain at the predicted 5 and 20 MHz output points (`make prediction`, stage 2; the ring current is the sum of the
+five tails):
 
-| corner | device | L (um) | vth (V) | VGS (V) | gm/ID (1/V) |
-|---|---|---|---|---|---|
-| tt | nfet_01v8 | 0.5 | 0.639 | 0.664 | 18.4 |
-| tt | pfet_01v8 | 0.15 | 0.653 | 0.679 | 13.9 |
-| tt | pfet_01v8 | 0.5 | 0.920 | 1.008 | 12.6 |
-| ss_cold | nfet_01v8 | 0.5 | 0.720 | 0.731 | 20.8 |
-| ss_cold | pfet_01v8 | 0.15 | 0.853 | 0.888 | 17.3 |
-| ss_cold | pfet_01v8 | 0.5 | 1.048 | 1.140 | 14.5 |
-
-The chain at the predicted 20 MHz point (`python3 -m eggtimer.hand predict --kit sky130`, stage 2):
-
-| corner | vctrl (V) | ring current (uA) | g_m (uS) | C_s (fF) | wiring (fF) | least gain | least tail drain (V) |
-|---|---|---|---|---|---|---|---|
-| tt | 0.795 | 8.35 | 11.9 | 28.1 | 9.5 | 1.69 | 0.500 |
-| ss_cold | 0.856 | 6.68 | 12.3 | 30.1 | 9.5 | 1.54 | 0.106 |
-| ss_hot | 0.843 | 10.64 | 11.6 | 28.2 | 9.5 | 1.73 | 0.480 |
-| ff_cold | 0.767 | 6.62 | 11.9 | 28.3 | 9.5 | 1.61 | 0.546 |
-| ff_hot | 0.782 | 10.65 | 11.3 | 26.7 | 9.5 | 1.83 | 0.927 |
+| corner | point | vctrl (V) | ring current (uA) | g_m (uS) | C_s (fF) | wiring (fF) | least gain | least tail drain (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5 MHz | 0.676 | 2.42 | 3.50 | 18.3 | 7.3 | 1.80 | 0.613 |
+| tt | 20 MHz | 0.814 | 9.35 | 14.08 | 19.7 | 7.3 | 1.62 | 0.500 |
+| ss_cold | 5 MHz | 0.721 | 1.96 | 3.70 | 19.3 | 7.3 | 1.65 | 0.189 |
+| ss_cold | 20 MHz | 0.883 | 7.44 | 14.58 | 20.7 | 7.3 | 1.47 | 0.101 |
+| ss_hot | 5 MHz | 0.675 | 2.83 | 3.33 | 18.3 | 7.3 | 1.70 | 0.652 |
+| ss_hot | 20 MHz | 0.864 | 11.86 | 14.00 | 19.8 | 7.3 | 1.60 | 0.497 |
+| ff_cold | 5 MHz | 0.676 | 2.01 | 3.63 | 18.3 | 7.3 | 1.80 | 0.622 |
+| ff_cold | 20 MHz | 0.782 | 7.68 | 14.47 | 19.7 | 7.3 | 1.58 | 0.533 |
+| ff_hot | 5 MHz | 0.629 | 2.99 | 3.29 | 17.6 | 7.3 | 1.86 | 1.097 |
+| ff_hot | 20 MHz | 0.807 | 12.31 | 13.78 | 19.0 | 7.3 | 1.73 | 0.944 |
 
 ## Sizing decisions
 
-- Headroom at ss_cold (1.60 V, -40 C) binds. The diode load, the pair and the tail must fit in vdd, and a 0.5 um load
-  needs 1.14 V there against 0.89 V at 0.15 um. The loads are therefore at 0.15 um, and the tail drain still falls to
-  0.11 V at 20 MHz, so the tail leaves saturation at ss_cold and the curve bends there.
-- The small-signal gain g_m(pair)/g_m(load) is at least 1.54 at every corner's 5 and 20 MHz points, against
-  1/cos(pi/5) = 1.236 for a five-stage ring. The pair is wide for weak inversion and the loads are narrow.
-- The pair was first 10/1 um. Halving its length halves C_s, which brings the ring current at ss_cold's 20 MHz point
-  from 11.3 to 6.7 uA and the chain's linearity there from 2.0 to 0.6 MHz, because the tail keeps more drain voltage.
-  These two figures come from the chain's operating points run on both sizes in a scratch script that is not kept.
-- The buffer takes 4 uA from a 1 uA ibias through four fingers of the bias device. ibias sets no ring current, so the
-  frequency does not depend on it.
+- The ring must reach 40 MHz at ss_cold within 1.44 V of vctrl. The pair was halved in gate area against the first
+  drawn ring (8/0.3 um against 10/0.5 um), which halves its share of C_s at the same W/L, so the ring current at 40 MHz
+  grows by less than the frequency.
+- The loads set the ring's offset, which the buffer sees one for one. At 3/0.15 um it is 9 to 10 mV rms at the fifth
+  stage, against about 16 mV at 1/0.15 um. Wider loads matched better still (6.5 mV at 8/0.15 um), but the ring then
+  stopped at ff_cold from 0.89 V of vctrl up, where the pair leaves weak inversion while the wide loads stay in it and
+  the stage gain falls. At 3/0.15 um the ring runs over the whole sweep at every corner. (Scratch mismatch runs of
+  the schematic ring with 40 samples, not kept.)
+- The fifth stage's swing is only 55 to 70 mV at the cold corners' 40 MHz point, so the buffer's own offset must stay
+  well under that. With its pair of 6/0.5 um and loads of 8/0.26 um it reads 8 to 9 mV rms, and 16 mV of systematic
+  offset at ff_hot, where the mirrors' output conductance tilts the balance (DC sweeps of 40 samples at the ring's
+  common mode, scratch runs, not kept). The loads are short because at ff_hot the ring's common mode sits 0.3 V under
+  vdd, and a longer load would push the pair's drains below its gates.
+- The buffer's tail takes 4 uA. A 5 uA tail held one more ss_cold sample of 40 and cost 1.3 uA at ff_hot, where
+  idd_20mhz has under 2 uA to spare (Duty under mismatch, attempt 2).
+
+## Output-path study
+
+Before the divider was drawn we compared it at schematic level with the one alternative that keeps the ring at 5 to
+20 MHz: a duty-correction loop in which a charge pump on out charges a MOS capacitor whose voltage trims the buffer's
+threshold.
+
+- Candidate (a) is the design above, at schematic level (build/sky130/vco.spice).
+- Candidate (b) is the first drawn ring (commit c3c0ce8) with a loop of 16 devices added to vco_buffer: a trim pair on
+  the buffer's mirror nodes with a 3.5 uA tail from ibias, a reference leg, pump currents mirrored from vctrl, steered
+  switches and a 7/7 um nfet_01v8 as the capacitor. doc/study/duty-loop.patch holds it. It needs 17 to 24 settling
+  periods, so its runs used 100 settling periods in place of 4.
+
+Both ran 40 fixed-seed samples at ss_cold and ff_cold at the predicted 5 and 20 MHz points, and the tune bench at the
+five corners. Candidate (a) ran with `signoff sim signoff/vco_sky130.toml duty --corner ss_cold,ff_cold --samples 40
+--schematic` and `signoff sim signoff/vco_sky130.toml tune --schematic`; candidate (b) with the same commands in a clone
+of c3c0ce8 with the patch applied.
+
+Duty at out, 40 samples (candidate (b) against its own baseline, the first drawn ring at schematic level with the
+same 100 settling periods):
+
+| corner | point | (a) divider | (a) outside 45 to 55% | (b) loop | (b) outside | baseline |
+|---|---|---|---|---|---|---|
+| ss_cold | 5 MHz | 49.91 to 49.96% | 0 of 40 | 46.36 to 51.02% | 0 of 40 | 27.96 to 61.90% |
+| ss_cold | 20 MHz | 49.64 to 49.86% | 0 of 40 | 47.38 to 50.74% | 0 of 40 | 28.21 to 64.33% |
+| ff_cold | 5 MHz | 49.96 to 49.98% | 0 of 40 | 48.70 to 52.81% | 0 of 40 | 27.78 to 60.47% |
+| ff_cold | 20 MHz | 49.83 to 49.91% | 0 of 40 | 49.03 to 52.32% | 0 of 40 | 25.63 to 62.91% |
+
+out toggled in every sample of both candidates. Tune bench at the five corners:
+
+| corner | (a) f_low / f_high (MHz) | (a) idd_20mhz (uA) | (a) linearity (MHz) | (b) f_low / f_high (MHz) | (b) idd_20mhz (uA) | (b) linearity (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 1.48 / 95.1 | 17.51 | 1.05 | 2.11 / 142.9 | 18.67 | 1.63 |
+| ss_cold | 7.43 / 54.1 | 14.79 | not measured | 2.89 / 54.4 | 17.23 | 1.09 |
+| ss_hot | 1.02 / 82.5 | 19.29 | 1.09 | 1.29 / 81.8 | 20.76 | 1.18 |
+| ff_cold | 2.96 / 61.7 | 16.37 | 1.42 | 4.20 / 209.4 | 17.28 | 1.10 |
+| ff_hot | 2.79 / 55.4 | 21.32 | 1.53 | 0.96 / 162.6 | 20.86 | 4.90 |
+
+- The schematic rings run 30 to 50% faster than the prediction, which carries the extracted wiring, so both
+  candidates' duty points ran above their nominal frequencies.
+- Candidate (a) reads f_low of 7.43 MHz at ss_cold on the schematic, and so no linearity there: its 0.66 V point runs
+  the ring at 4.1 MHz, but out shows one extra edge in the measured window and the point reads 0 Hz. A rerun of that
+  point alone, with the same step and start, divided cleanly, and the extracted layout counts it (Results).
+- Candidate (b) adds 16 devices, 222 um2 of gate area and 4.7 to 5.6 uA.
+
+- Candidate (b) holds the duty inside 45 to 55% in every sample, but only after 5 to 17 output periods from the
+  ring's start and 15 to 24 from a supply step. The benches give 4, and a run of 12 periods at most.
+- With the ring stopped at 125 C, leakage keeps the pump running and the loop oscillates by itself at 0.96 to 5 MHz.
+  At ff_hot the tune bench counts those runs, so f_low reads 0.96 MHz and linearity 4.90 MHz.
+
+On the schematic neither candidate meets every binding row. Candidate (a) loses f_low and linearity at ss_cold to the
+one sweep point that read an extra edge, which divides cleanly when rerun and on the extracted layout. Candidate (b)
+loses f_low and linearity at ff_hot to its own oscillation and does not settle within the benches' budget. We drew
+candidate (a). It holds the duty with the larger margin, and at the lower current on the schematic at four of the five
+corners; at ff_hot it draws 0.5 uA more than (b). After extraction it stays under 30 uA at every corner (Results).
+
+## The divider at the ends of the sweep
+
+- Bottom of the sweep. The flip-flop is static, so a slow clock costs it nothing. The lowest counted points run the
+  ring at 1.4 MHz at ss_hot, 2.1 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.71, 1.07 and 1.51 MHz). Below them the
+  ring's gain falls under what five stages need and it stops. With a charge tolerance of 1e-15 C the tt point at
+  0.58 V read extra edges; at 1e-16 C it counts (Simulator settings).
+- Top of the sweep. The ring runs over the whole sweep, up to 250 to 440 MHz at tt and the fast corners, but above 53
+  to 95 MHz of ring the buffer's node amp no longer reaches the first inverter's threshold in every period (at ss_cold
+  the sweep ends at 82 MHz first). out then
+  runs slower than half the ring and the tune bench reads 0 Hz. f_high is therefore the highest point that the buffer
+  follows, 26.3 to 47.4 MHz of output over the corners, against the row's 20 MHz.
+- Initial state. At the operating point that starts every bench, the ring is balanced, clk is low and the output
+  latch q, qb sits at its metastable point (0.79 V on both at tt). The first rising edge of clk sets it, well inside
+  the four settling periods. In silicon it powers up in either state, and both are valid.
+- Leakage at 125 C. Every node of the flip-flop is driven through a conducting device in both clock phases, so
+  nothing is held on a capacitor. The 1.43 MHz point at ss_hot runs with half-periods of 350 ns at 125 C and counts.
+
+## Simulator settings
+
+With ngspice's default charge tolerance of 1e-14 C, which is more than a logic node of the divider holds, the
+simulator stepped across the flip-flop's edges: at the benches' step of 1.2 ns the latches settled in the wrong state
+and out toggled on both clock edges in some periods. signoff/vco_sky130.toml therefore sets trtol=1 and
+chgtol=1e-16 for every simulation. 1e-15 C still failed at ff_cold's 5 MHz point on the schematic, where 23 of 40
+samples read extra edges that 1e-16 C removes. With these settings ngspice adds points inside the logic edges, and a
+transient that asks for 1990 points holds 2,000 to 10,000.
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (699 um2), figure per corner:
+`signoff run signoff/vco_sky130.toml` on the extracted layout (979 um2), figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| f_low (MHz) | at most 5 | 1.53 | 2.15 | 0.90 | 3.15 | 0.86 |
-| f_high (MHz) | at least 20 | 118.1 | 42.7 | 66.6 | 97.2 | 87.2 |
-| idd_20mhz (uA) | at most 30 | 16.13 | 13.31 | 17.97 | 15.50 | 20.64 |
-| linearity (MHz) | at most 2 | 1.00 | 0.48 | 0.81 | 0.98 | 1.06 |
-| duty at 5 / 20 MHz (%) | 45 to 55 | 49.3 / 49.7 | 50.5 / 52.3 | 49.1 / 49.4 | 49.0 / 49.5 | 47.7 / 47.3 |
-| prediction (%) | at most 20 | 14.4 | 12.7 | 13.5 | 17.9 | 20.5 |
+| f_low (MHz) | at most 5 | 1.07 | 1.51 | 0.71 | 2.18 | 2.01 |
+| f_high (MHz) | at least 20 | 34.3 | 41.2 | 47.4 | 26.3 | 31.4 |
+| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.44 | 28.31 |
+| linearity (MHz) | at most 2 | 0.90 | 0.36 | 0.78 | 1.06 | 0.94 |
+| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.71 | 49.89 / 49.53 | 49.89 / 49.56 | 49.95 / 49.79 | 49.94 / 49.77 |
+| prediction (%) | at most 20 | 3.49 | 1.73 | 2.69 | 8.77 | 10.68 |
 
-The prediction row holds at tt only; the other corners are the stretch row prediction_corners, which ff_hot misses by
-0.5%. The extracted ring runs 10 to 20% faster than the chain predicts at every prediction point. The schematic ring
-runs at 28.75 MHz at tt's point predicted for 20 MHz (`signoff sim signoff/vco_sky130.toml tune --corner tt
---schematic`), where the chain without the wiring allowance gives 20 MHz times 37.6/28.1 fF, or 26.8 MHz. So the chain
-is about 7% slow before the wiring is added, and most of the error is in the factor k, whose calibration rings spread
-by 15% either way.
+DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
+are the stretch row prediction_corners, met at every corner. f_high is the highest point that the buffer follows, see
+The divider at the ends of the sweep.
+
+The stretch rows pushing, startup and jitter have no bench yet.
 
 ## Duty under mismatch
 
-The rows duty_mc and duty_mc_corners are out of reach with this cell at 30 uA, and stand open in signoff/pending.
-
-| run | duty values (%) | outside 45 to 55 |
-|---|---|---|
-| tt, 40 samples, both points | 33.4 to 66.4 | 38 of 80 |
-| ss_cold, ss_hot, ff_cold, ff_hot, 40 samples each | 18.4 to 90.6 | 181 of 320 |
-
-A ring's duty error is the sum of every stage's output offset over the slope of its differential waveform, about
-sum(delta_k)/(pi A) for a waveform of differential amplitude A. The loads' threshold mismatch appears at the output
-one for one, and the pair's is multiplied by the gain. A is only 0.25 V peak to peak at tt and 0.2 V at ss_cold
-(first stage, duty runs of the signed-off run). Holding 40 of 40 samples inside 5 points needs a sigma near 1.2%, and
-with the loads at 0.15 um that means gate areas many times the present ones.
-
-Three attempts were run with the first inverter of the time (0.84/0.5 um PMOS). Each ran in a copy of the project with
-the sizes changed, the views and layout rebuilt and extracted, then `signoff sim signoff/vco_sky130.toml tune --corner
-ss_cold` and `signoff sim ... duty --corner tt --samples 40` at the design's prediction points. The figures below are
-the final post script's reading of those runs:
-
-| attempt | change | duty at tt, 40 samples | f_high at ss_cold |
+| run | 5 MHz point | 20 MHz point | outside 45 to 55% |
 |---|---|---|---|
-| 1 | loads 4/0.6 um, 16 times the area | 38.8 to 60.9%, sigma 4.0, 13 of 80 outside | 3.6 MHz |
-| 2 | loads 2.4/0.35 um, pair 20/1 um | 41.2 to 58.2%, sigma 4.2, 23 of 80 outside | 0.75 MHz |
-| 3 | pair 40/2 um, 16 times the area | 0%, no oscillation at the points | 0, no point oscillates |
+| duty_mc, tt, 40 samples | 49.90 to 49.95% | 49.62 to 49.79% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.84 to 49.94% | 49.32 to 49.68%, and 0% in samples 6, 9, 19, 32 and 40 | 5 of 80 |
+| duty_mc_corners, ss_hot | 49.85 to 49.93% | 49.42 to 49.70% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.93 to 49.97% | 49.72 to 49.85%, and 0% in sample 6 | 1 of 80 |
+| duty_mc_corners, ff_hot | 49.93 to 49.96% | 49.71 to 49.84% | 0 of 80 |
 
-Each larger device either raises the load's threshold past the headroom at 1.60 V or multiplies the node
-capacitance, so the range rows fail long before the duty rows are met. A cell with more swing, such as loads with a
-cross-coupled pair beside the diodes, would change the letter's cell and its chain, and is left to a later release.
+Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The six misses are
+samples in which the buffer does not toggle at the cold corners' 20 MHz point: the fifth stage swings only 55 to 70 mV
+there, and with the ring's and the buffer's offsets (9 to 10 mV and 8 to 9 mV rms) the node amp slews through too
+small a part of its range to cross the first inverter's threshold in every period. duty_mc_corners stays open in
+signoff/pending.
+
+Attempts on the extracted layout, each a change of the sizes with the views and layout rebuilt and extracted, then 40
+samples at the predicted 20 MHz points of ss_cold and ff_cold in scratch ngspice runs of build/extracted/vco.spice
+(samples toggling, and the current at ff_hot's 20 MHz point):
+
+| attempt | change | ss_cold | ff_cold | idd at ff_hot |
+|---|---|---|---|---|
+| 1 | buffer loads 8/0.26 um in two fingers, NMOS mirror 2/2 um | 28 of 40 | 33 of 40 | 30.9 uA at 43.7 MHz of ring |
+| 2 | as 1 with a 5 uA tail | 29 of 40 | 38 of 40 | 32.2 uA, over the budget |
+| 3 | as 1 or 4 with a wider tail device, a wider pair, a narrower pair or no starving | 17 to 26 of 40 | 30 to 35 of 40 | 30.8 to 31.8 uA |
+| 4 | loads in four fingers, NMOS mirror 1/1 um (drawn) | 35 of 40 | 39 of 40 | 30.1 uA at 43.7 MHz of ring |
+
+Before these, schematic trials (scratch, not kept) ruled out a current-mode readout of
+the ring's own loads (the short mirror devices' drain-induced barrier lowering let amp swing only 0.3 to 1.3 V at
+ff_hot) and a two-stage amplifier (the Miller capacitance of its first stage loaded s5n until the ring stalled at the
+cold corners). A buffer that holds all 320 samples needs more current at the cold corners than ff_hot's budget leaves,
+or a fifth stage with more swing.
+
+## Bias current and the halved tail
+
+- ibias sets the buffer's tail and the starving device, not the ring. The reference's current rises about a third from
+  27 C to 125 C. With 1.33 times the nominal ibias idd_20mhz reads 31.04 uA at ff_hot, over the row, and 27.17 uA at
+  ss_hot; with 0.78 times at ss_cold and ff_cold every row reads met (`signoff sim signoff/vco_sky130.toml tune duty
+  --samples 0` in copies of the project with ibias_ua changed, extracted). The VCO must therefore be sized with the
+  reference's own current at each corner, which is the sizer's job (brief:tool:size_vco).
+- With the tail width halved, f_high still reads 25.7 to 41.0 MHz over the corners, 25.7 MHz at ff_cold (`signoff
+  sim signoff/vco_sky130.toml tune` in a copy with the tail at 0.5 um, extracted). f_high is set by the highest point
+  that the buffer follows, not by the tail, so spec:f_high can't catch that fault. It stands as miss:half_tail_sky130.
 
 ## Crossings outside CI
 
-The shortest benches were run once at two supply crossings on the extracted layout, with `signoff sim
-signoff/vco_sky130.toml tune --corner C --at vdd=V` and the same for duty with `--samples 0`. The decks find their
-points by supply and temperature, so each crossing ran at the points of the specified corner that shares them, ss_hot's
-for ff at 1.60 V and ff_cold's for ss at 1.95 V, and its prediction figure means nothing.
+The shortest benches ran once at two supply crossings on the extracted layout, with `signoff sim
+signoff/vco_sky130.toml tune duty --corner C --at vdd=V --samples 0`. The decks find their points by supply and
+temperature, so each crossing ran at the points of the specified corner that shares them, ss_hot's for ff at 1.60 V and
+ff_cold's for ss at 1.95 V, and its prediction figure means nothing.
 
 | crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty (%) |
 |---|---|---|---|---|---|
-| ff, 125 C, 1.60 V | 0.73 | 91.4 | 18.5 | 0.92 | 48.0 to 48.1 |
-| ss, -40 C, 1.95 V | 1.17 | 129.6 | 14.7 | 0.81 | 49.4 to 50.3 |
+| ff, 125 C, 1.60 V | 1.41 | 37.5 | 25.45 | 1.15 | 49.58 to 49.87 |
+| ss, -40 C, 1.95 V | 0.81 | 31.6 | 20.53 | 1.23 | 49.83 to 49.97 |
 
 Passives against transistors changes nothing here, since the cell holds no resistor or capacitor device.
 
-## Second review
+## First drawn ring
 
-- A ring whose gain is too low to sustain oscillation is not counted: the tune bench starts the corner's 5 MHz point
-  from 5 mV and requires growth, and any point whose first-stage amplitude falls by more than 10% over the measured
-  periods reads 0 Hz.
-- The linearity fit runs over the interpolated 5 and 20 MHz end points and every sweep and prediction point between.
-- ibias sets only the buffer. With 1.33 times the nominal ibias at ff_hot, idd_20mhz reads 23.0 uA against 20.6, and
-  with 0.78 times at ss_cold f_low reads 2.16 MHz (`signoff sim ... tune` in a copy with ibias_ua changed).
-- With the tail width halved, f_high still reads 32.0 MHz at ss_cold (extracted, tune bench), so the half_tail fault
-  would not be caught by spec:f_high. The design is not narrowed to catch it, and the case stands as a miss row.
+The first drawn ring (commit c3c0ce8) had no divider: the buffer's output was out, and the ring ran at 5 to 20 MHz with
+a pair of 10/0.5 um, loads of 1/0.15 um and 699 um2. It met eight of its ten binding rows, but duty_mc read 33.4 to
+66.4% (38 of 80 outside) and duty_mc_corners 18.4 to 90.6% (181 of 320 outside). Three attempts at larger ring devices
+(loads 4/0.6 um; loads 2.4/0.35 um with a 20/1 um pair; a 40/2 um pair) each lost the range at ss_cold before the duty
+came inside 45 to 55%. The third review of the plan traced most of that error to the buffer, which led to the output
+path above.

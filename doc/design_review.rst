@@ -72,8 +72,9 @@ the SKY130 sizing note, section Results.
      - The budget left out the fault passes, jitter and everything around signoff.
      - medium
      - Every transient runs 12 output periods and asks for 1990 points; the timed CI run is recorded below.
-       Since the divider came in, ngspice adds points inside the logic edges (2,000 to 10,000 a run), see the
-       sizing note, section Simulator settings.
+       Since the divider came in, ngspice adds points inside the logic edges (2,000 to 10,000 a run, see the sizing
+       note, section Simulator settings), and one VCO run takes 27 minutes on 2 cores against the plan's 20. The
+       whole CI run stays within its 60 minutes.
      - the timed run below
    * - R11
      - A 3-sigma duty margin does not hold 40 of 40 samples.
@@ -145,4 +146,5 @@ Timed run
    * - run
      - result
    * - ``taskset -c 0,1 .ci/run`` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores
-     - TIMED_RUN_RESULT
+     - exit 0 after 1742 s, commit 28de811; 161 unit tests passed in 73 s; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners
+       open) taking 1620 s of it, over the plan's 20 minutes for one VCO run

@@ -92,8 +92,8 @@ five tails):
 ## Sizing decisions
 
 - The ring must reach 40 MHz at ss_cold within 1.44 V of vctrl. The pair was halved in gate area against the first
-  drawn ring (8/0.3 um against 10/0.5 um), which halves its share of C_s at the same W/L, so the ring current at 40 MHz
-  grows by less than the frequency.
+  drawn ring (8/0.3 um against 10/0.5 um) at a higher W/L, which halves its share of C_s, so the ring current at
+  40 MHz grows by less than the frequency.
 - The loads set the ring's offset, which the buffer sees one for one. At 3/0.15 um it is 9 to 10 mV rms at the fifth
   stage, against about 16 mV at 1/0.15 um. Wider loads matched better still (6.5 mV at 8/0.15 um), but the ring then
   stopped at ff_cold from 0.89 V of vctrl up, where the pair leaves weak inversion while the wide loads stay in it and
@@ -109,11 +109,10 @@ five tails):
 
 ## Output-path study
 
-Before the divider was drawn we compared it at schematic level with the one alternative that keeps the ring at 5 to
-20 MHz: a duty-correction loop in which a charge pump on out charges a MOS capacitor whose voltage trims the buffer's
-threshold.
+We compared the divider at schematic level with the one alternative that keeps the ring at 5 to 20 MHz: a
+duty-correction loop in which a charge pump on out charges a MOS capacitor whose voltage trims the buffer's threshold.
 
-- Candidate (a) is the design above, at schematic level (build/sky130/vco.spice).
+- Candidate (a) is the design above, at schematic level (build/sky130/vco.spice of the drawn sizes).
 - Candidate (b) is the first drawn ring (commit c3c0ce8) with a loop of 16 devices added to vco_buffer: a trim pair on
   the buffer's mirror nodes with a 3.5 uA tail from ibias, a reference leg, pump currents mirrored from vctrl, steered
   switches and a 7/7 um nfet_01v8 as the capacitor. doc/study/duty-loop.patch holds it. It needs 17 to 24 settling
@@ -129,10 +128,10 @@ same 100 settling periods):
 
 | corner | point | (a) divider | (a) outside 45 to 55% | (b) loop | (b) outside | baseline |
 |---|---|---|---|---|---|---|
-| ss_cold | 5 MHz | 49.91 to 49.96% | 0 of 40 | 46.36 to 51.02% | 0 of 40 | 27.96 to 61.90% |
+| ss_cold | 5 MHz | 49.91 to 49.97% | 0 of 40 | 46.36 to 51.02% | 0 of 40 | 27.96 to 61.90% |
 | ss_cold | 20 MHz | 49.64 to 49.86% | 0 of 40 | 47.38 to 50.74% | 0 of 40 | 28.21 to 64.33% |
 | ff_cold | 5 MHz | 49.96 to 49.98% | 0 of 40 | 48.70 to 52.81% | 0 of 40 | 27.78 to 60.47% |
-| ff_cold | 20 MHz | 49.83 to 49.91% | 0 of 40 | 49.03 to 52.32% | 0 of 40 | 25.63 to 62.91% |
+| ff_cold | 20 MHz | 49.84 to 49.90% | 0 of 40 | 49.03 to 52.32% | 0 of 40 | 25.63 to 62.91% |
 
 out toggled in every sample of both candidates. Tune bench at the five corners:
 
@@ -164,15 +163,15 @@ corners; at ff_hot it draws 0.5 uA more than (b). After extraction it stays unde
 
 ## The divider at the ends of the sweep
 
-- Bottom of the sweep. The flip-flop is static, so a slow clock costs it nothing. The lowest counted points run the
-  ring at 1.4 MHz at ss_hot, 2.1 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.71, 1.07 and 1.51 MHz). Below them the
-  ring's gain falls under what five stages need and it stops. With a charge tolerance of 1e-15 C the tt point at
-  0.58 V read extra edges; at 1e-16 C it counts (Simulator settings).
-- Top of the sweep. The ring runs over the whole sweep, up to 250 to 440 MHz at tt and the fast corners, but above 53
-  to 95 MHz of ring the buffer's node amp no longer reaches the first inverter's threshold in every period (at ss_cold
-  the sweep ends at 82 MHz first). out then
-  runs slower than half the ring and the tune bench reads 0 Hz. f_high is therefore the highest point that the buffer
-  follows, 26.3 to 47.4 MHz of output over the corners, against the row's 20 MHz.
+- Bottom of the sweep. The flip-flop is static, so a slow clock costs it nothing. The lowest counted points run the ring
+  at 1.4 MHz at ss_hot, 2.1 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.71, 1.07 and 1.51 MHz). Below them the ring
+  runs too slowly to give the counted periods in a run timed for 2 MHz, and lower still it stops. With a charge
+  tolerance of 1e-15 C the tt point at 0.58 V read 0 Hz; at 1e-16 C it counts (Simulator settings).
+- Top of the sweep. The ring runs over the whole sweep, up to 250 to 440 MHz at tt and the fast corners, but above 53 to
+  95 MHz of ring the buffer's node amp no longer reaches the first inverter's threshold in every period (at ss_cold the
+  sweep ends at 82 MHz first). out then runs slower than half the ring and the tune bench reads 0 Hz. f_high is
+  therefore the highest point that the buffer follows, 26.3 to 47.4 MHz of output over the corners, against the row's 20
+  MHz.
 - Initial state. At the operating point that starts every bench, the ring is balanced, clk is low and the output
   latch q, qb sits at its metastable point (0.79 V on both at tt). The first rising edge of clk sets it, well inside
   the four settling periods. In silicon it powers up in either state, and both are valid.
@@ -186,7 +185,8 @@ simulator stepped across the flip-flop's edges: at the benches' step of 1.2 ns t
 and out toggled on both clock edges in some periods. signoff/vco_sky130.toml therefore sets trtol=1 and
 chgtol=1e-16 for every simulation. 1e-15 C still failed at ff_cold's 5 MHz point on the schematic, where 23 of 40
 samples read extra edges that 1e-16 C removes. With these settings ngspice adds points inside the logic edges, and a
-transient that asks for 1990 points holds 2,000 to 10,000.
+transient that asks for 1990 points holds 2,000 to 10,000. A signoff run of the VCO therefore takes longer than the
+plan's budget for it (review table, timed run).
 
 ## Results
 

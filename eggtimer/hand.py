@@ -15,12 +15,12 @@ from scipy.optimize import brentq
 from spicelib.simulators.ngspice_simulator import NGspiceSimulator
 
 from eggtimer import views
+from eggtimer.post import DIVIDE_RATIO
 
 STAGES = 5
 PREDICTION_POINTS = 10
 F_LOW_MHZ = 5.0
 F_HIGH_MHZ = 20.0
-DIVIDE = 2
 AC_HZ = 1e9
 SETTLE_PERIODS = 6
 MEASURED_PERIODS = 10
@@ -424,7 +424,7 @@ def predict(kit, root="."):
         vdd = corner["vdd"]
         grid = np.round(np.arange(0.1 * vdd, 0.9 * vdd + 1e-9, 0.005), 4)
         points = operating_points(kit, corner, netlist, grid, ibias_ua(sizes_file), root / "build" / "hand" / corner["name"])
-        values = [frequency(point, crossing, wiring) / DIVIDE for point in points]
+        values = [frequency(point, crossing, wiring) / DIVIDE_RATIO for point in points]
         low = crossing_voltage(grid, values, F_LOW_MHZ * 1e6)
         high = crossing_voltage(grid, values, F_HIGH_MHZ * 1e6)
         for target, vctrl in ((F_LOW_MHZ, low), (F_HIGH_MHZ, high)):

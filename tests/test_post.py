@@ -430,11 +430,7 @@ def test_supply_current_against_device_currents(ring_run):
             middle = sinks[index - 1] + slope * ((left + right) / 2 - times[index - 1])
             area += middle * (right - left)
     drawn = area / (stop - start) + ibias_ua() * 1e-6
-
-    # The drain currents that ngspice reports for BSIM4 devices leave out each terminal's charge current. With the
-    # divider's many fast nodes the two sums part by about 2.4% here (23.04 against 23.59 uA without the load), where
-    # the ring and buffer alone kept within 1%.
-    assert result.supply_current == pytest.approx(drawn, rel=3e-2)
+    assert result.supply_current == pytest.approx(drawn, rel=1e-2)
 
 
 # Toggles of each switched node in one period of the first stage: the clock and the buffer's inverter output switch
@@ -482,4 +478,4 @@ def test_supply_current_against_tails_legs_and_switched_nodes(tmp_path):
     # The bias device carries ibias, which the source from vdd feeds, so it counts once. The inverters' crossover
     # current is left out; it stays within the tolerance.
     estimate = held + ibias_ua() * 1e-6 + switched
-    assert result.supply_current == pytest.approx(estimate, rel=0.15), (result.supply_current, held, switched)
+    assert result.supply_current == pytest.approx(estimate, rel=0.1), (result.supply_current, held, switched)

@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup views layout points cell signoff unit test calibrate wiring prediction
+.PHONY: all setup tables views layout points cell signoff unit test calibrate wiring prediction
 
 all: signoff
 
@@ -14,6 +14,12 @@ $(VENV)/installed: pyproject.toml
 	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -e .
 	touch $@
+
+# DEVICE TABLES
+TABLE_KITS := sky130 sg13g2
+
+tables: setup
+	for kit in $(TABLE_KITS); do $(PYTHON) -m eggtimer tables --kit $$kit || exit 1; done
 
 # VIEWS AND LAYOUT
 views: setup
@@ -45,8 +51,9 @@ prediction: views
 	$(PYTHON) -m eggtimer.hand predict --kit $(KIT)
 
 # TESTS
-# Some unit tests simulate the schematic netlist or read the layout, so both are built first.
-unit: views layout
+# Some unit tests simulate the schematic netlist, read the layout or compare the tables with ngspice, so all three
+# are built first.
+unit: tables views layout
 	$(PYTHON) -m pytest -q
 
 test: unit

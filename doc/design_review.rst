@@ -32,8 +32,10 @@ the SKY130 sizing note, section Results.
    * - R3
      - The device tables stopped at VSB = 0.4 V, below the pair's source.
      - medium
-     - Not built in this release.
-     - brief:tool:tables_sky130 and brief:tool:tables_sg13g2 in signoff/pending
+     - ``eggtimer tables`` sweeps VSB from 0 to the first 0.1 V step at or above vdd/2 at every corner of both kits,
+       and a lookup outside the grid raises.
+     - tests/test_tables.py (grid per supply, a point just past each end of each axis); the tables of both kits
+       are built in CI (doc/device-tables.md)
    * - R4
      - A whole-cell wiring total put every ring node 40 to 60% high.
      - medium

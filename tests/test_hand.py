@@ -104,8 +104,8 @@ def test_read_wiring_averages_the_pair(tmp_path):
     nets = "\n".join(f"{net} = {2.0 if net == 's2p' else 1.0}" for net in hand.ring_nets())
     (folder / "vco.wiring.toml").write_text(f"[net_ff]\n{nets}\n")
     allowance = hand.read_wiring(hand.kit_data("sky130"), tmp_path)
-    assert allowance[1] == pytest.approx(1.5e-15)
-    assert allowance[0] == pytest.approx(1.0e-15)
+    assert allowance[1] == pytest.approx(1.5e-15, rel=1e-9, abs=0)
+    assert allowance[0] == pytest.approx(1.0e-15, rel=1e-9, abs=0)
 
 
 # CALIBRATION
@@ -191,9 +191,9 @@ def test_node_capacitance_against_known_capacitors(tmp_path):
     points = hand.operating_points(kit, tt, CASES / "known_caps.spice", [0.9], 1.0, tmp_path / "run")
     capacitance = points[0]["capacitance"]
     # 1 pF on each side; the 0.25 pF across the first pair sees twice the swing when the pair is driven in antiphase.
-    assert capacitance[0] == pytest.approx(1.5e-12, rel=0.02)
+    assert capacitance[0] == pytest.approx(1.5e-12, rel=0.02, abs=0)
     for value in capacitance[1:]:
-        assert value == pytest.approx(1.0e-12, rel=0.02)
+        assert value == pytest.approx(1.0e-12, rel=0.02, abs=0)
 
 
 def test_rows_with_a_first_word(tmp_path):

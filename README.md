@@ -24,7 +24,9 @@ offset.
 | command | does |
 |---|---|
 | `make` | sets up the Python environment, writes the schematics and the netlist, draws the layout and signs off the VCO on SKY130 |
-| `make test` | the unit tests, then all of `make` on SKY130, then prints signoff/pending |
+| `make test` | the device tables of both kits, the unit tests, then all of `make` on SKY130, then prints signoff/pending |
+| `eggtimer tables --kit KIT` | sweeps the kit's NMOS and PMOS in ngspice at every corner into build/tables/KIT (see doc/device-tables.md) |
+| `eggtimer tables --kit KIT --show` | prints gm/ID, vth and cgg against VGS from a built table and plots them |
 
 `.ci/run` installs what it uses and calls `make test`. The hand calculation behind the committed sizes is rerun with
 `make calibrate`, `make wiring` and `make prediction` (see doc/sizing-sky130.md).
@@ -36,18 +38,19 @@ The project needs these tools on the path, as the `chip` machines have them:
 - `signoff`, the sign-off command. It runs DRC, LVS, extraction, the benches and the planted faults from
   signoff/vco_sky130.toml. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
   failed is listed in signoff/pending with its reason.
-- ngspice 45, xschem 3.4, Magic 8.3, netgen and KLayout, with the kits in $PDK_ROOT (sky130A).
-- Python 3.11 with the packages of pyproject.toml: numpy, scipy, spicelib, jinja2, klayout and pytest. Each is served
+- ngspice 45, xschem 3.4, Magic 8.3, netgen and KLayout, with the kits in $PDK_ROOT (sky130A, and ihp-sg13g2 for its
+  device tables).
+- Python 3.11 with the packages of pyproject.toml: numpy, scipy, spicelib, jinja2, klayout, matplotlib and pytest. Each is served
   under that name by PyPI, so no stand-in package is needed.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| eggtimer/ | views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures), hand (hand calculation) |
+| eggtimer/ | tables (device tables and their lookup), views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures), hand (hand calculation) |
 | designs/sky130/ | sizes, prediction, calibration and wiring allowance, and the generated schematics |
 | benches/ | ngspice decks of the tune and duty benches |
 | layout/sky130/ | the Magic script that draws each device |
 | signoff/ | configuration, the locked limits files and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, faults/ the planted faults |
-| doc/ | the sizing note with the hand calculation and the output-path study, and the review table |
+| doc/ | the note on the device tables, the sizing note with the hand calculation and the output-path study, and the review table |

@@ -150,3 +150,6 @@ Timed run
    * - ``taskset -c 0,1 .ci/run`` on a clean clone, with an empty HOME, on an 8-core machine held to 2 cores
      - exit 0 after 1742 s, commit 28de811; 161 unit tests passed in 73 s; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners
        open) taking 1620 s of it, over the plan's 20 minutes for one VCO run
+   * - the same, after the device tables came in
+     - exit 0 after 1537 s, commit f4b6f38; tables of SKY130 in 47 s and of SG13G2 in 18 s; 313 unit tests passed
+       and one expected failure (miss:tables_cdd_sg13g2) in 72 s; SIGNOFF OPEN with spec 9 of 10 taking 1360 s

@@ -254,8 +254,8 @@ def init_lines(kit):
 
 # READING THE RUN
 
-def read_sweep(path, kit, axes):
-    """Arrays of the model variables of one VDS plot, each shaped (device count, VGS, VSB)."""
+def read_sweep(path, kit, axes, vds):
+    """The model variables of one VDS plot, keyed by instance and variable, each shaped (VGS, VSB)."""
     if not Path(path).is_file():
         raise TableError(f"{path}: ngspice wrote no results")
     try:
@@ -267,7 +267,8 @@ def read_sweep(path, kit, axes):
         key = re.sub(r"^[iv]\((.*)\)$", r"\1", name.lower())
         traces[key] = np.array(raw.get_trace(name).get_wave(), dtype=float)
     shape = (len(axes["vsb"]), len(axes["vgs"]))
-    expected = {"v-sweep": np.tile(axes["vgs"], shape[0]), "b": -np.repeat(axes["vsb"], shape[1])}
+    expected = {"v-sweep": np.tile(axes["vgs"], shape[0]), "b": -np.repeat(axes["vsb"], shape[1]),
+                "d": np.full(shape[0] * shape[1], vds)}
     for key, values in expected.items():
         found = traces.get(key)
         if found is None or found.shape != values.shape or np.max(np.abs(found - values)) > GRID_TOLERANCE:
@@ -401,7 +402,7 @@ def build_corner(kit_name, corner, root="."):
     files = model_files(library, section) + [pdk_root() / path for path in kit.osdi]
     folder = Path(root) / "build" / "runs" / "tables" / kit.name / corner["name"]
     hand.simulate(SimpleNamespace(init=init_lines(kit)), deck(kit, corner, axes), folder)
-    sweeps = [read_sweep(folder / f"vds{index}.raw", kit, axes) for index in range(len(axes["vds"]))]
+    sweeps = [read_sweep(folder / f"vds{index}.raw", kit, axes, vds) for index, vds in enumerate(axes["vds"])]
     arrays = compose(kit, axes, sweeps)
     for index in range(len(axes["vds"])):
         (folder / f"vds{index}.raw").unlink()

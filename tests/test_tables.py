@@ -247,24 +247,32 @@ def test_a_missing_model_file_fails(tmp_path):
 def test_a_sweep_off_the_grid_fails(tmp_path):
     kit = tables.kit_for("sky130")
     with pytest.raises(tables.TableError, match="ngspice wrote no results"):
-        tables.read_sweep(tmp_path / "vds0.raw", kit, tables.grid(kit, 1.8))
+        tables.read_sweep(tmp_path / "vds0.raw", kit, tables.grid(kit, 1.8), 0.05)
     garbled = tmp_path / "garbled.raw"
     garbled.write_text("Title: nothing\nPlotname: DC\n")
     with pytest.raises(tables.TableError):
-        tables.read_sweep(garbled, kit, tables.grid(kit, 1.8))
+        tables.read_sweep(garbled, kit, tables.grid(kit, 1.8), 0.05)
 
 
-@pytest.mark.parametrize("step, message", [
-    (0.02, "sweep of v-sweep does not match the grid"),
-    (0.01, "no trace @m.xn00.msky130_fd_pr__nfet_01v8"),
+@pytest.mark.parametrize("step, drain, message", [
+    (0.02, 0.05, "sweep of v-sweep does not match the grid"),
+    (0.01, 0.30, "sweep of d does not match the grid"),
+    (0.01, 0.05, "no trace @m.xn00.msky130_fd_pr__nfet_01v8"),
 ])
-def test_a_sweep_that_is_not_the_table_fails(tmp_path, step, message):
-    deck = ["* sweep without devices", "vg g 0 0", "vd d 0 0.05", "vb b 0 0", "rg g 0 1k", "rb b 0 1k", ".control",
-            "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -0.9 -0.1", "write vds0.raw", "quit", ".endc", ".end"]
+def test_a_sweep_that_is_not_the_table_fails(tmp_path, step, drain, message):
+    deck = ["* sweep without devices", "vg g 0 0", f"vd d 0 {drain}", "vb b 0 0", "rg g 0 1k", "rb b 0 1k",
+            "rd d 0 1k", ".control", "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -0.9 -0.1", "write vds0.raw",
+            "quit", ".endc", ".end"]
     folder = hand.simulate(SimpleNamespace(init=()), "\n".join(deck) + "\n", tmp_path / "run")
     kit = tables.kit_for("sky130")
     with pytest.raises(tables.TableError, match=message):
-        tables.read_sweep(folder / "vds0.raw", kit, tables.grid(kit, 1.8))
+        tables.read_sweep(folder / "vds0.raw", kit, tables.grid(kit, 1.8), 0.05)
+
+
+def test_tables_without_pdk_root_fail(monkeypatch, capsys):
+    monkeypatch.setenv("PDK_ROOT", "")
+    assert tables.main(["--kit", "sg13g2", "--corner", "tt", "--root", str(ROOT)]) == 1
+    assert "PDK_ROOT is not set" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("values", [[0.3, 0.9, 0.6], [0.6, 0.9, 0.3]])
@@ -332,7 +340,8 @@ VTH_CURRENT = 100e-9
 
 def second_run(kit, corner, point, folder):
     """Drain current, its derivatives, constant-current threshold, gate charge and terminal capacitances of one
-    NMOS and one PMOS, from a run that shares no code with the table sweep."""
+    NMOS and one PMOS, from terminal currents of a run of their own; only the instance parameters are shared with the
+    table sweep."""
     root = tables.pdk_root()
     section = kit.section.format(process=corner["process"])
     vgs, vds, vsb, width, length = point["vgs"], point["vds"], point["vsb"], point["w"], point["l"]

@@ -61,6 +61,9 @@ The capacitances are those that an AC analysis sees at a terminal with the other
   resistances from the drops between outer and inner nodes, makes the six-node network of the device and its two
   resistors, and removes the inner nodes exactly. Before this step was added, a build of this change's working tree
   put gm, gds and gmb 6.3% above and cdb 7.1% below the second run at the shortest point below.
+- The ring netlists that eggtimer.hand writes for its calibration carry ad, as, pd and ps but not nrd and nrs, so
+  their diffusion resistance is the model's default rather than the symbol's. The chain on the tables replaces that
+  calculation.
 - The header holds the kit, the corner, the library section, every model file that the section reads with its
   SHA-256, the device names, the grid, the units and the finger width.
 
@@ -126,8 +129,9 @@ was not found.
 
 | kit | corners | wall time on 2 cores | run |
 |---|---|---|---|
-| sky130 | 5 | 57 s | `taskset -c 0,1 eggtimer tables --kit sky130` on the working tree of this change |
-| sg13g2 | 5 | 19 s | `taskset -c 0,1 eggtimer tables --kit sg13g2` on the working tree of this change |
+| sky130 | 5 | 47 s | `taskset -c 0,1 .ci/run` on a clean clone of f4b6f38, as printed by `make tables` |
+| sg13g2 | 5 | 18 s | the same run |
 
-The plan's budget is 3 minutes a kit on 2 cores. Each SKY130 run spends about half its time on the reduction of the
-diffusion resistors. The tables take 30 to 45 MB a corner on SKY130 and 15 to 22 MB on SG13G2.
+The plan's budget is 3 minutes a kit on 2 cores. The reduction of the diffusion resistors raised one SKY130 corner
+from 13 to 23 s (`eggtimer tables --kit sky130 --corner tt` alone, before and after it was added). A table takes
+29 to 44 MB on SKY130 and 15 to 22 MB on SG13G2.

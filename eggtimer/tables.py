@@ -30,6 +30,9 @@ VSB_STEP = 0.1
 VDS_FIRST = 0.05
 VDS_POINTS = 8
 GRID_TOLERANCE = 1e-6
+CHARGE_VARIABLES = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cgso", "cgdo",
+                    "cgbo", "capbd", "capbs")
+INNER_VARIABLES = ("vgs", "vds", "gm", "gds", "gmbs") + CHARGE_VARIABLES
 
 
 class TableError(Exception):
@@ -80,8 +83,7 @@ KITS = {
             "id": (("+", "id"),),
             "vth": (("+", "vth"),),
         },
-        internal=("vgs", "vds", "gm", "gds", "gmbs", "cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg",
-                  "csd", "css", "csb", "cgso", "cgdo", "cgbo", "capbd", "capbs"),
+        internal=INNER_VARIABLES,
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -293,10 +295,6 @@ def model_variables(kit):
     return sorted({term for terms in kit.quantities.values() for _, term in terms} | set(kit.internal))
 
 
-CHARGE_VARIABLES = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cgso", "cgdo",
-                    "cgbo", "capbd", "capbs")
-
-
 def resistances(sweep, name, vgs, vds):
     """Source and drain diffusion resistances of one BSIM4 device, from the drops between its outer and inner nodes
     at the points of most current, where the drops stand well above ngspice's voltage tolerance."""
@@ -315,7 +313,7 @@ def through_diffusion(inner, sweep, name, vgs, vds):
     A and B taken exactly at s = 0.
     """
     source, drain = resistances(sweep, name, vgs, vds)
-    value = {variable: sweep[name, variable] for variable in ("gm", "gds", "gmbs") + CHARGE_VARIABLES}
+    value = {variable: sweep[name, variable] for variable in INNER_VARIABLES}
     gm, gds, gmb = value["gm"], value["gds"], value["gmbs"]
     zero = np.zeros_like(gm)
 
@@ -455,9 +453,7 @@ def build(kit_name, corner_names=None, root=".", jobs=None):
         for future in as_completed(futures):
             try:
                 path, seconds = future.result()
-            except TableError as error:
-                raise TableError(f"corner {futures[future]}: {error}") from None
-            except hand.HandError as error:
+            except (TableError, hand.HandError) as error:
                 raise TableError(f"corner {futures[future]}: {error}") from None
             written.append(path)
             print(progress(len(written), len(chosen), f"{kit.name} {futures[future]} in {seconds:.0f} s"),

@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables views layout points cell signoff unit test calibrate wiring prediction
+.PHONY: all setup tables views layout points cell signoff unit test wiring prediction confirm
 
 all: signoff
 
@@ -39,16 +39,16 @@ signoff: cell
 	status=0; signoff run signoff/vco_$(KIT).toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# HAND CALCULATION
-calibrate: setup
-	$(PYTHON) -m eggtimer.hand calibrate --kit $(KIT)
-
+# PREDICTION
 wiring: views layout
 	signoff extract signoff/vco_$(KIT).toml vco
-	$(PYTHON) -m eggtimer.hand wiring --kit $(KIT)
+	$(PYTHON) -m eggtimer wiring --kit $(KIT)
 
-prediction: views
-	$(PYTHON) -m eggtimer.hand predict --kit $(KIT)
+prediction: tables
+	$(PYTHON) -m eggtimer predict --kit $(KIT)
+
+confirm: views
+	$(PYTHON) -m eggtimer confirm --kit $(KIT)
 
 # TESTS
 # Some unit tests simulate the schematic netlist, read the layout or compare the tables with ngspice, so all three

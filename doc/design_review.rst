@@ -25,22 +25,23 @@ the SKY130 sizing note, section Results.
      - Prediction points spread from 10% to 90% of vdd fell where the ring does not run, so the prediction row
        failed for any sizing.
      - high
-     - The ten points lie between the predicted 5 and 20 MHz output voltages of each corner
-       (``make prediction``), and a point that does not run counts as 100%.
-     - designs/sky130/vco.prediction.csv; tests/test_post.py (tune_no_oscillation, tune_predict_past); the
-       signoff run reads 3.5% at tt
+     - The ten points lie between the 5 and 20 MHz output voltages that the sizing chain's large-signal level
+       predicts at each corner (``eggtimer predict``), and a point that does not run counts as 100%.
+     - designs/sky130/vco.prediction.csv; tests/test_post.py (tune_no_oscillation, tune_predict_past);
+       tests/test_chain.py (committed prediction); the signoff run reads 6.8% at tt
    * - R3
      - The device tables stopped at VSB = 0.4 V, below the pair's source.
      - medium
-     - ``eggtimer tables`` sweeps VSB from 0 to the first 0.1 V step at or above vdd/2 at every corner of both kits,
-       and a lookup outside the grid raises.
-     - tests/test_tables.py (grid per supply, a point just past each end of each axis); the tables of both kits
-       are built in CI (doc/device-tables.md)
+     - ``eggtimer tables`` sweeps VSB from 0 to the first 0.1 V step at or above 3/4 of vdd at every corner of both
+       kits, since the pair's source reaches 1.12 V at ff_hot's 5 MHz point, and a lookup outside the grid raises.
+     - tests/test_tables.py (grid per supply, a point just past each end of each axis); tests/test_chain.py (a
+       point that leaves the table is marked); the tables of both kits are built in CI (doc/device-tables.md)
    * - R4
      - A whole-cell wiring total put every ring node 40 to 60% high.
      - medium
-     - ``eggtimer.hand wiring`` sums the extracted capacitors of each ring net, with s5p and s5n apart.
-     - tests/test_hand.py; designs/sky130/vco.wiring.toml
+     - ``eggtimer wiring`` sums the extracted capacitors of each ring net, with s5p and s5n apart, and stores the
+       command and the layout's SHA-256 with them.
+     - tests/test_chain.py (wiring cases); designs/sky130/vco.wiring.toml
    * - R5
      - No make target ran the kit's KLayout LVS or our rule scripts on the SG13G2 layout.
      - medium
@@ -69,7 +70,7 @@ the SKY130 sizing note, section Results.
      - Duty under mismatch was held at tt only.
      - high
      - The binding row duty_mc_corners runs 40 samples at each extreme corner.
-     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 314 of 320, open in signoff/pending
+     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 319 of 320, open in signoff/pending
    * - R10
      - The budget left out the fault passes, jitter and everything around signoff.
      - medium
@@ -108,17 +109,20 @@ the SKY130 sizing note, section Results.
      - No saturated tail reaches 40 MHz of ring at ss_cold, and the old ring's linearity over the new span was
        2.9 MHz.
      - high
-     - The linearity row is held on the extracted ring itself; the tail runs in triode at ss_cold's 20 MHz point
-       (drain at 0.10 V in the hand calculation).
-     - the signoff run: linearity 0.36 MHz at ss_cold and at most 1.06 MHz at any corner
+     - The chain's operating point and large-signal level read the tail at its own drain voltage, triode
+       included; the tail's drain falls to 0.107 V at ss_cold's 20 MHz point (``eggtimer predict``). The grid
+       search that holds the linearity row with the chain is not built yet (brief:tool:size_vco).
+     - tests/test_chain.py (operating point against ngspice); the
+       signoff run: linearity 0.45 MHz at ss_cold and at most 1.03 MHz at any corner, prediction at ss_cold 6.6%
    * - D2
      - The divider needs the buffer to toggle every period, and the old buffer's offset reached 0.9 of the
        ring's amplitude.
      - high
      - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
        study in the sizing note.
-     - the signoff run: duty_mc 80 of 80, duty_mc_corners 314 of 320; the six misses stand open in
-       signoff/pending with the attempts
+     - the signoff run: duty_mc 80 of 80, duty_mc_corners 319 of 320; the miss stands open in signoff/pending
+       with the attempts, and five of the six earlier misses toggle only because the chain's 20 MHz points run
+       the extracted ring at 18.6 to 18.9 MHz
    * - D3
      - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
      - high

@@ -1,8 +1,8 @@
 import sys
 
-from eggtimer import tables
+from eggtimer import chain, confirm, tables
 
-COMMANDS = {"tables": tables.main}
+COMMANDS = {"tables": tables.main, "predict": chain.main, "confirm": confirm.main, "wiring": chain.wiring_main}
 
 
 def main(argv=None):

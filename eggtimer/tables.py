@@ -11,25 +11,40 @@ import zipfile
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 from spicelib import RawRead
 
-from eggtimer import hand
+from eggtimer import spice
 
-FORMAT = 1
+FORMAT = 2
 DEVICES = ("nmos", "pmos")
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cdb")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb")
 AXES = ("l", "w", "vgs", "vds", "vsb")
-UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "cgg": "F", "cgs": "F", "cgd": "F", "cdd": "F",
-         "cdb": "F", "l": "um", "w": "um", "vgs": "V", "vds": "V", "vsb": "V"}
+UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "cgg": "F", "cgs": "F", "cgd": "F", "cdg": "F",
+         "cdd": "F", "cdb": "F", "l": "um", "w": "um", "vgs": "V", "vds": "V", "vsb": "V"}
 VGS_STEP = 0.01
 VSB_STEP = 0.1
 VDS_FIRST = 0.05
+VSB_REACH = 0.75
 VDS_POINTS = 8
 GRID_TOLERANCE = 1e-6
+
+# Between two lengths of the grid, currents and conductances are interpolated linearly in 1/L and capacitances
+# linearly in L, since they scale so with the length of a long device. Linear in log L put a current 9% high
+# halfway between 3 and 8 um.
+def inverse_length(length):
+    return -1.0 / np.asarray(length, dtype=float)
+
+
+def plain_length(length):
+    return np.asarray(length, dtype=float)
+
+
+LENGTH_SCALES = {"id": inverse_length, "gm": inverse_length, "gds": inverse_length, "gmb": inverse_length,
+                 "cgg": plain_length, "cgs": plain_length, "cgd": plain_length, "cdg": plain_length, "cdd": plain_length,
+                 "cdb": plain_length, "vth": np.log}
 CHARGE_VARIABLES = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cgso", "cgdo",
                     "cgbo", "capbd", "capbs")
 INNER_VARIABLES = ("vgs", "vds", "gm", "gds", "gmbs") + CHARGE_VARIABLES
@@ -106,6 +121,7 @@ KITS = {
             "cgg": (("+", "cgg"), ("+", "cgsol"), ("+", "cgdol")),
             "cgs": (("+", "cgs"), ("+", "cgsol")),
             "cgd": (("+", "cgd"), ("+", "cgdol")),
+            "cdg": (("+", "cdg"), ("+", "cgdol")),
             "cdd": (("+", "cdd"), ("+", "cgdol"), ("+", "cjd")),
             "cdb": (("+", "cdb"), ("+", "cjd")),
         },
@@ -149,13 +165,15 @@ def corners(kit, root="."):
 # GRID
 
 def grid(kit, vdd):
+    """VDS steps grow geometrically, so that a tail in triode near 0.1 V sits between close points. VSB reaches
+    three quarters of vdd, where the pair's common source sits at the fast and hot corner's lowest currents."""
     vgs_count = round(vdd / VGS_STEP) + 1
-    vsb_count = math.ceil(vdd / 2 / VSB_STEP - 1e-9) + 1
+    vsb_count = math.ceil(VSB_REACH * vdd / VSB_STEP - 1e-9) + 1
     return {
         "l": list(kit.lengths),
         "w": list(kit.widths),
         "vgs": [round(index * VGS_STEP, 6) for index in range(vgs_count)],
-        "vds": [round(value, 6) for value in np.linspace(VDS_FIRST, vdd, VDS_POINTS)],
+        "vds": [round(value, 3) for value in np.geomspace(VDS_FIRST, vdd, VDS_POINTS)],
         "vsb": [round(index * VSB_STEP, 6) for index in range(vsb_count)],
     }
 
@@ -361,6 +379,7 @@ def through_diffusion(inner, sweep, name, vgs, vds):
         "cgg": terminal_c[..., 0, 0],
         "cgs": -terminal_c[..., 0, 2],
         "cgd": -terminal_c[..., 0, 1],
+        "cdg": -terminal_c[..., 1, 0],
         "cdd": terminal_c[..., 1, 1],
         "cdb": -terminal_c[..., 1, 3],
     })
@@ -399,7 +418,7 @@ def build_corner(kit_name, corner, root="."):
     library = pdk_root() / kit.library
     files = model_files(library, section) + [pdk_root() / path for path in kit.osdi]
     folder = Path(root) / "build" / "runs" / "tables" / kit.name / corner["name"]
-    hand.simulate(SimpleNamespace(init=init_lines(kit)), deck(kit, corner, axes), folder)
+    spice.simulate(init_lines(kit), deck(kit, corner, axes), folder)
     sweeps = [read_sweep(folder / f"vds{index}.raw", kit, axes, vds) for index, vds in enumerate(axes["vds"])]
     arrays = compose(kit, axes, sweeps)
     for index in range(len(axes["vds"])):
@@ -453,7 +472,7 @@ def build(kit_name, corner_names=None, root=".", jobs=None):
         for future in as_completed(futures):
             try:
                 path, seconds = future.result()
-            except (TableError, hand.HandError) as error:
+            except (TableError, spice.SpiceError) as error:
                 raise TableError(f"corner {futures[future]}: {error}") from None
             written.append(path)
             print(progress(len(written), len(chosen), f"{kit.name} {futures[future]} in {seconds:.0f} s"),
@@ -529,11 +548,11 @@ class Table:
                                  f"({low:g} to {high:g} {UNITS[axis]})")
         key = f"{device}_{quantity}"
         if key not in self._interpolators:
-            coordinates = [np.log(self.axes["l"])] + [self.axes[axis] for axis in AXES[1:]]
+            coordinates = [LENGTH_SCALES[quantity](self.axes["l"])] + [self.axes[axis] for axis in AXES[1:]]
             self._interpolators[key] = RegularGridInterpolator(coordinates, self.arrays[key], method="linear",
                                                                bounds_error=False, fill_value=None)
         clipped = [np.clip(values, self.axes[axis][0], self.axes[axis][-1]) for axis, values in zip(AXES, point)]
-        clipped[0] = np.log(clipped[0])
+        clipped[0] = LENGTH_SCALES[quantity](clipped[0])
         shape = point[0].shape
         result = self._interpolators[key](np.stack(clipped, axis=-1).reshape(-1, len(AXES))).reshape(shape)
         return float(result) if result.ndim == 0 else result

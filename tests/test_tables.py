@@ -3,12 +3,11 @@ import math
 import shutil
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from eggtimer import hand, tables
+from eggtimer import spice, tables
 
 CASES = Path(__file__).parent / "cases" / "tables"
 SQUARE_LAW = CASES / "square_law.npz"
@@ -61,6 +60,15 @@ def test_interpolation_between_grid_points(synthetic):
     # the width axis scales currents linearly
     middle = synthetic("nmos", "id", 1.0, 1.5, 1.0, 1.8, 0.0)
     assert middle == pytest.approx(square_law.quantities("nmos", 1.0, 1.5, 1.0, 1.8, 0.0)["id"], rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "cgg", "cdg"])
+@pytest.mark.parametrize("length", [0.7, 1.4])
+def test_lengths_between_grid_points_scale_as_the_device_does(synthetic, quantity, length):
+    # id and gm go as 1/L and the gate's capacitances as L, so the lookup is exact between lengths of the grid
+    found = synthetic("nmos", quantity, length, 1.0, 1.2, 1.8, 0.3)
+    expected = square_law.quantities("nmos", length, 1.0, 1.2, 1.8, 0.3)[quantity]
+    assert found == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_arrays_of_points_keep_their_shape(synthetic):
@@ -156,7 +164,7 @@ def test_a_table_with_nan_fails(tmp_path):
 
 
 def test_a_garbled_header_fails(tmp_path):
-    target = rewrite(SQUARE_LAW, tmp_path / "garbled.npz", header='{"format": 1, "kit": "synth')
+    target = rewrite(SQUARE_LAW, tmp_path / "garbled.npz", header='{"format": 2, "kit": "synth')
     with pytest.raises(tables.TableError, match="garbled header"):
         tables.Table.load(target)
 
@@ -212,19 +220,20 @@ def test_limits_of_another_kit_fail(tmp_path):
 
 
 @pytest.mark.parametrize("vdd, vgs, vds, vsb", [
-    (1.80, 181, [0.05, 0.3, 0.55, 0.8, 1.05, 1.3, 1.55, 1.8], 0.9),
-    (1.60, 161, None, 0.8),
-    (1.95, 196, None, 1.0),
-    (1.08, 109, None, 0.6),
-    (1.32, 133, None, 0.7),
+    (1.80, 181, [0.05, 0.083, 0.139, 0.232, 0.388, 0.647, 1.079, 1.8], 1.4),
+    (1.60, 161, None, 1.2),
+    (1.95, 196, None, 1.5),
+    (1.08, 109, None, 0.9),
+    (1.32, 133, None, 1.0),
 ])
-def test_the_grid_reaches_the_supply_and_half_of_it(vdd, vgs, vds, vsb):
+def test_the_grid_reaches_the_supply_and_three_quarters_of_it(vdd, vgs, vds, vsb):
     axes = tables.grid(tables.kit_for("sky130"), vdd)
     assert len(axes["vgs"]) == vgs and axes["vgs"][-1] == pytest.approx(vdd)
     assert len(axes["vds"]) == 8 and axes["vds"][0] == 0.05 and axes["vds"][-1] == pytest.approx(vdd)
     if vds:
         assert axes["vds"] == pytest.approx(vds)
-    assert axes["vsb"][-1] == pytest.approx(vsb) and axes["vsb"][-1] >= vdd / 2
+    assert np.all(np.diff(np.diff(np.log(axes["vds"]))) == pytest.approx(0, abs=3e-2))
+    assert axes["vsb"][-1] == pytest.approx(vsb) and axes["vsb"][-1] >= 0.75 * vdd - 1e-9
     assert np.diff(axes["vsb"]) == pytest.approx(0.1)
     assert len(axes["l"]) == 6 and axes["l"][-1] == 8.0
 
@@ -261,9 +270,9 @@ def test_a_sweep_off_the_grid_fails(tmp_path):
 ])
 def test_a_sweep_that_is_not_the_table_fails(tmp_path, step, drain, message):
     deck = ["* sweep without devices", "vg g 0 0", f"vd d 0 {drain}", "vb b 0 0", "rg g 0 1k", "rb b 0 1k",
-            "rd d 0 1k", ".control", "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -0.9 -0.1", "write vds0.raw",
+            "rd d 0 1k", ".control", "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -1.4 -0.1", "write vds0.raw",
             "quit", ".endc", ".end"]
-    folder = hand.simulate(SimpleNamespace(init=()), "\n".join(deck) + "\n", tmp_path / "run")
+    folder = spice.simulate((), "\n".join(deck) + "\n", tmp_path / "run")
     kit = tables.kit_for("sky130")
     with pytest.raises(tables.TableError, match=message):
         tables.read_sweep(folder / "vds0.raw", kit, tables.grid(kit, 1.8), 0.05)
@@ -319,14 +328,15 @@ def test_diffusion_resistors_lower_the_conductances_by_hand():
 # The points of the checks lie on the grid, so that the table's own values are compared, not its interpolation. The
 # shortest length at a high current is where the diffusion resistors of BSIM4 move the terminal values most.
 POINTS = {
-    "sky130": {"middle": {"l": 1.2, "w": 1.0, "vgs": 1.0, "vds_index": 3, "vsb": 0.3},
-               "shortest": {"l": 0.15, "w": 1.0, "vgs": 1.0, "vds_index": 3, "vsb": 0.3}},
-    "sg13g2": {"middle": {"l": 1.2, "w": 1.0, "vgs": 0.7, "vds_index": 3, "vsb": 0.2},
-               "shortest": {"l": 0.13, "w": 1.0, "vgs": 0.7, "vds_index": 3, "vsb": 0.2}},
+    "sky130": {"middle": {"l": 1.2, "w": 1.0, "vgs": 1.0, "vds_index": 5, "vsb": 0.3},
+               "shortest": {"l": 0.15, "w": 1.0, "vgs": 1.0, "vds_index": 5, "vsb": 0.3}},
+    "sg13g2": {"middle": {"l": 1.2, "w": 1.0, "vgs": 0.7, "vds_index": 5, "vsb": 0.2},
+               "shortest": {"l": 0.13, "w": 1.0, "vgs": 0.7, "vds_index": 5, "vsb": 0.2}},
 }
 # A failing case stays in and is listed in signoff/pending; it fails the run again once it passes, so that the row
 # is dropped.
-MISSES = {("sg13g2", "shortest", "nmos", "cdd"): "miss:tables_cdd_sg13g2"}
+MISSES = {("sg13g2", "shortest", "nmos", "cdd"): "miss:tables_cdd_sg13g2",
+          ("sg13g2", "shortest", "nmos", "cdg"): "miss:tables_cdg_sg13g2"}
 CURRENT_TOLERANCE = 0.01
 CONDUCTANCE_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 0.01
@@ -375,12 +385,12 @@ def second_run(kit, corner, point, folder):
                   "destroy all"]
 
         for source, name, probe, polarity in (("vg", "cgg", "vg", -1), ("vs", "cgs", "vg", 1), ("vd", "cgd", "vg", 1),
-                                              ("vd", "cdd", "vd", -1), ("vb", "cdb", "vd", 1)):
+                                              ("vg", "cdg", "vd", 1), ("vd", "cdd", "vd", -1), ("vb", "cdb", "vd", 1)):
             lines += [f"alter @{source}_{device}[acmag]=1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
                       f"let cap = {polarity}*imag(i({probe}_{device}))/{omega}",
                       f"echo {device} {name} $&cap >> second.txt", "destroy all", f"alter @{source}_{device}[acmag]=0"]
     lines += ["quit", ".endc", ".end"]
-    folder = hand.simulate(SimpleNamespace(init=tables.init_lines(kit)), "\n".join(lines) + "\n", folder)
+    folder = spice.simulate(tables.init_lines(kit), "\n".join(lines) + "\n", folder)
     found = {}
     for line in (folder / "second.txt").read_text().splitlines():
         device, name, value = line.split()
@@ -412,7 +422,7 @@ def report(kit, table, point, measured, where):
     """The compared figures, written beside the tables for the note on them."""
     place = ", ".join(f"{axis} {point[axis]:g}" for axis in tables.AXES)
     lines = [f"# {kit.name} tt, {where} point: {place}", "device quantity table second difference"]
-    pairs = [(quantity, quantity, {}) for quantity in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cdb")]
+    pairs = [(quantity, quantity, {}) for quantity in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb")]
     pairs += [("cgg", "cgg_charge", {}), ("vth", "vth_cc", {"vds": point["vds_low"], "vsb": 0.0})]
     for device in tables.DEVICES:
         for quantity, name, changes in pairs:
@@ -460,7 +470,7 @@ def test_cgg_against_the_gate_charge(compared, device):
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)
-@pytest.mark.parametrize("quantity", ["cgg", "cgs", "cgd", "cdd", "cdb"])
+@pytest.mark.parametrize("quantity", ["cgg", "cgs", "cgd", "cdg", "cdd", "cdb"])
 def test_capacitances_against_an_ac_analysis(compared, device, quantity):
     kit, table, point, measured = compared
     found = table_value(table, point, device, quantity)

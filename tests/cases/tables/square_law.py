@@ -17,10 +17,10 @@ GRID = {
     "l": [0.5, 1.0, 2.0],
     "w": [1.0, 2.0],
     "vgs": [round(index * 0.02, 6) for index in range(91)],
-    "vds": [0.05, 0.9, 1.8],
+    "vds": [0.05, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8],
     "vsb": [0.0, 0.3, 0.6, 0.9],
 }
-QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdd", "cdb")
+QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb")
 AXES = ("l", "w", "vgs", "vds", "vsb")
 
 
@@ -45,6 +45,7 @@ def quantities(device, l, w, vgs, vds, vsb):
         "cgg": gate,
         "cgs": gate * 2 / 3,
         "cgd": gate / 6,
+        "cdg": gate / 6,
         "cdd": gate / 6 + JUNCTION * w,
         "cdb": JUNCTION * w,
     }
@@ -65,7 +66,7 @@ def arrays():
 
 def write(path):
     header = {
-        "format": 1,
+        "format": 2,
         "kit": "synthetic",
         "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
         "generated": "by tests/cases/tables/square_law.py; rerun it instead of editing the table",

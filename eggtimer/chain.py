@@ -1,0 +1,908 @@
+import argparse
+import csv
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from eggtimer import tables, views
+from eggtimer.post import DIVIDE_RATIO
+
+STAGES = 5
+LEVELS = ("square_law", "small_signal", "large_signal")
+SQUARE_LAW_OVERDRIVE = 0.2
+
+# LOOKUP
+GATE_REFINE = 4
+DRAIN_REFINE = 8
+BODY_REFINE = 3
+NODE_STEP = 0.002
+SOLVE_STEPS = 50
+
+# LARGE SIGNAL
+SAMPLES = 64
+WARM_START = 3 * SAMPLES // 4
+ITERATIONS = 60
+SETTLED = 1e-4
+START_V = 0.05
+STILL_V = 1e-3
+NEWTON_STEPS = 1
+NEWTON_DELTA = 1e-3
+NEWTON_LIMIT = 0.02
+
+# STEP DELAY
+STEP_V = 0.3
+STEP_RESOLUTION = 400
+STEP_LIMIT = 8000
+
+# PREDICTION
+PREDICTION_POINTS = 10
+F_LOW_MHZ = 5.0
+F_HIGH_MHZ = 20.0
+CONTROL_LOW, CONTROL_HIGH, CONTROL_STEP = 0.1, 0.9, 0.01
+WINDOW = 2.5
+REFINEMENTS = 4
+TARGET_TOLERANCE = 2e-4
+
+
+class ChainError(Exception):
+    pass
+
+
+# KITS
+
+@dataclass(frozen=True)
+class KitChain:
+    name: str
+    devices: dict
+    drain_strips: object
+
+
+def half_up(fingers):
+    return (fingers + 1) // 2
+
+
+# A finger of the table carries the drain diffusion of one finger. The kit's xschem symbol shares drains between
+# neighbouring fingers, so nf fingers have int((nf + 1)/2) drain strips of that area and perimeter.
+KITS = {
+    "sky130": KitChain(name="sky130", devices={"nfet_01v8": "nmos", "pfet_01v8": "pmos"}, drain_strips=half_up),
+}
+
+
+def kit_for(name):
+    if name not in KITS:
+        raise ChainError(f"unknown kit '{name}'; the chain is written for: {', '.join(sorted(KITS))}")
+    return KITS[name]
+
+
+def design_dir(kit_name, root="."):
+    return Path(root) / "designs" / kit_name
+
+
+def read_toml(path, missing):
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: {missing}")
+    try:
+        return tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ChainError(f"{path}: not a readable TOML file ({error})") from None
+
+
+def corners(kit_name, root="."):
+    try:
+        return tables.corners(tables.kit_for(kit_name), root)
+    except tables.TableError as error:
+        raise ChainError(str(error)) from None
+
+
+# SIZES
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    sizes: dict
+    ibias: float
+
+
+def load_design(kit_name, path):
+    kit_for(kit_name)
+    try:
+        sizes = views.load_sizes(path, views.kit_for(kit_name))
+    except views.ViewsError as error:
+        raise ChainError(str(error)) from None
+    ibias = read_toml(path, "sizes file not found").get("ibias_ua")
+    if isinstance(ibias, bool) or not isinstance(ibias, (int, float)) or not ibias > 0:
+        raise ChainError(f"{path}: ibias_ua = {ibias!r} is not a current")
+    return Design(str(path), sizes, float(ibias) * 1e-6)
+
+
+# SIZED DEVICES
+
+QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgd", "cdg", "cdd", "cdb")
+SCALED = ("id", "gm", "gds", "cgg", "cgd", "cdg", "cdd")
+
+
+def locate(axis, values):
+    """Cell index and fraction inside the cell of each value, and a mask of the values off the axis."""
+    index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
+    low = axis[index]
+    fraction = np.minimum(np.maximum((values - low) / (axis[index + 1] - low), 0.0), 1.0)
+    outside = (values < axis[0] - tables.GRID_TOLERANCE) | (values > axis[-1] + tables.GRID_TOLERANCE)
+    return index, fraction, outside | np.isnan(values)
+
+
+def refine(axis, values, slopes, factor, dimension):
+    """Values on an axis with factor points to each cell, by cubic Hermite interpolation on the table's slopes."""
+    values, slopes = np.moveaxis(values, dimension, 0), np.moveaxis(slopes, dimension, 0)
+    widths = np.diff(axis).reshape((-1,) + (1,) * (values.ndim - 1))
+    parts, points = [], []
+    for index in range(factor):
+        t = index / factor
+        h00, h10, h01, h11 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t, -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
+        parts.append(h00 * values[:-1] + h10 * widths * slopes[:-1] + h01 * values[1:] + h11 * widths * slopes[1:])
+        points.append(axis[:-1] + t * np.diff(axis))
+    fine = np.stack(parts, axis=1).reshape((-1,) + values.shape[1:])
+    fine = np.concatenate([fine, values[-1:]])
+    fine_axis = np.append(np.stack(points, axis=1).reshape(-1), axis[-1])
+    return fine_axis, np.moveaxis(fine, 0, dimension)
+
+
+class Sized:
+    """One device of the design on one corner's table: nf fingers of w/nf each, looked up by VGS, VDS and VSB.
+
+    The lookup is multilinear with L and W fixed, and gives NaN off the grid, so that a point that leaves the table
+    is marked instead of extrapolated. The drain current is first refined between the grid's points by cubic Hermite
+    interpolation on gmb, gds and gm. Linear interpolation between VDS points 0.4 V apart put the slope of a short
+    device's current twice as steep as its gds, and the diode loads' conductance with it; between VSB points it put
+    the square-law pair's current 12% high at 67 mV of overdrive.
+    """
+
+    def __init__(self, table, device, size, strips):
+        self.size = size
+        axes = [np.asarray(table.axes[axis]) for axis in ("vgs", "vds", "vsb")]
+        vgs, vds, vsb = np.meshgrid(*axes, indexing="ij")
+        try:
+            found = {quantity: table(device, quantity, size.l, size.w / size.nf, vgs, vds, vsb)
+                     for quantity in QUANTITIES}
+        except tables.TableError as error:
+            raise ChainError(f"device {size.name} ({size.w:g}/{size.l:g} um, nf {size.nf}): {error}") from None
+        for quantity in SCALED:
+            found[quantity] = found[quantity] * size.nf
+        found["cdd"] = found["cdd"] - (size.nf - strips(size.nf)) * found["cdb"]
+        found["cdb"] = found["cdb"] * strips(size.nf)
+        self.axes = axes
+        self.grids = {quantity: (axes, found[quantity]) for quantity in QUANTITIES}
+
+        gmb = table(device, "gmb", size.l, size.w / size.nf, vgs, vds, vsb) * size.nf
+        body_axis, current = refine(axes[2], found["id"], -gmb, BODY_REFINE, 2)
+        _, gds = refine(axes[2], found["gds"], np.gradient(found["gds"], axes[2], axis=2), BODY_REFINE, 2)
+        _, gm = refine(axes[2], found["gm"], np.gradient(found["gm"], axes[2], axis=2), BODY_REFINE, 2)
+        drain_axis, current = refine(axes[1], current, gds, DRAIN_REFINE, 1)
+        _, gm = refine(axes[1], gm, np.gradient(gm, axes[1], axis=1), DRAIN_REFINE, 1)
+        gate_axis, current = refine(axes[0], current, gm, GATE_REFINE, 0)
+        self.grids["id"] = ([gate_axis, drain_axis, body_axis], current)
+
+    def __call__(self, quantity, vgs, vds, vsb):
+        vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float),
+                                            np.asarray(vsb, dtype=float))
+        axes, array = self.grids[quantity]
+        (i, fi, oi), (j, fj, oj), (k, fk, ok) = (locate(axis, values) for axis, values in zip(axes, (vgs, vds, vsb)))
+        result = 0.0
+        for di, wi in ((0, 1 - fi), (1, fi)):
+            for dj, wj in ((0, 1 - fj), (1, fj)):
+                weight = wi * wj
+                result = result + weight * ((1 - fk) * array[i + di, j + dj, k] + fk * array[i + di, j + dj, k + 1])
+        return np.where(oi | oj | ok, np.nan, result)
+
+
+class Curve:
+    """Values of each point on a uniform grid of one voltage, read linearly, NaN off the grid."""
+
+    def __init__(self, start, step, values):
+        self.start = start
+        self.step = step
+        self.values = np.atleast_2d(np.asarray(values, dtype=float))
+        self.rows = np.arange(self.values.shape[0]) if self.values.shape[0] > 1 else 0
+
+    def __call__(self, voltage):
+        position = (np.asarray(voltage, dtype=float) - self.start) / self.step
+        last = self.values.shape[1] - 1
+        inside = (position >= -1e-9) & (position <= last + 1e-9)
+        index = np.minimum(np.maximum(np.where(inside, position, 0.0).astype(int), 0), last - 1)
+        low = self.values[self.rows, index]
+        high = self.values[self.rows, index + 1]
+        return np.where(inside, low + (position - index) * (high - low), np.nan)
+
+
+# CORNER MODEL
+
+ROLES = ("pair", "load", "tail", "bias", "buffer_tail", "buffer_pair", "buffer_load")
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    ibias: float
+    devices: dict
+    wiring: np.ndarray
+    cox: float
+    source: str
+
+
+def oxide_capacitance(table):
+    """Cox per um2, from the longest and widest NMOS of the table in strong inversion."""
+    length, width = table.axes["l"][-1], table.axes["w"][-1]
+    return table("nmos", "cgg", length, width, table.axes["vgs"][-1], table.axes["vds"][0], 0.0) / (length * width)
+
+
+def corner_model(kit, design, corner, wiring, root="."):
+    try:
+        table = tables.load(kit.name, corner["name"], root)
+    except tables.TableError as error:
+        raise ChainError(str(error)) from None
+    vdd = float(corner["vdd"])
+    if not math.isclose(table.axes["vgs"][-1], vdd, abs_tol=1e-6):
+        raise ChainError(f"{table.source}: built for vdd = {table.axes['vgs'][-1]:g} V, the corner has {vdd:g} V")
+    return build_model(kit, design, table, wiring)
+
+
+def build_model(kit, design, table, wiring):
+    """The design's devices on one table; the supply is the table's top VGS."""
+    devices = {role: Sized(table, kit.devices[design.sizes[role].model], design.sizes[role], kit.drain_strips)
+               for role in ROLES}
+    return Corner(table.corner["name"], float(table.axes["vgs"][-1]), design.ibias, devices,
+                  np.asarray(wiring, dtype=float), oxide_capacitance(table), table.source)
+
+
+# OPERATING POINT
+
+def bisect(residual, low, high, steps=SOLVE_STEPS):
+    """Where a falling residual first reaches zero between low and high, for each point; NaN where the ends do not
+    bracket it. A residual that stays at zero beyond the root, as a square-law current does below threshold, ends
+    the bracket as well as a negative one."""
+    low, high = (np.array(value, dtype=float) for value in np.broadcast_arrays(low, high))
+    bracketed = (residual(low) > 0) & (residual(high) <= 0)
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        above = residual(middle) > 0
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return np.where(bracketed, 0.5 * (low + high), np.nan)
+
+
+def diode_voltage(device, current, top):
+    """|VGS| of a diode-connected device at each current."""
+    voltage = np.arange(device.axes[1][0], top + 1e-9, 0.001)
+    curve = device("id", voltage, voltage, 0.0)
+    rising = np.maximum.accumulate(np.log(np.maximum(curve, 1e-30)))
+    return np.interp(np.log(np.maximum(current, 1e-30)), rising, voltage, left=np.nan, right=np.nan)
+
+
+@dataclass
+class Point:
+    vctrl: np.ndarray
+    tail: np.ndarray
+    source: np.ndarray
+    common: np.ndarray
+    buffer_source: np.ndarray
+    buffer_drain: float
+
+
+def check_control(model, vctrl):
+    axis = model.devices["tail"].axes[0]
+    outside = (vctrl < axis[0]) | (vctrl > axis[-1]) | ~np.isfinite(vctrl)
+    if np.any(outside):
+        raise ChainError(f"{model.name}: vctrl = {vctrl[outside][0]:g} V lies outside the table's VGS grid "
+                         f"({axis[0]:g} to {axis[-1]:g} V)")
+
+
+def operating_point(model, vctrl):
+    """The still, balanced ring at each control voltage.
+
+    The tail's current is read at its own drain voltage, so a tail in triode is covered. NaN marks a point whose
+    solution lies off the tables.
+    """
+    devices, vdd = model.devices, model.vdd
+    vctrl = np.atleast_1d(np.asarray(vctrl, dtype=float))
+    check_control(model, vctrl)
+
+    def level(source):
+        current = devices["tail"]("id", vctrl, source, 0.0)
+        return current, vdd - diode_voltage(devices["load"], current / 2, vdd)
+
+    def residual(source):
+        current, common = level(source)
+        overdrive = common - source
+        # Below the table's first VDS the pair carries next to nothing, which is all that the bracket needs.
+        pair_current = np.where(overdrive < devices["pair"].axes[1][0], 0.0,
+                                devices["pair"]("id", overdrive, overdrive, source))
+        return pair_current - current / 2
+
+    pair = devices["pair"]
+    top = min(pair.axes[2][-1], vdd - pair.axes[1][0])
+    source = bisect(residual, np.full(vctrl.shape, pair.axes[1][0]), np.full(vctrl.shape, top))
+    tail, common = level(source)
+
+    # BUFFER PAIR
+    bias, mirror = devices["bias"].size, devices["buffer_tail"].size
+    side = 0.5 * model.ibias * (mirror.w / mirror.l) / (bias.w / bias.l)
+    drain = vdd - float(diode_voltage(devices["buffer_load"], np.array([side]), vdd)[0])
+    buffer = devices["buffer_pair"]
+    buffer_source = bisect(lambda s: np.nan_to_num(buffer("id", common - s, drain - s, s), nan=-1.0) - side,
+                           np.zeros(vctrl.shape), np.minimum(common, buffer.axes[2][-1]))
+    return Point(vctrl, tail, source, common, buffer_source, drain)
+
+
+# NODE CAPACITANCE
+
+def load_capacitance(model, voltage):
+    """A diode-connected load: gate and drain are one node, so the gate-drain capacitance counts on neither side."""
+    load = model.devices["load"]
+    drop = model.vdd - voltage
+    return (load("cgg", drop, drop, 0.0) + load("cdd", drop, drop, 0.0) - 2 * load("cgd", drop, drop, 0.0))
+
+
+def node_capacitance(model, point, voltage, stage):
+    """Capacitance of one ring node against its own voltage, the other terminals at the still ring's levels.
+
+    It holds the load, the own pair's drain, the next pair's gate, the wiring and, on the fifth stage, the buffer's
+    pair. voltage is (points, values) or (points,).
+    """
+    pair = model.devices["pair"]
+    source = point.source.reshape((-1,) + (1,) * (np.ndim(voltage) - 1))
+    common = point.common.reshape(source.shape)
+    total = (load_capacitance(model, voltage) + pair("cdd", common - source, voltage - source, source)
+             + pair("cgg", voltage - source, common - source, source))
+    if stage == STAGES - 1:
+        buffer = model.devices["buffer_pair"]
+        buffer_source = point.buffer_source.reshape(source.shape)
+        total = total + buffer("cgg", voltage - buffer_source, point.buffer_drain - buffer_source, buffer_source)
+    return total
+
+
+def wiring_of(model, stage, side):
+    return model.wiring[2 * stage + side] if model.wiring.size else 0.0
+
+
+# SQUARE LAW
+
+def square_law(model, point):
+    """The letter's eqs. 1 to 4 with beta and Vth read from the tables at one bias point and C_s = Cox W L."""
+    devices, vdd = model.devices, model.vdd
+
+    def beta_and_threshold(device):
+        vth = float(device("vth", 0.5 * vdd, 0.5 * vdd, 0.0))
+        overdrive = SQUARE_LAW_OVERDRIVE
+        current = float(device("id", vth + overdrive, 0.5 * vdd, 0.0))
+        return 2 * current / overdrive ** 2, vth
+
+    beta_tail, vth_tail = beta_and_threshold(devices["tail"])
+    beta_load, _ = beta_and_threshold(devices["load"])
+    tail = 0.5 * beta_tail * np.maximum(point.vctrl - vth_tail, 0.0) ** 2
+    gm = np.sqrt(2 * beta_load * tail / 2)
+    pair = devices["pair"].size
+    capacitance = model.cox * pair.w * pair.l
+    with np.errstate(divide="ignore"):
+        delay = np.where(gm > 0, capacitance * math.log(2) / np.where(gm > 0, gm, 1.0), np.inf)
+    return {"f_ring": 1 / (2 * STAGES * delay), "tail": tail, "beta_tail": beta_tail, "vth_tail": vth_tail,
+            "beta_load": beta_load, "capacitance": capacitance}
+
+
+# SMALL SIGNAL
+
+def small_signal(model, point):
+    """t_d = R_L C_s ln 2 for each stage, R_L = 1/g_m of the diode at half the tail current."""
+    load = model.devices["load"]
+    drop = model.vdd - point.common
+    gm = load("gm", drop, drop, 0.0)
+    delay = np.zeros(point.vctrl.shape)
+    capacitance = []
+    for stage in range(STAGES):
+        own = node_capacitance(model, point, point.common, stage)
+        wiring = 0.5 * (wiring_of(model, stage, 0) + wiring_of(model, stage, 1))
+        capacitance.append(own + wiring)
+        delay = delay + math.log(2) * capacitance[-1] / gm
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ring = np.where(gm > 0, 1 / (2 * delay), 0.0)
+    ring = np.where(np.isfinite(point.source), ring, np.nan)
+    pair = model.devices["pair"]
+    overdrive = point.common - point.source
+    # The stage's gain sees the diode's whole conductance, gds included, and the pair's output conductance.
+    gain = pair("gm", overdrive, overdrive, point.source) / (gm + load("gds", drop, drop, 0.0)
+                                                            + pair("gds", overdrive, overdrive, point.source))
+    return {"f_ring": ring, "gm": gm, "capacitance": np.array(capacitance), "gain": gain}
+
+
+# LARGE SIGNAL
+
+class Stage:
+    """Node currents and capacitances of one stage for every point, as curves of the node voltage."""
+
+    def __init__(self, model, point, stage, voltages, tail_curve, load_curve):
+        self.tail = tail_curve
+        self.load = load_curve
+        grid = np.broadcast_to(voltages, (point.vctrl.size, voltages.size))
+        capacitance = node_capacitance(model, point, grid, stage)
+        self.capacitance = [Curve(voltages[0], NODE_STEP, capacitance + wiring_of(model, stage, side))
+                            for side in (0, 1)]
+        pair = model.devices["pair"]
+        overdrive = point.common - point.source
+        self.own_coupling = pair("cdg", overdrive, overdrive, point.source)
+        self.next_coupling = pair("cgd", overdrive, overdrive, point.source)
+        self.pair = pair
+
+    def source(self, inputs, outputs, guess):
+        """The pair's common source, where both sides together carry the tail's current; Newton from guess."""
+        gates = np.stack(inputs)[:, None, :]
+        drains = np.stack(outputs[::-1])[:, None, :]
+        source = guess
+        for _ in range(NEWTON_STEPS):
+            trial = np.stack([source, source + NEWTON_DELTA])[None, :, :]
+            currents = self.pair("id", gates - trial, drains - trial, trial)
+            residual = currents.sum(axis=0) - self.tail(trial[0])
+            slope = (residual[1] - residual[0]) / NEWTON_DELTA
+            step = np.where(slope < 0, -residual[0] / np.where(slope < 0, slope, -1.0), 0.0)
+            # A step is held to NEWTON_LIMIT, so that a flat stretch of the residual cannot throw the source off
+            # the table's grid.
+            step = np.clip(step, -NEWTON_LIMIT, NEWTON_LIMIT)
+            source = source + step
+            sides = currents[:, 0, :] + (currents[:, 1, :] - currents[:, 0, :]) / NEWTON_DELTA * step
+        return source, sides
+
+    def rates(self, outputs, inputs, input_slopes, next_slopes, guess):
+        """dV/dt of outp and outn. The pair on inp pulls outn, the pair on inn pulls outp."""
+        source, (inp_current, inn_current) = self.source(inputs, outputs, guess)
+        outp, outn = outputs
+        into_p = self.load(outp) - inn_current + self.own_coupling * input_slopes[1] + self.next_coupling * next_slopes[0]
+        into_n = self.load(outn) - inp_current + self.own_coupling * input_slopes[0] + self.next_coupling * next_slopes[1]
+        return np.stack([into_p / self.capacitance[0](outp), into_n / self.capacitance[1](outn)]), source
+
+
+def stage_curves(model, point):
+    """The node-voltage grid, the tail's current against its drain and the load's against its node."""
+    vdd = model.vdd
+    voltages = np.arange(0.0, vdd + NODE_STEP / 2, NODE_STEP)
+    tail = Curve(0.0, NODE_STEP, model.devices["tail"]("id", point.vctrl[:, None], voltages[None, :], 0.0))
+    load = Curve(0.0, NODE_STEP, model.devices["load"]("id", vdd - voltages, vdd - voltages, 0.0))
+    return voltages, tail, load
+
+
+def hermite(values, rates, step):
+    """Midpoint values and slopes of a sampled periodic waveform from its samples and their slopes."""
+    following, following_rates = np.roll(values, -1, axis=-1), np.roll(rates, -1, axis=-1)
+    middle = 0.5 * (values + following) + step / 8 * (rates - following_rates)
+    middle_rates = 1.5 * (following - values) / step - 0.25 * (rates + following_rates)
+    return middle, middle_rates
+
+
+def symmetric(pair):
+    """outp and outn of a stage made mirror images half a period apart, as the crossed ring makes them."""
+    half = pair.shape[-1] // 2
+    outp = 0.5 * (pair[0] + np.roll(pair[1], half, axis=-1))
+    return np.stack([outp, np.roll(outp, -half, axis=-1)])
+
+
+def rising_crossing(difference):
+    """Phase of the first rising zero crossing of each row over one period, NaN without one."""
+    following = np.roll(difference, -1, axis=-1)
+    rising = (difference < 0) & (following >= 0)
+    found = rising.any(axis=-1)
+    index = np.argmax(rising, axis=-1)
+    rows = np.arange(difference.shape[0])
+    low, high = difference[rows, index], following[rows, index]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        phase = (index + low / (low - high)) / difference.shape[-1]
+    return np.where(found, phase, np.nan)
+
+
+def large_signal(model, point, start_period):
+    """The ring's period from one stage at a time, driven by the waveform that the previous stage gives.
+
+    Each output is one node: C(V) dV/dt is the diode's current less the pair's, with the pair's source where both
+    sides carry the tail's current at its own drain voltage. The stages are integrated in turn over one period,
+    the fifth feeding the first crossed, and the period is set to twice the sum of the stage delays until it holds.
+    """
+    count = point.vctrl.size
+    valid = np.isfinite(point.source) & np.isfinite(start_period) & (start_period > 0)
+    period = np.where(valid, start_period, 1e-6)
+    vdd = model.vdd
+    curves = stage_curves(model, point)
+    stages = [Stage(model, point, stage, *curves) for stage in range(STAGES)]
+    common = np.where(valid, point.common, 0.5 * vdd)
+    source0 = np.where(valid, point.source, 0.5 * vdd)
+
+    phase = np.arange(SAMPLES) / SAMPLES
+    waves = np.empty((STAGES, 2, count, SAMPLES))
+    slopes = np.zeros_like(waves)
+    for stage in range(STAGES):
+        shape = np.sin(2 * math.pi * (phase - stage / (2 * STAGES)))
+        waves[stage, 0] = common[:, None] + START_V * shape
+        waves[stage, 1] = common[:, None] - START_V * shape
+        slopes[stage, 0] = START_V * 2 * math.pi / period[:, None] * np.cos(2 * math.pi * (phase - stage / (2 * STAGES)))
+        slopes[stage, 1] = -slopes[stage, 0]
+    sources = np.tile(source0, (STAGES, 1))
+    settled = np.zeros(count, dtype=bool)
+    amplitude = np.full(count, START_V)
+    iterations = 0
+
+    for iterations in range(1, ITERATIONS + 1):
+        step = period / SAMPLES
+        least_source = np.full(count, np.inf)
+        for stage in range(STAGES):
+            before = (stage - 1) % STAGES
+            inputs = waves[before, ::-1] if stage == 0 else waves[before]
+            input_rates = slopes[before, ::-1] if stage == 0 else slopes[before]
+            following = (stage + 1) % STAGES
+            # The next pair's drain sits on the other side; across the crossing the sides swap back.
+            drains = waves[following] if stage == STAGES - 1 else waves[following, ::-1]
+            drain_rates = slopes[following] if stage == STAGES - 1 else slopes[following, ::-1]
+            if stage == 0:
+                entry = rising_crossing(inputs[0] - inputs[1])
+            input_middle, input_middle_rates = hermite(inputs, input_rates, step[:, None])
+            drain_middle_rates = hermite(drains, drain_rates, step[:, None])[1]
+            # A quarter period of run-in from the last solution lets the start's error die out before a period is kept.
+            state = waves[stage][:, :, WARM_START].copy()
+            source = sources[stage].copy()
+            new_waves = np.empty((2, count, SAMPLES))
+            new_slopes = np.empty((2, count, SAMPLES))
+            for sample in list(range(WARM_START, SAMPLES)) + list(range(SAMPLES)):
+                later = (sample + 1) % SAMPLES
+                at = (inputs[:, :, sample], input_rates[:, :, sample], drain_rates[:, :, sample])
+                middle = (input_middle[:, :, sample], input_middle_rates[:, :, sample], drain_middle_rates[:, :, sample])
+                end = (inputs[:, :, later], input_rates[:, :, later], drain_rates[:, :, later])
+                k1, source = stages[stage].rates(state, at[0], at[1], at[2], source)
+                new_waves[:, :, sample] = state
+                new_slopes[:, :, sample] = k1
+                k2, source = stages[stage].rates(state + 0.5 * step * k1, middle[0], middle[1], middle[2], source)
+                k3, source = stages[stage].rates(state + 0.5 * step * k2, middle[0], middle[1], middle[2], source)
+                k4, source = stages[stage].rates(state + step * k3, end[0], end[1], end[2], source)
+                least_source = np.fmin(least_source, source)
+                state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            waves[stage], slopes[stage] = symmetric(new_waves), symmetric(new_slopes)
+            sources[stage] = source
+
+        crossings = np.array([rising_crossing(waves[stage, 0] - waves[stage, 1]) for stage in range(STAGES)])
+        previous = np.concatenate([entry[None], crossings[:-1]])
+        delays = np.mod(crossings - previous, 1.0)
+        total = delays.sum(axis=0)
+        new_amplitude = np.ptp(waves[STAGES - 1, 0] - waves[STAGES - 1, 1], axis=-1) / 2
+        change = np.abs(total - 0.5)
+        new_period = np.where(np.isfinite(total), period * 2 * total, period)
+        slopes = slopes * (period / new_period)[None, None, :, None]
+        period = new_period
+        settled = (change < SETTLED) & (np.abs(new_amplitude - amplitude) < SETTLED * np.maximum(new_amplitude, STILL_V))
+        amplitude = new_amplitude
+        if np.all(settled | ~valid | ~(amplitude >= STILL_V)):
+            break
+
+    running = valid & (amplitude >= STILL_V) & np.isfinite(period)
+    ring = np.where(running, 1 / period, 0.0)
+    ring = np.where(valid & np.all(np.isfinite(waves), axis=(0, 1, 3)), ring, np.nan)
+    swing = (waves[:, 0] - waves[:, 1]).max(axis=-1) - (waves[:, 0] - waves[:, 1]).min(axis=-1)
+    return {"f_ring": ring, "settled": settled | ~running, "iterations": iterations, "swing": swing,
+            "delays": delays * period, "least_source": least_source}
+
+
+def held_levels(stage, model, inputs):
+    """outp, outn and the common source of one stage whose inputs are held, for each point."""
+    pair, vdd = stage.pair, model.vdd
+    floor = pair.axes[1][0]
+
+    def pair_current(gate, drain, source):
+        return np.where(gate - source < pair.axes[0][0], 0.0, pair("id", gate - source, drain - source, source))
+
+    def output(gate, source):
+        return bisect(lambda v: stage.load(v) - pair_current(gate, v, source), source + floor, vdd - 2 * floor)
+
+    def residual(source):
+        outn, outp = output(inputs[0], source), output(inputs[1], source)
+        return pair_current(inputs[0], outn, source) + pair_current(inputs[1], outp, source) - stage.tail(source)
+
+    source = bisect(residual, np.full(inputs[0].shape, floor), np.minimum(np.max(inputs, axis=0), pair.axes[2][-1]))
+    return np.stack([output(inputs[1], source), output(inputs[0], source)]), source
+
+
+def step_delay(model, point, stage_index=1, step=STEP_V):
+    """The letter's stage delay: the outputs settled on one input, the input stepped by 2 step differentially, and
+    the time until the two outputs cross.
+
+    The step carries no charge through the pair's gate-drain coupling, as in the letter's RC model.
+    """
+    stage = Stage(model, point, stage_index, *stage_curves(model, point))
+    before = np.stack([point.common - step, point.common + step])
+    state, source = held_levels(stage, model, before)
+    after = before[::-1]
+    small = small_signal(model, point)
+    interval = small["capacitance"][stage_index] / small["gm"] / STEP_RESOLUTION
+    still = np.zeros_like(after)
+    elapsed = np.full(point.vctrl.shape, np.nan)
+    for index in range(STEP_LIMIT):
+        k1, source = stage.rates(state, after, still, still, source)
+        k2, source = stage.rates(state + 0.5 * interval * k1, after, still, still, source)
+        k3, source = stage.rates(state + 0.5 * interval * k2, after, still, still, source)
+        k4, source = stage.rates(state + interval * k3, after, still, still, source)
+        following = state + interval / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        difference, next_difference = state[0] - state[1], following[0] - following[1]
+        crossed = np.isnan(elapsed) & (difference < 0) & (next_difference >= 0)
+        elapsed = np.where(crossed, interval * (index + difference / (difference - next_difference)), elapsed)
+        state = following
+        if not np.any(np.isnan(elapsed)):
+            break
+    return elapsed
+
+
+# LEVELS
+
+@dataclass
+class Evaluation:
+    point: Point
+    square_law: dict
+    small_signal: dict
+    large_signal: dict
+
+    def output(self, level):
+        return getattr(self, level)["f_ring"] / DIVIDE_RATIO
+
+
+def evaluate(model, vctrl):
+    point = operating_point(model, vctrl)
+    small = small_signal(model, point)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        start = np.where(small["f_ring"] > 0, 1 / small["f_ring"], np.nan)
+    return Evaluation(point, square_law(model, point), small, large_signal(model, point, start))
+
+
+def unsettled(evaluation, corner):
+    if not np.all(evaluation.large_signal["settled"]):
+        bad = evaluation.point.vctrl[~evaluation.large_signal["settled"]][0]
+        raise ChainError(f"{corner}: the large-signal level did not settle in {ITERATIONS} iterations at vctrl = "
+                         f"{bad:.4f} V")
+
+
+# PREDICTION
+
+def crossing(vctrl, values, target):
+    """The control voltage where the output first reaches target, between neighbouring points."""
+    for index in range(1, len(values)):
+        low, high = values[index - 1], values[index]
+        if np.isfinite(low) and np.isfinite(high) and low < target <= high:
+            return float(np.interp(target, [low, high], [vctrl[index - 1], vctrl[index]]))
+    return None
+
+
+def control_grid(vdd):
+    return np.round(np.arange(CONTROL_LOW * vdd, CONTROL_HIGH * vdd + 1e-9, CONTROL_STEP), 4)
+
+
+def span(model, corner_name):
+    """The control voltages of the predicted 5 and 20 MHz output, from the large-signal level."""
+    grid = control_grid(model.vdd)
+    point = operating_point(model, grid)
+    small = small_signal(model, point)["f_ring"] / DIVIDE_RATIO
+    # The small-signal level runs fast by about half, so its 2 to 50 MHz brackets the large-signal span.
+    inside = np.flatnonzero((small >= F_LOW_MHZ * 1e6 / WINDOW) & (small <= F_HIGH_MHZ * 1e6 * WINDOW))
+    if inside.size == 0:
+        raise ChainError(f"{corner_name}: the small-signal level never comes near {F_LOW_MHZ:g} to {F_HIGH_MHZ:g} MHz "
+                         f"between {grid[0]:g} and {grid[-1]:g} V of vctrl")
+    chosen = grid[max(inside[0] - 1, 0):inside[-1] + 2:2]
+    found = evaluate(model, chosen)
+    unsettled(found, corner_name)
+    values = found.output("large_signal")
+    ends = []
+    for target in (F_LOW_MHZ * 1e6, F_HIGH_MHZ * 1e6):
+        vctrl = crossing(chosen, values, target)
+        if vctrl is None:
+            raise ChainError(f"{corner_name}: the large-signal level never reaches {target / 1e6:g} MHz between "
+                             f"{chosen[0]:g} and {chosen[-1]:g} V of vctrl")
+        ends.append(vctrl)
+    ends = np.array(ends)
+    slopes = np.gradient(values, chosen)
+    targets = np.array([F_LOW_MHZ, F_HIGH_MHZ]) * 1e6
+    for _ in range(REFINEMENTS):
+        found = evaluate(model, ends)
+        unsettled(found, corner_name)
+        reached = found.output("large_signal")
+        if np.all(np.abs(reached / targets - 1) < TARGET_TOLERANCE):
+            break
+        slope = np.interp(ends, chosen, slopes)
+        ends = ends + (targets - reached) / slope
+    return ends
+
+
+def predict_corner(kit_name, design_path, corner, wiring, root=".", vctrls=None):
+    """The three levels at the ten prediction points of one corner, or at the given control voltages."""
+    started = time.monotonic()
+    kit = kit_for(kit_name)
+    design = load_design(kit_name, design_path)
+    model = corner_model(kit, design, corner, wiring, root)
+    if vctrls is None:
+        low, high = span(model, corner["name"])
+        vctrls = low + (high - low) * np.arange(PREDICTION_POINTS) / (PREDICTION_POINTS - 1)
+    found = evaluate(model, np.asarray(vctrls, dtype=float))
+    unsettled(found, corner["name"])
+    rows = []
+    for index, vctrl in enumerate(found.point.vctrl):
+        row = {"corner": corner["name"], "point": index, "vctrl": float(vctrl),
+               "ring_ua": float(STAGES * found.point.tail[index] * 1e6), "source": float(found.point.source[index]),
+               "least_source": float(found.large_signal["least_source"][index]),
+               "swing": float(found.large_signal["swing"][STAGES - 1, index])}
+        row.update({level: float(found.output(level)[index]) for level in LEVELS})
+        row["small_tail_ua"] = float(STAGES * found.square_law["tail"][index] * 1e6)
+        row["gain"] = float(found.small_signal["gain"][index])
+        rows.append(row)
+    square = found.square_law
+    note = (f"{corner['name']}: square law with beta {square['beta_tail'] * 1e6:.1f} uA/V2 and Vth {square['vth_tail']:.3f} V "
+            f"(tail), beta {square['beta_load'] * 1e6:.1f} uA/V2 (load), C_s {square['capacitance'] * 1e15:.2f} fF")
+    return rows, note, time.monotonic() - started
+
+
+# WIRING ALLOWANCE
+
+def ring_nets():
+    return [f"s{stage}{side}" for stage in range(1, STAGES + 1) for side in "pn"]
+
+
+def read_wiring(kit_name, root="."):
+    """Capacitance of each ring net in F, in the order of ring_nets."""
+    path = design_dir(kit_name, root) / "vco.wiring.toml"
+    data = read_toml(path, f"wiring allowance not found; run 'eggtimer wiring --kit {kit_name}'")
+    nets = data.get("net_ff", {})
+    missing = [net for net in ring_nets() if isinstance(nets.get(net), bool) or not isinstance(nets.get(net), (int, float))]
+    if missing:
+        raise ChainError(f"{path}: no allowance for {', '.join(missing)}")
+    if "run" not in data:
+        raise ChainError(f"{path}: names no run that produced it")
+    return [nets[net] * 1e-15 for net in ring_nets()]
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.lower())
+    if not match:
+        return None
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+    return float(match[1]) * scale.get(match[2], 1.0)
+
+
+def wiring_from_extraction(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ChainError(f"{path}: extracted netlist not found; run 'signoff extract' first")
+    text = re.sub(r"\n\+", " ", path.read_text())
+    totals = dict.fromkeys(ring_nets(), 0.0)
+    seen = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        if len(words) < 4:
+            raise ChainError(f"{path}: unreadable capacitor '{line}'")
+        value = spice_number(words[3])
+        if value is None:
+            raise ChainError(f"{path}: unreadable capacitor value in '{line}'")
+        seen = True
+        # A capacitor across a stage's own pair sees twice the swing of either side in the differential mode.
+        first, second = words[1:3]
+        weight = 2.0 if {first, second} <= set(totals) and first[:-1] == second[:-1] else 1.0
+        for node in (first, second):
+            if node in totals:
+                totals[node] += weight * value * 1e15
+    if not seen:
+        raise ChainError(f"{path}: no capacitor found")
+    return totals
+
+
+def write_wiring(kit_name, root="."):
+    root = Path(root)
+    source = Path("build") / "extracted" / "vco.spice"
+    layout = Path("build") / kit_name / "vco.gds"
+    totals = wiring_from_extraction(root / source)
+    if not (root / layout).is_file():
+        raise ChainError(f"{root / layout}: layout not found")
+    lines = [f"# Generated by eggtimer wiring --kit {kit_name} from {source}.",
+             "# Capacitance of every extracted capacitor on each ring net, in fF; s5p and s5n are the feedback pair.",
+             "", "[run]", f'command = "signoff extract signoff/vco_{kit_name}.toml vco"', f'layout = "{layout}"',
+             f'layout_sha256 = "{tables.digest(root / layout)}"', "", "[net_ff]"]
+    lines += [f"{net} = {totals[net]:.3f}" for net in ring_nets()]
+    path = design_dir(kit_name, root) / "vco.wiring.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# OUTPUT
+
+def write_prediction(path, kit_name, sizes, rows):
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# Generated by eggtimer predict --kit {kit_name} from {sizes}, the device tables and "
+                     "vco.wiring.toml; large-signal level\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "point", "vctrl_v", "f_mhz"])
+        for row in rows:
+            writer.writerow([row["corner"], row["point"], f"{row['vctrl']:.4f}", f"{row['large_signal'] / 1e6:.3f}"])
+
+
+def table_text(rows):
+    lines = [f"{'corner':8} {'point':>5} {'vctrl V':>8} {'ring uA':>8} {'sq law':>8} {'gain':>6} {'source V':>8} "
+             f"{'least V':>8} {'swing mV':>8} {'square law':>10} {'small sig':>10} {'large sig':>10}  (MHz at out)"]
+    for row in rows:
+        lines.append(f"{row['corner']:8} {row['point']:5d} {row['vctrl']:8.4f} {row['ring_ua']:8.2f} "
+                     f"{row['small_tail_ua']:8.2f} {row['gain']:6.2f} "
+                     f"{row['source']:8.3f} {row['least_source']:8.3f} {row['swing'] * 1e3:8.1f} "
+                     f"{row['square_law'] / 1e6:10.3f} {row['small_signal'] / 1e6:10.3f} {row['large_signal'] / 1e6:10.3f}")
+    return "\n".join(lines)
+
+
+def predict(kit_name, sizes=None, corner_names=None, vctrls=None, wiring=True, root=".", jobs=None, csv_path=None):
+    root = Path(root)
+    kit_for(kit_name)
+    default = design_dir(kit_name, root) / "vco.sizes.toml"
+    sizes = Path(sizes) if sizes else default
+    load_design(kit_name, sizes)
+    chosen = corners(kit_name, root)
+    if corner_names:
+        known = [corner["name"] for corner in chosen]
+        unknown = [name for name in corner_names if name not in known]
+        if unknown:
+            raise ChainError(f"no corner {', '.join(unknown)} in signoff/vco_{kit_name}.limits.toml; it has {', '.join(known)}")
+        chosen = [corner for corner in chosen if corner["name"] in corner_names]
+    allowance = read_wiring(kit_name, root) if wiring else [0.0] * 2 * STAGES
+    jobs = jobs or len(os.sched_getaffinity(0))
+    started = time.monotonic()
+    with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
+        futures = [pool.submit(predict_corner, kit_name, str(sizes), corner, allowance, str(root), vctrls)
+                   for corner in chosen]
+        results = [future.result() for future in futures]
+    rows = [row for found, _, _ in results for row in found]
+    notes = [note for _, note, _ in results]
+    if csv_path is None and sizes.resolve() == default.resolve() and not corner_names and vctrls is None and wiring:
+        csv_path = design_dir(kit_name, root) / "vco.prediction.csv"
+    if csv_path is not None:
+        if vctrls is not None:
+            raise ChainError("a prediction csv holds the ten prediction points; it is not written for --vctrl")
+        write_prediction(csv_path, kit_name, sizes.relative_to(root) if sizes.is_relative_to(root) else sizes, rows)
+    return rows, notes, csv_path, time.monotonic() - started
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="eggtimer predict")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--sizes")
+    parser.add_argument("--corner", action="append")
+    parser.add_argument("--vctrl", type=float, nargs="+")
+    parser.add_argument("--no-wiring", action="store_true")
+    parser.add_argument("--csv")
+    parser.add_argument("--jobs", type=int)
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    try:
+        rows, notes, path, seconds = predict(args.kit, args.sizes, args.corner, args.vctrl, not args.no_wiring, args.root,
+                                      args.jobs, args.csv)
+    except (ChainError, tables.TableError) as error:
+        print(f"predict: {error}", file=sys.stderr)
+        return 1
+    print(table_text(rows))
+    print("\n".join(notes))
+    print(f"wrote {path}" if path else "no prediction csv written")
+    print(f"predicted in {seconds:.1f} s")
+    return 0
+
+
+def wiring_main(argv=None):
+    parser = argparse.ArgumentParser(prog="eggtimer wiring")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--root", default=".")
+    args = parser.parse_args(argv)
+    try:
+        kit_for(args.kit)
+        print(f"wrote {write_wiring(args.kit, args.root)}")
+    except ChainError as error:
+        print(f"wiring: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -27,9 +27,12 @@ offset.
 | `make test` | the device tables of both kits, the unit tests, then all of `make` on SKY130, then prints signoff/pending |
 | `eggtimer tables --kit KIT` | sweeps the kit's NMOS and PMOS in ngspice at every corner into build/tables/KIT (see doc/device-tables.md) |
 | `eggtimer tables --kit KIT --show` | prints gm/ID, vth and cgg against VGS from a built table and plots them |
+| `eggtimer predict --kit sky130` | the letter's chain on the tables at three levels, side by side, at every corner; writes designs/sky130/vco.prediction.csv (see doc/sizing-sky130.md) |
+| `eggtimer confirm --kit sky130` | schematic transients at three prediction points of every corner, beside the prediction |
+| `eggtimer wiring --kit sky130` | the wiring allowance of each ring net from `signoff extract`, into designs/sky130/vco.wiring.toml |
 
-`.ci/run` installs what it uses and calls `make test`. The hand calculation behind the committed sizes is rerun with
-`make calibrate`, `make wiring` and `make prediction` (see doc/sizing-sky130.md).
+`.ci/run` installs what it uses and calls `make test`. `make wiring`, `make prediction` and `make confirm` rerun the
+allowance, the prediction and its confirmation.
 
 ## Tools
 
@@ -47,10 +50,10 @@ The project needs these tools on the path, as the `chip` machines have them:
 
 | path | contents |
 |---|---|
-| eggtimer/ | tables (device tables and their lookup), views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures), hand (hand calculation) |
-| designs/sky130/ | sizes, prediction, calibration and wiring allowance, and the generated schematics |
+| eggtimer/ | tables (device tables and their lookup), chain (the letter's chain, prediction and wiring allowance), confirm (transients at the prediction points), spice (ngspice runs and plain netlists), views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures) |
+| designs/sky130/ | sizes, prediction and wiring allowance, and the generated schematics |
 | benches/ | ngspice decks of the tune and duty benches |
 | layout/sky130/ | the Magic script that draws each device |
 | signoff/ | configuration, the locked limits files and the pending list |
 | tests/ | pytest; cases/ holds inputs written here, faults/ the planted faults |
-| doc/ | the note on the device tables, the sizing note with the hand calculation and the output-path study, and the review table |
+| doc/ | the note on the device tables, the sizing note with the sizing chain and the output-path study, and the review table |

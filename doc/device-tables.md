@@ -28,13 +28,17 @@ cores by a process pool. The tables are written to build/tables/KIT/CORNER.npz a
 | L (um) | 0.15, 0.3, 0.6, 1.2, 3, 8 | 0.13, 0.3, 0.6, 1.2, 3, 8 |
 | W of one finger (um) | 0.42, 1, 5 | 0.3, 1, 5 |
 | VGS | 0 to vdd in 10 mV | 0 to vdd in 10 mV |
-| VDS | eight even steps from 50 mV to vdd | eight even steps from 50 mV to vdd |
-| VSB | 0 to vdd/2 in 0.1 V, up to the first step at or above vdd/2 | the same |
+| VDS | eight values from 50 mV to vdd in a geometric series | the same |
+| VSB | 0 in 0.1 V steps up to the first step at or above 3/4 of vdd | the same |
 | supply, temperature | those of the corner | those of the corner |
 
-The finger width of the tool is 1 um. The narrow and wide widths catch narrow-width effects. VSB reaches 0.8 V at
-1.60 V, 0.9 V at 1.80 V and 1.0 V at 1.95 V on SKY130, and 0.6 V to 0.7 V on SG13G2, above the input pair's source
-at the planned currents.
+The finger width of the tool is 1 um. The narrow and wide widths catch narrow-width effects.
+
+- VDS runs 0.05, 0.083, 0.139, 0.232, 0.388, 0.647, 1.079 and 1.8 V at 1.80 V. The tail sits in triode at 0.1 to
+  0.2 V of drain at ss_cold, where even steps 0.25 V apart left its current between two distant points.
+- VSB reaches 1.2 V at 1.60 V, 1.4 V at 1.80 V and 1.5 V at 1.95 V on SKY130, and 0.9 V to 1.0 V on SG13G2. The
+  pair's common source sits at 1.12 V at ff_hot's 5 MHz point (`eggtimer predict`), above the half of vdd that the
+  first build reached.
 
 ### Quantities
 
@@ -48,6 +52,7 @@ terminals with the source at 0 V.
 | vth | V | the model's threshold at that bias |
 | cgg | F | dQg/dVg, overlaps included |
 | cgs, cgd | F | -dQg/dVs and -dQg/dVd |
+| cdg | F | -dQd/dVg, the gate's coupling onto the drain, gate overlap included |
 | cdd | F | dQd/dVd, gate overlap and drain junction included |
 | cdb | F | -dQd/dVb, drain junction included |
 
@@ -61,16 +66,18 @@ The capacitances are those that an AC analysis sees at a terminal with the other
   resistances from the drops between outer and inner nodes, makes the six-node network of the device and its two
   resistors, and removes the inner nodes exactly. Before this step was added, a build of this change's working tree
   put gm, gds and gmb 6.3% above and cdb 7.1% below the second run at the shortest point below.
-- The ring netlists that eggtimer.hand writes for its calibration carry ad, as, pd and ps but not nrd and nrs, so
-  their diffusion resistance is the model's default rather than the symbol's. The chain on the tables replaces that
-  calculation.
+- cdg is not cgd. In saturation the drain's charge follows the gate while the gate's charge hardly follows the
+  drain: the SKY130 pair of the design shows 4.3 fF of cdg against 1.9 fF of cgd. The chain's large-signal level
+  needs cdg for the input's coupling onto the stage's output.
 - The header holds the kit, the corner, the library section, every model file that the section reads with its
   SHA-256, the device names, the grid, the units and the finger width.
 
 ## Lookup
 
 `tables.load(kit, corner)` reads a table, and `table(device, quantity, l, w, vgs, vds, vsb)` interpolates linearly
-on the grid, in log L for the length. Arrays of points keep their shape. Every step below raises a TableError
+on the grid. Between two lengths, id, gm, gds and gmb are interpolated linearly in 1/L, the capacitances linearly in L
+and vth in log L, so that a long device's scaling comes out exactly. The first build interpolated everything in log
+L, which put the 1/4 um tail's current 9% high. Arrays of points keep their shape. Every step below raises a TableError
 that names the file and the fault.
 
 | input | result |
@@ -83,7 +90,9 @@ that names the file and the fault.
 | the table of another kit or corner than the one asked for | error |
 | the kit name nokit | error listing the kits |
 
-Between VGS points 10 mV apart, linear interpolation of an exponential id is up to about 1% off in weak inversion.
+Between VGS points 10 mV apart, linear interpolation of an exponential id is up to about 1% off in weak inversion, and
+its slope is off by up to 20% inside a cell at -40 C. The chain therefore refines id between the grid's points by
+cubic Hermite interpolation on the tabulated gm and gds before it reads it (doc/sizing-sky130.md, Sizing chain).
 
 ## Show
 
@@ -92,7 +101,7 @@ W = 1 um, VDS next to vdd/2 and VSB = 0, and writes a plot beside the table (or 
 shortest devices at tt are in doc/tables/sky130-tt.png and doc/tables/sg13g2-tt.png, written by
 `eggtimer tables --kit KIT --show --png doc/tables/KIT-tt.png` from tables of the commit that carries them.
 
-The SKY130 PMOS shows a dip of gm/ID below 0.5 V. There the drain current at VDS = 0.8 V is mostly leakage that the
+The SKY130 PMOS shows a dip of gm/ID below 0.5 V. There the drain current at VDS = 1.08 V is mostly leakage that the
 gate does not control.
 
 ## Checks against a second run
@@ -106,24 +115,24 @@ one NMOS and one PMOS at a point on the grid, at a middle length and at the shor
 | gm, gds, gmb | central difference of the drain current over 2 mV of VGS, VDS and VBS | 1% |
 | vth | VGS where id = 100 nA W/L at VDS = 50 mV and VSB = 0 | 0.1 V |
 | cgg | gate charge over a 20 mV ramp of VGS in a transient | 2% |
-| cgg, cgs, cgd, cdd, cdb | imaginary part of the terminal current in an AC analysis at 1 MHz | 1% |
+| cgg, cgs, cgd, cdg, cdd, cdb | imaginary part of the terminal current in an AC analysis at 1 MHz | 1% |
 
-The points are L = 1.2 um and the shortest length, W = 1 um, VDS = 0.8 V on SKY130 (VGS = 1.0 V, VSB = 0.3 V) and
-0.54 V on SG13G2 (VGS = 0.7 V, VSB = 0.2 V). Each test run writes the compared values to
+The points are L = 1.2 um and the shortest length, W = 1 um, the sixth VDS of the grid, 0.647 V on SKY130 (VGS =
+1.0 V, VSB = 0.3 V) and 0.484 V on SG13G2 (VGS = 0.7 V, VSB = 0.2 V). Each test run writes the compared values to
 build/tables/KIT/second_run_middle.txt and second_run_shortest.txt.
 
 | kit, point | largest difference of id, gm, gds, gmb | largest difference of the AC capacitances | cgg against the charge | vth against 100 nA W/L |
 |---|---|---|---|---|
-| sky130, L = 1.2 um | 0.07% | 0.07% | 0.05% | +51 mV NMOS, +5 mV PMOS |
-| sky130, L = 0.15 um | 0.00% | 0.16% | 0.01% | +77 mV NMOS, -29 mV PMOS |
-| sg13g2, L = 1.2 um | 0.00% | 0.25% | 1.28% | +30 mV NMOS, -10 mV PMOS |
-| sg13g2, L = 0.13 um | 0.00% | 1.87% (NMOS cdd), 0.26% for the rest | 1.12% | +6 mV NMOS, -12 mV PMOS |
+| sky130, L = 1.2 um | 0.05% | 0.07% | 0.05% | +51 mV NMOS, +5 mV PMOS |
+| sky130, L = 0.15 um | 0.00% | 0.15% | 0.01% | +77 mV NMOS, -29 mV PMOS |
+| sg13g2, L = 1.2 um | 0.00% | 0.30% | 1.28% | +30 mV NMOS, -10 mV PMOS |
+| sg13g2, L = 0.13 um | 0.00% | 5.82% (NMOS cdg), 1.83% (NMOS cdd), 0.24% for the rest | 1.13% | +6 mV NMOS, -12 mV PMOS |
 
 These figures are from `make unit` on the commit that carries this note. The threshold is compared by its own
-definition, so differences of tens of mV are expected. The SG13G2 NMOS cdd at the shortest length reads 1.87% low,
-over its 1% limit. That case is kept as an expected failure and listed as miss:tables_cdd_sg13g2 in signoff/pending.
-The PMOS there and both devices at 1.2 um agree within 0.1%, and the term that PSP's cdd, cgdol and cjd leave out
-was not found.
+definition, so differences of tens of mV are expected. The SG13G2 NMOS at the shortest length reads cdd 1.83% and cdg
+5.82% low, over their 1% limit, by 18 and 48 aF. Both cases are kept as expected failures and listed as
+miss:tables_cdd_sg13g2 and miss:tables_cdg_sg13g2 in signoff/pending. The PMOS there and both devices at 1.2 um
+agree within 0.3%, and the drain-side term that PSP's cdd, cdg, cgdol and cjd leave out was not found.
 
 ## Benchmark
 

@@ -1,8 +1,8 @@
 # SKY130 VCO: sizing
 
-This note gives the design of the SKY130 VCO, the hand calculation behind designs/sky130/vco.sizes.toml (hand-written),
-the study that chose its output path, and the results of the signed-off run. The sizer of a later release replaces the
-calculation and writes the sizes file itself.
+This note gives the design of the SKY130 VCO, the sizes in designs/sky130/vco.sizes.toml (hand-written), the sizing
+chain's prediction, the study that chose the output path, and the results of the signed-off run. The grid search of
+a later release writes the sizes file itself.
 
 ## Design
 
@@ -51,43 +51,126 @@ of the twelve logic nets from 105 to 65 fF and of each ring net by about 1.5 fF 
 capacitor on each net). At 20 to 40 MHz and 1.95 V each fF costs 40 to 80 nA, so the placement is worth 2 to 3 uA
 at ff_hot.
 
-## Hand calculation
+## Sizing chain
 
-We follow the letter's chain with device parameters from ngspice operating points of the schematic netlist
-(`make prediction`, which runs `python3 -m eggtimer.hand predict --kit sky130`).
+`eggtimer predict --kit sky130` (`make prediction`) evaluates the letter's chain on the device tables of each corner
+and writes designs/sky130/vco.prediction.csv from its large-signal level. It reads the sizes file, the tables and
+the wiring allowance, and nothing else. No ngspice run of the design feeds it, and no constant is fitted.
 
-1. The tail sets I_cont from vctrl (eq. 4). The operating point gives each tail's current.
-2. The load is R_L = 1/g_m of the PMOS diode (eq. 3), with g_m read at the balanced point, I_cont/2 a side.
-3. C_s is the differential capacitance of each ring node, read from a 1 GHz AC analysis at the same point with the
-   node pair driven in antiphase. It holds the next pair's gate, the own pair's drain, the load and, on the fifth
-   stage, the buffer's pair. The wiring allowance of each ring net is added from the extracted netlist
-   (designs/sky130/vco.wiring.toml, written by `make wiring` from `signoff extract`): 6.9 to 7.8 fF on s1 to s4 and
-   13.0 and 14.1 fF on the feedback pair.
-4. The stage delay is t_d = k C_s / g_m, and the ring runs at f = 1/(2 N t_d) with N = 5, summed over the five
-   stages. The output runs at f/2.
+1. The still ring's operating point. The tail's current is read at vctrl and at its own drain voltage, so a tail in
+   triode is covered (D1). Each load carries half of it, and the pair's common source sits where each side of the
+   pair carries half (bisection on the tables).
+2. Square law (study only). Eqs. 3 and 4 with beta and Vth of the tail and the load read from the tables at
+   VGS = Vth + 0.2 V, and C_s = Cox W L of the next pair's gate.
+3. Small signal. R_L = 1/g_m of the load at I_tail/2. C_s of each ring node holds the load (cgg + cdd - 2 cgd, since
+   its gate and drain are one node), the own pair's cdd, the next pair's cgg, the buffer's pair on the fifth stage
+   and the wiring allowance. t_d = R_L C_s ln 2 for each stage, and f = 1/(2 sum t_d).
+4. Large signal. Each output is one node, C(V) dV/dt = I_load(V) - I_pair, with C(V) from the same parts as above
+   as a function of the node's own voltage. The pair's common source sits where both sides carry the tail's current,
+   and the pair's cdg and the next pair's cgd carry the input's and the next drain's slopes onto the node. The five
+   stages are integrated in turn over one period, each driven by the waveform of the one before and the first by
+   the fifth, crossed. The period is then set to twice the sum of the stage delays, and the loop repeats until the
+   period moves by less than 1e-4 (60 passes at most, 64 samples a period).
 
-The letter's eq. (1) has k = ln 2, for a linear load driven by a step, and a square-law diode driven by a step gives
-k = 0.97. We fit k on six rings of other sizes in tests/cases/rings, never on this design (`make calibrate`): k = 1.110,
-with single points from 0.987 to 1.248. The rings bracket the drawn ring, with pairs of 5 to 10 um at 0.3 and 0.5 um,
-loads of 2 to 5 um and tails of 4 and 8 um. The first calibration set bracketed the first drawn ring, whose narrow
-loads sat near moderate inversion, and gave k = 1.32. On the present ring, whose wide loads sit in weak inversion, that
-value predicted 20% low at tt.
+The wiring allowance of each ring net comes from the extracted netlist of the drawn layout (R4):
+designs/sky130/vco.wiring.toml, written by `make wiring` from `signoff extract`, names the command and the layout's
+SHA-256. It holds 6.9 to 7.8 fF on s1 to s4 and 13.0 and 14.1 fF on the feedback pair.
 
-The chain at the predicted 5 and 20 MHz output points (`make prediction`, stage 2; the ring current is the sum of the
-five tails):
+The large-signal level needs three things of the tables that the first build lacked (doc/device-tables.md). The
+pair's cdg is 4.3 fF where its cgd is 1.9 fF, and with cgd in its place the ring ran 12% fast. A linear lookup
+between VDS points 0.4 V apart put the load's conductance 11 uS where gm + gds is 8.5 uS at ff_cold, and the ring
+stopped there, so the drain current is refined by Hermite interpolation on gm and gds. Linear interpolation in log
+L put the tail's current (L = 4 um, between 3 and 8 um) 9% high, so currents are now interpolated in 1/L.
 
-| corner | point | vctrl (V) | ring current (uA) | g_m (uS) | C_s (fF) | wiring (fF) | least gain | least tail drain (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 5 MHz | 0.676 | 2.42 | 3.50 | 18.3 | 7.3 | 1.80 | 0.613 |
-| tt | 20 MHz | 0.814 | 9.35 | 14.08 | 19.7 | 7.3 | 1.62 | 0.500 |
-| ss_cold | 5 MHz | 0.721 | 1.96 | 3.70 | 19.3 | 7.3 | 1.65 | 0.189 |
-| ss_cold | 20 MHz | 0.883 | 7.44 | 14.58 | 20.7 | 7.3 | 1.47 | 0.101 |
-| ss_hot | 5 MHz | 0.675 | 2.83 | 3.33 | 18.3 | 7.3 | 1.70 | 0.652 |
-| ss_hot | 20 MHz | 0.864 | 11.86 | 14.00 | 19.8 | 7.3 | 1.60 | 0.497 |
-| ff_cold | 5 MHz | 0.676 | 2.01 | 3.63 | 18.3 | 7.3 | 1.80 | 0.622 |
-| ff_cold | 20 MHz | 0.782 | 7.68 | 14.47 | 19.7 | 7.3 | 1.58 | 0.533 |
-| ff_hot | 5 MHz | 0.629 | 2.99 | 3.29 | 17.6 | 7.3 | 1.86 | 1.097 |
-| ff_hot | 20 MHz | 0.807 | 12.31 | 13.78 | 19.0 | 7.3 | 1.73 | 0.944 |
+### The three levels at tt
+
+Output frequency in MHz at the ten prediction points, from `eggtimer predict --kit sky130` and the signoff run
+(tune bench on the extracted layout, Results). The ring current is the sum of the five tails.
+
+| point | vctrl (V) | ring current (uA) | square law | small signal | large signal | extracted | error (%) |
+|---|---|---|---|---|---|---|---|
+| 0 | 0.6688 | 2.08 | 74.2 | 7.39 | 5.00 | 4.66 | 6.72 |
+| 1 | 0.6837 | 2.55 | 83.7 | 9.04 | 6.11 | 5.70 | 6.77 |
+| 2 | 0.6987 | 3.08 | 93.3 | 10.89 | 7.38 | 6.88 | 6.71 |
+| 3 | 0.7136 | 3.68 | 102.8 | 12.96 | 8.78 | 8.19 | 6.72 |
+| 4 | 0.7286 | 4.33 | 112.3 | 15.22 | 10.33 | 9.65 | 6.62 |
+| 5 | 0.7435 | 5.05 | 121.8 | 17.67 | 12.02 | 11.23 | 6.61 |
+| 6 | 0.7585 | 5.83 | 131.4 | 20.31 | 13.85 | 12.95 | 6.45 |
+| 7 | 0.7734 | 6.67 | 140.9 | 23.11 | 15.79 | 14.79 | 6.30 |
+| 8 | 0.7883 | 7.56 | 150.4 | 26.02 | 17.84 | 16.76 | 6.09 |
+| 9 | 0.8033 | 8.50 | 159.9 | 29.02 | 20.00 | 18.85 | 5.75 |
+
+- The square law runs 8 to 15 times fast. Its tail current is close (1.89 against 2.08 uA at point 0, 8.80 against
+  8.50 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
+  0.2 V of overdrive is 999 uA/V2, and sqrt(2 beta I) gives 20 uS at 0.21 uA, where the load in weak inversion gives
+  3.4 uS (gm/ID of 16 per V). Its C_s, the next pair's gate area alone at 18.9 fF, leaves out the load, the own drain
+  and the wiring, another 40%.
+- The small signal runs 45 to 48% fast. The outputs swing 174 to 197 mV, several times n kT/q, so the stage is far
+  from linear, and ln 2 of the letter's step into a resistor is too short a delay.
+- The large signal runs 5.8 to 6.8% fast of the extracted ring. Against schematic transients that carry the same
+  wiring allowance as capacitors to ground it is within 0.8 to 1.2% at tt (Confirmation). The rest is the coupling
+  of the extracted wiring between ring nets, which the allowance counts as capacitance to ground, and the device
+  capacitance that the one-node model leaves out (the rings below).
+
+### Prediction at every corner
+
+| corner | 5 MHz (V) | 20 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
+|---|---|---|---|---|---|
+| tt | 0.6688 | 0.8033 | 8.50 | 0.510 | 6.77 |
+| ss_cold | 0.7181 | 0.8635 | 6.76 | 0.107 | 6.62 |
+| ss_hot | 0.6641 | 0.8522 | 11.09 | 0.507 | 8.11 |
+| ff_cold | 0.6678 | 0.7671 | 6.30 | 0.548 | 7.85 |
+| ff_hot | 0.6111 | 0.7801 | 10.38 | 0.969 | 8.51 |
+
+The error column is the signoff run's prediction row at tt and its stretch row prediction_corners at the others, all
+met. At ss_cold the tail's drain falls to 0.11 V at the 20 MHz point, in triode, and the chain follows it there.
+
+### Confirmation
+
+`eggtimer confirm --kit sky130` runs the schematic netlist with the allowance as capacitors to ground at points 0, 4
+and 9 of each corner, one transient each of 14 ring periods, and reads the ring from s1p - s1n and the output from
+out. The transients never feed the prediction.
+
+| corner | point 0 | point 4 | point 9 |
+|---|---|---|---|
+| tt | +1.15% | +1.16% | +0.76% |
+| ss_cold | -1.46% | -0.35% | -0.90% |
+| ss_hot | +1.95% | +1.15% | +0.14% |
+| ff_cold | +1.16% | +2.38% | +2.84% |
+| ff_hot | +3.24% | +3.79% | +3.32% |
+
+The figures are the prediction's error against half the transient's ring frequency; out ran at half the ring in
+every run. `make confirm` ran 15 transients with 12.05 us simulated in 12 s on 6 cores.
+
+The six rings of tests/cases/rings, with pairs of 5 to 10 um at 0.3 and 0.5 um, loads of 2 to 5 um and tails of 4
+and 8 um, ran the same way without wiring (`eggtimer predict --sizes RING --no-wiring --csv`, then `eggtimer
+confirm` on that csv):
+
+| ring | pair (um) | load (um) | tail (um) | error at tt (%) | error at every corner (%) |
+|---|---|---|---|---|---|
+| long_pair | 8/0.5 | 3/0.15 | 1/4 | +3.94 to +7.45 | +3.24 to +10.28 |
+| long_tail | 6/0.3 | 2/0.15 | 1/8 | +4.63 to +6.29 | +2.54 to +12.13 |
+| narrow_short | 10/0.3 | 2/0.15 | 1/4 | +4.71 to +5.26 | +3.49 to +6.87 |
+| short_pair | 5/0.3 | 3/0.15 | 1/4 | +0.22 to +0.61 | -3.05 to +3.48 |
+| wide_load | 8/0.3 | 5/0.15 | 1/4 | +0.89 to +2.07 | -1.27 to +4.31 |
+| wide_short | 6/0.3 | 4/0.15 | 1/4 | +2.45 to +3.01 | +0.60 to +4.54 |
+
+Without wiring the ring's own devices make all of C_s. The chain then runs up to 12.1% fast, most on the rings with
+the longer or larger pair, whose gate and the common source's capacitance weigh most. The one-node model holds the
+common source still at its quasi-static level, which leaves that node's capacitance out. No constant is fitted: the
+rings spread from -3.1% to +12.1%, so a constant would move some rings out as far as it moved others in, and the
+prediction row holds with the unfitted figure.
+
+### Benchmark
+
+| run | figure |
+|---|---|
+| `taskset -c 0,1 eggtimer predict --kit sky130 --csv FILE`, five corners, tables built | 64.4 s, the same csv as the committed one |
+| `eggtimer confirm --kit sky130` | 15 transients, 12.05 us simulated |
+
+The prediction runs one process a corner. Each corner runs the large-signal level on every second control voltage
+that the small-signal level puts between 2 and 50 MHz, refines the 5 and 20 MHz ends, and then evaluates the ten
+points.
 
 ## Sizing decisions
 
@@ -190,16 +273,17 @@ plan's budget for it (review table, timed run).
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (979 um2), figure per corner:
+`signoff run signoff/vco_sky130.toml` on the extracted layout (979 um2), with the prediction points of the sizing
+chain, figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | f_low (MHz) | at most 5 | 1.07 | 1.51 | 0.71 | 2.18 | 2.01 |
 | f_high (MHz) | at least 20 | 34.3 | 41.2 | 47.4 | 26.3 | 31.4 |
-| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.44 | 28.31 |
-| linearity (MHz) | at most 2 | 0.90 | 0.36 | 0.78 | 1.06 | 0.94 |
-| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.71 | 49.89 / 49.53 | 49.89 / 49.56 | 49.95 / 49.79 | 49.94 / 49.77 |
-| prediction (%) | at most 20 | 3.49 | 1.73 | 2.69 | 8.77 | 10.68 |
+| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.46 | 28.31 |
+| linearity (MHz) | at most 2 | 0.88 | 0.45 | 0.79 | 1.03 | 0.89 |
+| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.73 | 49.89 / 49.57 | 49.90 / 49.59 | 49.96 / 49.82 | 49.95 / 49.81 |
+| prediction (%) | at most 20 | 6.77 | 6.62 | 8.11 | 7.85 | 8.51 |
 
 DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
 are the stretch row prediction_corners, met at every corner. f_high is the highest point that the buffer follows, see
@@ -211,17 +295,22 @@ The stretch rows pushing, startup and jitter have no bench yet.
 
 | run | 5 MHz point | 20 MHz point | outside 45 to 55% |
 |---|---|---|---|
-| duty_mc, tt, 40 samples | 49.90 to 49.95% | 49.62 to 49.79% | 0 of 80 |
-| duty_mc_corners, ss_cold | 49.84 to 49.94% | 49.32 to 49.68%, and 0% in samples 6, 9, 19, 32 and 40 | 5 of 80 |
-| duty_mc_corners, ss_hot | 49.85 to 49.93% | 49.42 to 49.70% | 0 of 80 |
-| duty_mc_corners, ff_cold | 49.93 to 49.97% | 49.72 to 49.85%, and 0% in sample 6 | 1 of 80 |
-| duty_mc_corners, ff_hot | 49.93 to 49.96% | 49.71 to 49.84% | 0 of 80 |
+| duty_mc, tt, 40 samples | 49.91 to 49.96% | 49.65 to 49.81% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.84 to 49.93% | 49.38 to 49.74%, and 0% in sample 40 | 1 of 80 |
+| duty_mc_corners, ss_hot | 49.87 to 49.93% | 49.45 to 49.72% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.94 to 49.97% | 49.76 to 49.87% | 0 of 80 |
+| duty_mc_corners, ff_hot | 49.94 to 49.97% | 49.75 to 49.86% | 0 of 80 |
 
-Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The six misses are
-samples in which the buffer does not toggle at the cold corners' 20 MHz point: the fifth stage swings only 55 to 70 mV
-there, and with the ring's and the buffer's offsets (9 to 10 mV and 8 to 9 mV rms) the node amp slews through too
-small a part of its range to cross the first inverter's threshold in every period. duty_mc_corners stays open in
-signoff/pending.
+Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The one miss is
+ss_cold sample 40, in which the buffer does not toggle at the 20 MHz point: the fifth stage swings only 55 to 70 mV
+at the cold corners' 40 MHz ring point, and with the ring's and the buffer's offsets (9 to 10 mV and 8 to 9 mV rms)
+the node amp slews through too small a part of its range to cross the first inverter's threshold in every period.
+duty_mc_corners stays open in signoff/pending.
+
+With the duty points of the hand calculation that came before the sizing chain (prediction row 1.7 to 10.7% over
+the corners), six samples missed: ss_cold samples 6, 9, 19, 32 and 40, and ff_cold sample 6. At the chain's 20 MHz
+points the extracted ring runs at 18.6 to 18.9 MHz of output, and five of the six then toggle. That is
+the points moving down, not the buffer getting better.
 
 Attempts on the extracted layout, each a change of the sizes with the views and layout rebuilt and extracted, then 40
 samples at the predicted 20 MHz points of ss_cold and ff_cold in scratch ngspice runs of build/extracted/vco.spice

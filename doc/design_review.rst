@@ -28,7 +28,7 @@ the SKY130 sizing note, section Results.
      - The ten points lie between the 5 and 20 MHz output voltages that the sizing chain's large-signal level
        predicts at each corner (``eggtimer predict``), and a point that does not run counts as 100%.
      - designs/sky130/vco.prediction.csv; tests/test_post.py (tune_no_oscillation, tune_predict_past);
-       tests/test_chain.py (committed prediction); the signoff run reads 6.8% at tt
+       tests/test_chain.py (committed prediction); the signoff run reads 4.0% at tt
    * - R3
      - The device tables stopped at VSB = 0.4 V, below the pair's source.
      - medium
@@ -39,8 +39,9 @@ the SKY130 sizing note, section Results.
    * - R4
      - A whole-cell wiring total put every ring node 40 to 60% high.
      - medium
-     - ``eggtimer wiring`` sums the extracted capacitors of each ring net, with s5p and s5n apart, and stores the
-       command and the layout's SHA-256 with them.
+     - ``eggtimer wiring`` sums the extracted capacitors of each ring net, with s5p and s5n apart, a capacitor
+       between two ring nets weighted by 1 - cos of their phase difference, and stores the command and the
+       layout's SHA-256 with them.
      - tests/test_chain.py (wiring cases); designs/sky130/vco.wiring.toml
    * - R5
      - No make target ran the kit's KLayout LVS or our rule scripts on the SG13G2 layout.
@@ -70,7 +71,7 @@ the SKY130 sizing note, section Results.
      - Duty under mismatch was held at tt only.
      - high
      - The binding row duty_mc_corners runs 40 samples at each extreme corner.
-     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 319 of 320, open in signoff/pending
+     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 317 of 320, open in signoff/pending
    * - R10
      - The budget left out the fault passes, jitter and everything around signoff.
      - medium
@@ -110,19 +111,18 @@ the SKY130 sizing note, section Results.
        2.9 MHz.
      - high
      - The chain's operating point and large-signal level read the tail at its own drain voltage, triode
-       included; the tail's drain falls to 0.107 V at ss_cold's 20 MHz point (``eggtimer predict``). The grid
+       included; the tail's drain falls to 0.105 V at ss_cold's 20 MHz point (``eggtimer predict``). The grid
        search that holds the linearity row with the chain is not built yet (brief:tool:size_vco).
      - tests/test_chain.py (operating point against ngspice); the
-       signoff run: linearity 0.45 MHz at ss_cold and at most 1.03 MHz at any corner, prediction at ss_cold 6.6%
+       signoff run: linearity 0.41 MHz at ss_cold and at most 1.06 MHz at any corner, prediction at ss_cold 3.5%
    * - D2
      - The divider needs the buffer to toggle every period, and the old buffer's offset reached 0.9 of the
        ring's amplitude.
      - high
      - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
        study in the sizing note.
-     - the signoff run: duty_mc 80 of 80, duty_mc_corners 319 of 320; the miss stands open in signoff/pending
-       with the attempts, and five of the six earlier misses toggle only because the chain's 20 MHz points run
-       the extracted ring at 18.6 to 18.9 MHz
+     - the signoff run: duty_mc 80 of 80, duty_mc_corners 317 of 320; the three misses stand open in
+       signoff/pending with the attempts
    * - D3
      - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
      - high

@@ -369,7 +369,7 @@ def node_capacitance(model, point, voltage, stage):
 
 
 def wiring_of(model, stage, side):
-    return model.wiring[2 * stage + side] if model.wiring.size else 0.0
+    return model.wiring[2 * stage + side]
 
 
 # SQUARE LAW
@@ -771,6 +771,19 @@ def spice_number(word):
     return float(match[1]) * scale.get(match[2], 1.0)
 
 
+def ring_phase(net):
+    """Phase of a ring net's first harmonic: each stage lags the one before by pi/N, and outn is outp turned over."""
+    stage, side = int(net[1:-1]), net[-1]
+    return (stage - 1) * math.pi / STAGES + (math.pi if side == "n" else 0.0)
+
+
+def coupling_weight(first, second):
+    """What a capacitor between two ring nets weighs on either, against one to ground: 1 - cos of their phase
+    difference. Across a stage's own pair it is 2, between outputs of neighbouring stages 0.19 on the same side and
+    1.81 on opposite sides. The ring's nets swing alike, so their amplitudes cancel."""
+    return 1.0 - math.cos(ring_phase(first) - ring_phase(second))
+
+
 def wiring_from_extraction(path):
     path = Path(path)
     if not path.is_file():
@@ -788,9 +801,8 @@ def wiring_from_extraction(path):
         if value is None:
             raise ChainError(f"{path}: unreadable capacitor value in '{line}'")
         seen = True
-        # A capacitor across a stage's own pair sees twice the swing of either side in the differential mode.
         first, second = words[1:3]
-        weight = 2.0 if {first, second} <= set(totals) and first[:-1] == second[:-1] else 1.0
+        weight = coupling_weight(first, second) if {first, second} <= set(totals) else 1.0
         for node in (first, second):
             if node in totals:
                 totals[node] += weight * value * 1e15

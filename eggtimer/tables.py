@@ -32,8 +32,8 @@ VDS_POINTS = 8
 GRID_TOLERANCE = 1e-6
 
 # Between two lengths of the grid, currents and conductances are interpolated linearly in 1/L and capacitances
-# linearly in L, since they scale so with the length of a long device. Linear in log L put a current 9% high
-# halfway between 3 and 8 um.
+# linearly in L, since they scale so with the length of a long device. A current that goes as 1/L reads 9% high at
+# 4 um when interpolated linearly in log L between 3 and 8 um.
 def inverse_length(length):
     return -1.0 / np.asarray(length, dtype=float)
 

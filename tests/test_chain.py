@@ -166,6 +166,40 @@ def test_crossing_never_reached_is_none():
     assert chain.crossing([0.6, 0.7, 0.8], [21e6, 22e6, 23e6], 20e6) is None
 
 
+def fake_levels(monkeypatch, output):
+    """Small-signal and large-signal levels replaced by the given output frequency against vctrl."""
+    def small(model, point):
+        return {"f_ring": 1.5 * chain.DIVIDE_RATIO * output(point.vctrl)}
+
+    def evaluate(model, vctrl):
+        vctrl = np.asarray(vctrl, dtype=float)
+        point = chain.Point(vctrl, *[np.zeros(vctrl.shape)] * 4, 1.0)
+        return chain.Evaluation(point, {}, {}, {"f_ring": chain.DIVIDE_RATIO * output(vctrl),
+                                                "settled": np.ones(vctrl.shape, dtype=bool)})
+
+    monkeypatch.setattr(chain, "small_signal", small)
+    monkeypatch.setattr(chain, "evaluate", evaluate)
+
+
+def test_span_finds_the_ends_of_a_curved_law(synthetic, monkeypatch):
+    fake_levels(monkeypatch, lambda vctrl: 1e6 + 60e6 * np.maximum(vctrl - 0.5, 0) ** 1.5)
+    low, high = chain.span(synthetic, "tt")
+    assert 1e6 + 60e6 * (low - 0.5) ** 1.5 == pytest.approx(5e6, rel=chain.TARGET_TOLERANCE, abs=0)
+    assert 1e6 + 60e6 * (high - 0.5) ** 1.5 == pytest.approx(20e6, rel=chain.TARGET_TOLERANCE, abs=0)
+
+
+def test_span_that_never_reaches_20_mhz_fails(synthetic, monkeypatch):
+    fake_levels(monkeypatch, lambda vctrl: np.minimum(1e6 + 40e6 * np.maximum(vctrl - 0.5, 0), 19.9e6))
+    with pytest.raises(chain.ChainError, match="never reaches 20 MHz"):
+        chain.span(synthetic, "tt")
+
+
+def test_span_far_from_the_range_fails(synthetic, monkeypatch):
+    fake_levels(monkeypatch, lambda vctrl: np.full(vctrl.shape, 200e6))
+    with pytest.raises(chain.ChainError, match="never comes near 5 to 20 MHz"):
+        chain.span(synthetic, "tt")
+
+
 def test_prediction_csv_reads_back(tmp_path):
     rows = [{"corner": "tt", "point": index, "vctrl": 0.6 + 0.01 * index, "large_signal": 5e6 + 1e6 * index}
             for index in range(chain.PREDICTION_POINTS)]
@@ -215,13 +249,27 @@ def test_unknown_corner_fails():
 # WIRING ALLOWANCE
 
 def test_wiring_sums_each_ring_net():
+    # 0.5 fF across the first pair counts twice; 1 fF from s2p to s3n, 216 degrees apart, counts 1 - cos 216 = 1.809;
+    # 1 fF from s3p to s4p, 36 degrees apart, counts 1 - cos 36 = 0.191.
     totals = chain.wiring_from_extraction(CASES / "wiring" / "extracted.spice")
-    assert totals["s1p"] == pytest.approx(2.5)
-    assert totals["s1n"] == pytest.approx(2.5)
-    assert totals["s3p"] == pytest.approx(2.0)
-    assert totals["s5p"] == pytest.approx(7.0)
-    assert totals["s5n"] == pytest.approx(6.0)
+    assert totals["s1p"] == pytest.approx(2.5, rel=1e-9, abs=0)
+    assert totals["s1n"] == pytest.approx(2.5, rel=1e-9, abs=0)
+    assert totals["s2p"] == pytest.approx(3.809, rel=1e-4, abs=0)
+    assert totals["s3n"] == pytest.approx(3.809, rel=1e-4, abs=0)
+    assert totals["s3p"] == pytest.approx(2.191, rel=1e-4, abs=0)
+    assert totals["s4p"] == pytest.approx(2.191, rel=1e-4, abs=0)
+    assert totals["s5p"] == pytest.approx(7.0, rel=1e-9, abs=0)
+    assert totals["s5n"] == pytest.approx(6.0, rel=1e-9, abs=0)
     assert "vctrl" not in totals
+
+
+@pytest.mark.parametrize("first, second, weight", [
+    ("s1p", "s1n", 2.0), ("s1n", "s1p", 2.0), ("s5p", "s1n", 1 - math.cos(math.pi / 5)),
+    ("s5n", "s1n", 1 - math.cos(math.pi * 6 / 5)), ("s2p", "s4p", 1 - math.cos(math.pi * 2 / 5)),
+])
+def test_coupling_weight_follows_the_phase_difference(first, second, weight):
+    # s5p feeds s1n: s1n lags s5p by one stage, pi/5
+    assert chain.coupling_weight(first, second) == pytest.approx(weight, rel=1e-9, abs=0)
 
 
 def test_wiring_missing_file_fails(tmp_path):

@@ -14,4 +14,6 @@ C10 s5n vss 6f
 C11 vctrl vss 10f
 C12 s5p
 + vdd 1f
+C13 s2p s3n 1f
+C14 s3p s4p 1f
 .ends

@@ -77,7 +77,9 @@ The capacitances are those that an AC analysis sees at a terminal with the other
 `tables.load(kit, corner)` reads a table, and `table(device, quantity, l, w, vgs, vds, vsb)` interpolates linearly
 on the grid. Between two lengths, id, gm, gds and gmb are interpolated linearly in 1/L, the capacitances linearly in L
 and vth in log L, so that a long device's scaling comes out exactly. The first build interpolated everything in log
-L, which put the 1/4 um tail's current 9% high. Arrays of points keep their shape. Every step below raises a TableError
+L. For the design's 1/4 um tail at tt, against ngspice operating points of the ring, log L read 2.9% high at 0.68 V
+and 6.3% high at 0.81 V of vctrl, and 1/L reads 4.6% and 1.7% low (scratch lookups, not kept): in weak inversion the
+current no longer goes as 1/L. Arrays of points keep their shape. Every step below raises a TableError
 that names the file and the fault.
 
 | input | result |

@@ -74,13 +74,23 @@ the wiring allowance, and nothing else. No ngspice run of the design feeds it, a
 
 The wiring allowance of each ring net comes from the extracted netlist of the drawn layout (R4):
 designs/sky130/vco.wiring.toml, written by `make wiring` from `signoff extract`, names the command and the layout's
-SHA-256. It holds 6.9 to 7.8 fF on s1 to s4 and 13.0 and 14.1 fF on the feedback pair.
+SHA-256. A capacitor to a net outside the ring counts once. One between two ring nets counts 1 - cos of their phase
+difference, with each stage a tenth of a period behind the one before: twice across a stage's own pair, 1.81 times
+between opposite sides of neighbouring stages, 0.19 times between like sides. The layout puts about 1 fF between
+opposite sides of neighbouring stages (s1p to s2n, s4p to s5n, s1n to s5n and so on), which counted once left the
+prediction 5.8 to 8.5% fast of the extracted ring. The allowance holds 8.0 to 8.8 fF on s1 to s4 and 13.9 and 15.4 fF
+on the feedback pair.
 
-The large-signal level needs three things of the tables that the first build lacked (doc/device-tables.md). The
-pair's cdg is 4.3 fF where its cgd is 1.9 fF, and with cgd in its place the ring ran 12% fast. A linear lookup
-between VDS points 0.4 V apart put the load's conductance 11 uS where gm + gds is 8.5 uS at ff_cold, and the ring
-stopped there, so the drain current is refined by Hermite interpolation on gm and gds. Linear interpolation in log
-L put the tail's current (L = 4 um, between 3 and 8 um) 9% high, so currents are now interpolated in 1/L.
+The large-signal level needs two things of the tables that the first build lacked (doc/device-tables.md), both
+found in scratch runs at one control voltage against a transient of the schematic with the allowance (not kept).
+
+- The pair's cdg is 4.3 fF where its cgd is 1.9 fF. With cgd in its place the ring ran 12% fast at tt (25.1
+  against 22.4 MHz of ring at 0.7375 V); with cdg it ran 1.5% slow.
+- The drain current between grid points. A linear lookup between VDS points 0.43 V apart put the slope of the
+  3/0.15 um load's current 12.3 uS at ff_cold, 0.745 V, and the stage's gain to 1.12, under the 1.24 that five stages
+  need, so the chain's ring died where the transient ran at 30.1 MHz of ring. The chain now refines id by cubic
+  Hermite interpolation on gmb, gds and gm before it reads it: 11.1 uS, a gain of 1.36, and 15.5 against 15.0 MHz
+  of output.
 
 ### The three levels at tt
 
@@ -89,38 +99,38 @@ Output frequency in MHz at the ten prediction points, from `eggtimer predict --k
 
 | point | vctrl (V) | ring current (uA) | square law | small signal | large signal | extracted | error (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.6688 | 2.08 | 74.2 | 7.39 | 5.00 | 4.66 | 6.72 |
-| 1 | 0.6837 | 2.55 | 83.7 | 9.04 | 6.11 | 5.70 | 6.77 |
-| 2 | 0.6987 | 3.08 | 93.3 | 10.89 | 7.38 | 6.88 | 6.71 |
-| 3 | 0.7136 | 3.68 | 102.8 | 12.96 | 8.78 | 8.19 | 6.72 |
-| 4 | 0.7286 | 4.33 | 112.3 | 15.22 | 10.33 | 9.65 | 6.62 |
-| 5 | 0.7435 | 5.05 | 121.8 | 17.67 | 12.02 | 11.23 | 6.61 |
-| 6 | 0.7585 | 5.83 | 131.4 | 20.31 | 13.85 | 12.95 | 6.45 |
-| 7 | 0.7734 | 6.67 | 140.9 | 23.11 | 15.79 | 14.79 | 6.30 |
-| 8 | 0.7883 | 7.56 | 150.4 | 26.02 | 17.84 | 16.76 | 6.09 |
-| 9 | 0.8033 | 8.50 | 159.9 | 29.02 | 20.00 | 18.85 | 5.75 |
+| 0 | 0.6710 | 2.14 | 75.6 | 7.36 | 5.00 | 4.81 | 3.83 |
+| 1 | 0.6861 | 2.63 | 85.2 | 9.00 | 6.12 | 5.88 | 3.91 |
+| 2 | 0.7012 | 3.18 | 94.9 | 10.88 | 7.38 | 7.09 | 3.98 |
+| 3 | 0.7163 | 3.79 | 104.5 | 12.94 | 8.80 | 8.44 | 4.02 |
+| 4 | 0.7315 | 4.47 | 114.2 | 15.20 | 10.35 | 9.94 | 3.92 |
+| 5 | 0.7466 | 5.21 | 123.8 | 17.62 | 12.04 | 11.57 | 3.86 |
+| 6 | 0.7617 | 6.01 | 133.4 | 20.20 | 13.86 | 13.34 | 3.75 |
+| 7 | 0.7769 | 6.87 | 143.1 | 22.99 | 15.80 | 15.24 | 3.50 |
+| 8 | 0.7920 | 7.78 | 152.7 | 25.92 | 17.85 | 17.26 | 3.29 |
+| 9 | 0.8071 | 8.75 | 162.4 | 28.92 | 20.00 | 19.40 | 3.01 |
 
-- The square law runs 8 to 15 times fast. Its tail current is close (1.89 against 2.08 uA at point 0, 8.80 against
-  8.50 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
-  0.2 V of overdrive is 999 uA/V2, and sqrt(2 beta I) gives 20 uS at 0.21 uA, where the load in weak inversion gives
-  3.4 uS (gm/ID of 16 per V). Its C_s, the next pair's gate area alone at 18.9 fF, leaves out the load, the own drain
-  and the wiring, another 40%.
-- The small signal runs 45 to 48% fast. The outputs swing 174 to 197 mV, several times n kT/q, so the stage is far
-  from linear, and ln 2 of the letter's step into a resistor is too short a delay.
-- The large signal runs 5.8 to 6.8% fast of the extracted ring. Against schematic transients that carry the same
-  wiring allowance as capacitors to ground it is within 0.8 to 1.2% at tt (Confirmation). The rest is the coupling
-  of the extracted wiring between ring nets, which the allowance counts as capacitance to ground, and the device
-  capacitance that the one-node model leaves out (the rings below).
+- The square law runs 8 to 15 times fast. Its tail current is close (1.97 against 2.14 uA at point 0, 9.07 against
+  8.75 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
+  0.2 V of overdrive is 999 uA/V2, and sqrt(2 beta I) gives 20.7 uS at 0.21 uA, where the table gives 3.2 uS: the
+  load sits in weak inversion, at a gm/ID of 15 per V. Its C_s, the next pair's gate area alone at 18.9 fF, leaves
+  out the load, the own drain, the wiring and the buffer, 27 to 51 fF a node in all.
+- The small signal runs 45 to 47% fast. The outputs swing 174 to 197 mV differentially, several times n kT/q, so
+  the stage does not work as a linear load, and ln 2 of the letter's step into a resistor is too short a delay.
+- The large signal runs 3.0 to 4.0% fast of the extracted ring. Against schematic transients that carry the same
+  wiring allowance as capacitors to ground it is within 0.5 to 1.0% at tt (Confirmation). The rest is the device
+  capacitance that the one-node model leaves out (the rings below) and what the allowance's phase weighting does not
+  catch.
 
 ### Prediction at every corner
 
 | corner | 5 MHz (V) | 20 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
 |---|---|---|---|---|---|
-| tt | 0.6688 | 0.8033 | 8.50 | 0.510 | 6.77 |
-| ss_cold | 0.7181 | 0.8635 | 6.76 | 0.107 | 6.62 |
-| ss_hot | 0.6641 | 0.8522 | 11.09 | 0.507 | 8.11 |
-| ff_cold | 0.6678 | 0.7671 | 6.30 | 0.548 | 7.85 |
-| ff_hot | 0.6111 | 0.7801 | 10.38 | 0.969 | 8.51 |
+| tt | 0.6710 | 0.8071 | 8.75 | 0.508 | 4.02 |
+| ss_cold | 0.7199 | 0.8707 | 6.95 | 0.105 | 3.53 |
+| ss_hot | 0.6670 | 0.8578 | 11.42 | 0.504 | 5.31 |
+| ff_cold | 0.6695 | 0.7699 | 6.49 | 0.545 | 5.09 |
+| ff_hot | 0.6138 | 0.7849 | 10.69 | 0.965 | 5.86 |
 
 The error column is the signoff run's prediction row at tt and its stretch row prediction_corners at the others, all
 met. At ss_cold the tail's drain falls to 0.11 V at the 20 MHz point, in triode, and the chain follows it there.
@@ -133,14 +143,14 @@ out. The transients never feed the prediction.
 
 | corner | point 0 | point 4 | point 9 |
 |---|---|---|---|
-| tt | +1.15% | +1.16% | +0.76% |
-| ss_cold | -1.46% | -0.35% | -0.90% |
-| ss_hot | +1.95% | +1.15% | +0.14% |
-| ff_cold | +1.16% | +2.38% | +2.84% |
-| ff_hot | +3.24% | +3.79% | +3.32% |
+| tt | +1.02% | +1.00% | +0.54% |
+| ss_cold | -1.58% | -0.65% | -1.18% |
+| ss_hot | +1.77% | +0.96% | -0.10% |
+| ff_cold | +1.09% | +2.16% | +2.67% |
+| ff_hot | +3.18% | +3.69% | +3.16% |
 
 The figures are the prediction's error against half the transient's ring frequency; out ran at half the ring in
-every run. `make confirm` ran 15 transients with 12.05 us simulated in 12 s on 6 cores.
+every run. `make confirm` ran 15 transients with 12.04 us simulated in 24 s on 6 cores shared with a signoff run.
 
 The six rings of tests/cases/rings, with pairs of 5 to 10 um at 0.3 and 0.5 um, loads of 2 to 5 um and tails of 4
 and 8 um, ran the same way without wiring (`eggtimer predict --sizes RING --no-wiring --csv`, then `eggtimer
@@ -280,10 +290,10 @@ chain, figure per corner:
 |---|---|---|---|---|---|---|
 | f_low (MHz) | at most 5 | 1.07 | 1.51 | 0.71 | 2.18 | 2.01 |
 | f_high (MHz) | at least 20 | 34.3 | 41.2 | 47.4 | 26.3 | 31.4 |
-| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.46 | 28.31 |
-| linearity (MHz) | at most 2 | 0.88 | 0.45 | 0.79 | 1.03 | 0.89 |
-| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.73 | 49.89 / 49.57 | 49.90 / 49.59 | 49.96 / 49.82 | 49.95 / 49.81 |
-| prediction (%) | at most 20 | 6.77 | 6.62 | 8.11 | 7.85 | 8.51 |
+| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.45 | 28.31 |
+| linearity (MHz) | at most 2 | 0.93 | 0.41 | 0.83 | 1.06 | 0.82 |
+| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.72 | 49.89 / 49.55 | 49.90 / 49.58 | 49.95 / 49.81 | 49.95 / 49.80 |
+| prediction (%) | at most 20 | 4.02 | 3.53 | 5.31 | 5.09 | 5.86 |
 
 DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
 are the stretch row prediction_corners, met at every corner. f_high is the highest point that the buffer follows, see
@@ -295,22 +305,22 @@ The stretch rows pushing, startup and jitter have no bench yet.
 
 | run | 5 MHz point | 20 MHz point | outside 45 to 55% |
 |---|---|---|---|
-| duty_mc, tt, 40 samples | 49.91 to 49.96% | 49.65 to 49.81% | 0 of 80 |
-| duty_mc_corners, ss_cold | 49.84 to 49.93% | 49.38 to 49.74%, and 0% in sample 40 | 1 of 80 |
-| duty_mc_corners, ss_hot | 49.87 to 49.93% | 49.45 to 49.72% | 0 of 80 |
-| duty_mc_corners, ff_cold | 49.94 to 49.97% | 49.76 to 49.87% | 0 of 80 |
-| duty_mc_corners, ff_hot | 49.94 to 49.97% | 49.75 to 49.86% | 0 of 80 |
+| duty_mc, tt, 40 samples | 49.91 to 49.95% | 49.64 to 49.80% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.84 to 49.93% | 49.36 to 49.75%, and 0% in samples 6, 32 and 40 | 3 of 80 |
+| duty_mc_corners, ss_hot | 49.86 to 49.93% | 49.44 to 49.71% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.94 to 49.97% | 49.75 to 49.87% | 0 of 80 |
+| duty_mc_corners, ff_hot | 49.94 to 49.97% | 49.74 to 49.85% | 0 of 80 |
 
-Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The one miss is
-ss_cold sample 40, in which the buffer does not toggle at the 20 MHz point: the fifth stage swings only 55 to 70 mV
+Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The three misses
+are samples in which the buffer does not toggle at ss_cold's 20 MHz point: the fifth stage swings only 55 to 70 mV
 at the cold corners' 40 MHz ring point, and with the ring's and the buffer's offsets (9 to 10 mV and 8 to 9 mV rms)
 the node amp slews through too small a part of its range to cross the first inverter's threshold in every period.
 duty_mc_corners stays open in signoff/pending.
 
-With the duty points of the hand calculation that came before the sizing chain (prediction row 1.7 to 10.7% over
-the corners), six samples missed: ss_cold samples 6, 9, 19, 32 and 40, and ff_cold sample 6. At the chain's 20 MHz
-points the extracted ring runs at 18.6 to 18.9 MHz of output, and five of the six then toggle. That is
-the points moving down, not the buffer getting better.
+The duty points follow the prediction. With the hand calculation's points six samples missed (ss_cold samples 6, 9,
+19, 32 and 40, and ff_cold sample 6). A first build of the chain, whose allowance counted every capacitor between
+ring nets once, put the 20 MHz points where the extracted ring ran at 18.6 to 18.9 MHz, and only ss_cold sample 40
+missed. The drawn chain's points run it at 19.1 to 19.4 MHz, and three miss. The buffer is the same in all three.
 
 Attempts on the extracted layout, each a change of the sizes with the views and layout rebuilt and extracted, then 40
 samples at the predicted 20 MHz points of ss_cold and ff_cold in scratch ngspice runs of build/extracted/vco.spice

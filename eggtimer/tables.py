@@ -31,9 +31,7 @@ VSB_REACH = 0.75
 VDS_POINTS = 8
 GRID_TOLERANCE = 1e-6
 
-# Between two lengths of the grid, currents and conductances are interpolated linearly in 1/L and capacitances
-# linearly in L, since they scale so with the length of a long device. A current that goes as 1/L reads 9% high at
-# 4 um when interpolated linearly in log L between 3 and 8 um.
+
 def inverse_length(length):
     return -1.0 / np.asarray(length, dtype=float)
 
@@ -42,6 +40,9 @@ def plain_length(length):
     return np.asarray(length, dtype=float)
 
 
+# Between two lengths of the grid, currents and conductances are interpolated linearly in 1/L and capacitances
+# linearly in L, since they scale so with the length of a long device. A current that goes as 1/L reads 9% high at
+# 4 um when interpolated linearly in log L between 3 and 8 um.
 LENGTH_SCALES = {"id": inverse_length, "gm": inverse_length, "gds": inverse_length, "gmb": inverse_length,
                  "cgg": plain_length, "cgs": plain_length, "cgd": plain_length, "cdg": plain_length, "cdd": plain_length,
                  "cdb": plain_length, "vth": np.log}

@@ -362,7 +362,8 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
     text = confirm.deck("sky130", corner, netlist, [(vctrl, ring)], chain.read_wiring("sky130", ROOT),
                         confirm.spice_options("sky130", ROOT), 1.0)
     text = text.replace("wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)",
-                        "wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)\nwrdata swing0.txt v(xdut.s5p)-v(xdut.s5n)")
+                        "wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)\nwrdata swing0.txt v(xdut.s5p)-v(xdut.s5n)\n"
+                        + "wrdata tail0.txt " + " ".join(f"v(xdut.x{stage}.tail)" for stage in range(1, 6)))
     folder = spice.simulate(spice.init_lines("sky130"), text, tmp_path / "transient")
     measured, _ = confirm.measure(folder / "wave0.txt", confirm.run_length(ring), corner["vdd"])
     assert ring == pytest.approx(measured, rel=0.05, abs=0)
@@ -371,3 +372,6 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
     settled = data[:, 0] > confirm.run_length(ring) * confirm.SETTLE_PERIODS / (confirm.SETTLE_PERIODS + confirm.MEASURED_PERIODS)
     swing = np.ptp(data[settled, 1])
     assert found.large_signal["swing"][chain.STAGES - 1, 0] == pytest.approx(swing, rel=0.25, abs=0)
+
+    tails = np.loadtxt(folder / "tail0.txt")
+    assert found.large_signal["least_source"][0] == pytest.approx(tails[settled][:, 1::2].min(), abs=0.01)

@@ -118,9 +118,9 @@ Output frequency in MHz at the ten prediction points, from `eggtimer predict --k
 - The small signal runs 45 to 47% fast. The outputs swing 174 to 197 mV differentially, several times n kT/q, so
   the stage does not work as a linear load, and ln 2 of the letter's step into a resistor is too short a delay.
 - The large signal runs 3.0 to 4.0% fast of the extracted ring. Against schematic transients that carry the same
-  wiring allowance as capacitors to ground it is within 0.5 to 1.0% at tt (Confirmation). The rest is the device
-  capacitance that the one-node model leaves out (the rings below) and what the allowance's phase weighting does not
-  catch.
+  wiring allowance as capacitors to ground it is within 0.5 to 1.0% at tt (Confirmation). The rest lies between
+  the extracted wiring and its allowance, which weighs each coupling by the first harmonic of equal swings and counts
+  the 3 fF from each ring net to its stage's moving common source once. That part was not measured apart.
 
 ### Prediction at every corner
 
@@ -165,18 +165,18 @@ confirm` on that csv):
 | wide_load | 8/0.3 | 5/0.15 | 1/4 | +0.89 to +2.07 | -1.27 to +4.31 |
 | wide_short | 6/0.3 | 4/0.15 | 1/4 | +2.45 to +3.01 | +0.60 to +4.54 |
 
-Without wiring the ring's own devices make all of C_s. The chain then runs up to 12.1% fast, most on the rings with
-the longer or larger pair, whose gate and the common source's capacitance weigh most. The one-node model holds the
-common source still at its quasi-static level, which leaves that node's capacitance out. No constant is fitted: the
-rings spread from -3.1% to +12.1%, so a constant would move some rings out as far as it moved others in, and the
-prediction row holds with the unfitted figure.
+Without wiring the ring's own devices make all of C_s. The chain then runs up to 12.1% fast, most on long_pair,
+long_tail and narrow_short. The one-node model holds the pair's common source at its quasi-static level and so
+leaves that node's capacitance out, a likely part of the error that has not been tested apart. No constant is
+fitted: the rings spread from -3.1% to +12.1%, so a constant would move some rings out as far as it moved others in,
+and the prediction row holds with the unfitted figure.
 
 ### Benchmark
 
 | run | figure |
 |---|---|
-| `taskset -c 0,1 eggtimer predict --kit sky130 --csv FILE`, five corners, tables built | 64.4 s, the same csv as the committed one |
-| `eggtimer confirm --kit sky130` | 15 transients, 12.05 us simulated |
+| `taskset -c 4,5 eggtimer predict --kit sky130 --csv FILE` on commit 54898ac, five corners, tables built | 70.1 s, the same csv as the committed one |
+| `eggtimer confirm --kit sky130` | 15 transients, 12.04 us simulated |
 
 The prediction runs one process a corner. Each corner runs the large-signal level on every second control voltage
 that the small-signal level puts between 2 and 50 MHz, refines the 5 and 20 MHz ends, and then evaluates the ten

@@ -157,3 +157,7 @@ Timed run
    * - the same, after the device tables came in
      - exit 0 after 1537 s, commit f4b6f38; tables of SKY130 in 47 s and of SG13G2 in 18 s; 313 unit tests passed
        and one expected failure (miss:tables_cdd_sg13g2) in 72 s; SIGNOFF OPEN with spec 9 of 10 taking 1360 s
+   * - the same, after the sizing chain came in
+     - exit 0 after 1469 s, commit 471ca3e; tables of SKY130 in 67 s and of SG13G2 in 26 s; 361 unit tests passed
+       and two expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2) in 78 s; SIGNOFF OPEN with spec 9
+       of 10 (duty_mc_corners open) taking 1258 s

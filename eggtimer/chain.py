@@ -531,7 +531,6 @@ def large_signal(model, point, start_period):
     sources = np.tile(source0, (STAGES, 1))
     settled = np.zeros(count, dtype=bool)
     amplitude = np.full(count, START_V)
-    iterations = 0
 
     for iterations in range(1, ITERATIONS + 1):
         step = period / SAMPLES

@@ -93,12 +93,10 @@ def measure(path, length, vdd):
 # RUNS
 
 def confirm_corner(kit_name, corner, netlist, runs, wiring, options, ibias_ua, folder):
-    started = time.monotonic()
     text = deck(kit_name, corner, netlist, runs, wiring, options, ibias_ua)
     spice.simulate(spice.init_lines(kit_name), text, folder)
-    found = [measure(Path(folder) / f"wave{index}.txt", run_length(frequency), corner["vdd"])
-             for index, (_, frequency) in enumerate(runs)]
-    return found, time.monotonic() - started
+    return [measure(Path(folder) / f"wave{index}.txt", run_length(frequency), corner["vdd"])
+            for index, (_, frequency) in enumerate(runs)]
 
 
 def confirm(kit_name, sizes=None, prediction=None, corner_names=None, points=POINTS, wiring=True, root=".", jobs=None):
@@ -142,7 +140,7 @@ def confirm(kit_name, sizes=None, prediction=None, corner_names=None, points=POI
         futures = {corner["name"]: pool.submit(confirm_corner, kit_name, corner, str(netlist), work[corner["name"]],
                                                allowance, options, design.ibias * 1e6, str(folder / corner["name"]))
                    for corner in chosen}
-        results = {name: future.result()[0] for name, future in futures.items()}
+        results = {name: future.result() for name, future in futures.items()}
     rows = []
     for corner in chosen:
         name = corner["name"]
@@ -181,5 +179,5 @@ def main(argv=None):
         print(f"confirm: {error}", file=sys.stderr)
         return 1
     print(table_text(rows))
-    print(f"{len(rows)} transients, {simulated * 1e6:.2f} us simulated, in {seconds:.1f} s")
+    print(f"{len(rows)} transient{'' if len(rows) == 1 else 's'}, {simulated * 1e6:.2f} us simulated, in {seconds:.1f} s")
     return 0

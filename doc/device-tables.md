@@ -140,9 +140,10 @@ agree within 0.3%, and the drain-side term that PSP's cdd, cdg, cgdol and cjd le
 
 | kit | corners | wall time on 2 cores | run |
 |---|---|---|---|
-| sky130 | 5 | 47 s | `taskset -c 0,1 .ci/run` on a clean clone of f4b6f38, as printed by `make tables` |
-| sg13g2 | 5 | 18 s | the same run |
+| sky130 | 5 | 67 s | `taskset -c 0,1 .ci/run` on a clean clone of 471ca3e, as printed by `make tables` |
+| sg13g2 | 5 | 26 s | the same run |
 
-The plan's budget is 3 minutes a kit on 2 cores. The reduction of the diffusion resistors raised one SKY130 corner
-from 13 to 23 s (`eggtimer tables --kit sky130 --corner tt` alone, before and after it was added). A table takes
-29 to 44 MB on SKY130 and 15 to 22 MB on SG13G2.
+The plan's budget is 3 minutes a kit on 2 cores. The same run on f4b6f38, before cdg, the wider VSB and the
+geometric VDS came in, took 47 and 18 s. The reduction of the diffusion resistors raised one SKY130 corner from 13 to
+23 s (`eggtimer tables --kit sky130 --corner tt` alone, before and after it was added). A table takes 46 to 72 MB on
+SKY130 and 24 to 33 MB on SG13G2.

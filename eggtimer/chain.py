@@ -61,7 +61,6 @@ class ChainError(Exception):
 @dataclass(frozen=True)
 class KitChain:
     name: str
-    devices: dict
     drain_strips: object
 
 
@@ -72,7 +71,7 @@ def half_up(fingers):
 # A finger of the table carries the drain diffusion of one finger. The kit's xschem symbol shares drains between
 # neighbouring fingers, so nf fingers have int((nf + 1)/2) drain strips of that area and perimeter.
 KITS = {
-    "sky130": KitChain(name="sky130", devices={"nfet_01v8": "nmos", "pfet_01v8": "pmos"}, drain_strips=half_up),
+    "sky130": KitChain(name="sky130", drain_strips=half_up),
 }
 
 
@@ -225,6 +224,7 @@ class Curve:
 # CORNER MODEL
 
 ROLES = ("pair", "load", "tail", "bias", "buffer_tail", "buffer_pair", "buffer_load")
+TABLE_DEVICES = {"n": "nmos", "p": "pmos"}
 
 
 @dataclass
@@ -257,8 +257,9 @@ def corner_model(kit, design, corner, wiring, root="."):
 
 def build_model(kit, design, table, wiring):
     """The design's devices on one table; the supply is the table's top VGS."""
-    devices = {role: Sized(table, kit.devices[design.sizes[role].model], design.sizes[role], kit.drain_strips)
-               for role in ROLES}
+    symbols = views.kit_for(kit.name).symbols
+    devices = {role: Sized(table, TABLE_DEVICES[symbols[design.sizes[role].model][0]], design.sizes[role],
+                           kit.drain_strips) for role in ROLES}
     return Corner(table.corner["name"], float(table.axes["vgs"][-1]), design.ibias, devices,
                   np.asarray(wiring, dtype=float), oxide_capacitance(table), table.source)
 

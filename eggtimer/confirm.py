@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eggtimer import chain, post, spice, views
+from eggtimer import chain, post, spice, tables, views
 
 POINTS = (0, 4, 9)
 SETTLE_PERIODS = 6
@@ -40,7 +40,7 @@ def deck(kit_name, corner, netlist, runs, wiring, options, ibias_ua):
     """One ngspice run of the whole cell at each (vctrl, predicted ring frequency), the ring nets carrying the wiring
     allowance as capacitors to ground."""
     vdd = corner["vdd"]
-    lines = [f"* confirm at {corner['name']}", f".lib {spice.model_library(kit_name)} {corner['process']}",
+    lines = [f"* confirm at {corner['name']}", tables.library_line(tables.kit_for(kit_name), corner["process"]),
              f".temp {corner['temp']}", f".include {Path(netlist).resolve()}",
              "xdut vctrl ibias out vdd 0 vco", f"vsup vdd 0 {vdd}", "vctl vctrl 0 0", f"iref vdd ibias {ibias_ua}u"]
     if options:
@@ -94,7 +94,7 @@ def measure(path, length, vdd):
 
 def confirm_corner(kit_name, corner, netlist, runs, wiring, options, ibias_ua, folder):
     text = deck(kit_name, corner, netlist, runs, wiring, options, ibias_ua)
-    spice.simulate(spice.init_lines(kit_name), text, folder)
+    spice.simulate(tables.init_lines(tables.kit_for(kit_name)), text, folder)
     return [measure(Path(folder) / f"wave{index}.txt", run_length(frequency), corner["vdd"])
             for index, (_, frequency) in enumerate(runs)]
 
@@ -175,7 +175,7 @@ def main(argv=None):
     try:
         rows, simulated, seconds = confirm(args.kit, args.sizes, args.prediction, args.corner, args.points,
                                            not args.no_wiring, args.root, args.jobs)
-    except (ConfirmError, chain.ChainError, spice.SpiceError, views.ViewsError) as error:
+    except (ConfirmError, chain.ChainError, spice.SpiceError, tables.TableError, views.ViewsError) as error:
         print(f"confirm: {error}", file=sys.stderr)
         return 1
     print(table_text(rows))

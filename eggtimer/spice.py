@@ -1,5 +1,4 @@
 import math
-import os
 import re
 import shutil
 from pathlib import Path
@@ -20,23 +19,6 @@ JUNCTIONS = {
                "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
                "nrd='0.29 / W' nrs='0.29 / W'"),
 }
-LIBRARIES = {"sky130": ("sky130A/libs.tech/combined/sky130.lib.spice", ("set ngbehavior=hsa", "set ng_nomodcheck"))}
-
-
-def model_library(kit_name):
-    if kit_name not in LIBRARIES:
-        raise SpiceError(f"unknown kit '{kit_name}'; netlists are written for: {', '.join(sorted(LIBRARIES))}")
-    root = os.environ.get("PDK_ROOT", "")
-    library = Path(root) / LIBRARIES[kit_name][0]
-    if not root or not library.is_file():
-        raise SpiceError(f"{library}: model library not found (is PDK_ROOT set?)")
-    return library
-
-
-def init_lines(kit_name):
-    return LIBRARIES[kit_name][1]
-
-
 def simulate(init, deck, folder):
     """One ngspice run on one thread in a folder of its own, emptied first; an error line or exit code fails it."""
     folder = Path(folder)

@@ -231,11 +231,17 @@ def digest(path):
 
 # DECK
 
+def library_line(kit, process):
+    """The .lib line of the kit's models for one process corner."""
+    library = pdk_root() / kit.library
+    if not library.is_file():
+        raise TableError(f"{library}: model library not found")
+    return f".lib {library} {kit.section.format(process=process)}"
+
+
 def deck(kit, corner, axes):
-    root = pdk_root()
-    library = root / kit.library
-    section = kit.section.format(process=corner["process"])
-    lines = [f"* device tables {kit.name} {corner['name']}", f".lib {library} {section}", f".temp {corner['temp']}",
+    lines = [f"* device tables {kit.name} {corner['name']}", library_line(kit, corner["process"]),
+             f".temp {corner['temp']}",
              "vg g 0 0", f"vd d 0 {axes['vds'][0]}", "vb b 0 0",
              "* The PMOS sees the same magnitudes with every sign turned.",
              "egp gp 0 g 0 -1", "edp dp 0 d 0 -1", "ebp bp 0 b 0 -1"]

@@ -341,12 +341,13 @@ def test_operating_point_against_ngspice(design_tt, tmp_path):
     _, corner, model = design_tt
     vctrl = 0.74
     point = chain.operating_point(model, [vctrl])
-    deck = [f"* operating point at {vctrl} V", f".lib {spice.model_library('sky130')} tt", ".temp 27",
+    kit = tables.kit_for("sky130")
+    deck = [f"* operating point at {vctrl} V", tables.library_line(kit, "tt"), ".temp 27",
             f".include {ROOT / 'build' / 'sky130' / 'vco.spice'}", "xdut vctrl ibias out vdd 0 vco", "vsup vdd 0 1.8",
             f"vctl vctrl 0 {vctrl}", "iref vdd ibias 1u", ".control", "op",
             "echo $&@m.xdut.x2.xm5.msky130_fd_pr__nfet_01v8[id] $&v(xdut.x2.tail) $&v(xdut.s2p) >> op.txt",
             "quit", ".endc", ".end"]
-    folder = spice.simulate(spice.init_lines("sky130"), "\n".join(deck) + "\n", tmp_path / "op")
+    folder = spice.simulate(tables.init_lines(kit), "\n".join(deck) + "\n", tmp_path / "op")
     tail, source, common = spice.read_rows(folder / "op.txt", 3, 1)[0]
     assert point.tail[0] == pytest.approx(tail, rel=0.02, abs=0)
     assert point.source[0] == pytest.approx(source, abs=0.01)
@@ -364,7 +365,7 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
     text = text.replace("wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)",
                         "wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)\nwrdata swing0.txt v(xdut.s5p)-v(xdut.s5n)\n"
                         + "wrdata tail0.txt " + " ".join(f"v(xdut.x{stage}.tail)" for stage in range(1, 6)))
-    folder = spice.simulate(spice.init_lines("sky130"), text, tmp_path / "transient")
+    folder = spice.simulate(tables.init_lines(tables.kit_for("sky130")), text, tmp_path / "transient")
     measured, _ = confirm.measure(folder / "wave0.txt", confirm.run_length(ring), corner["vdd"])
     assert ring == pytest.approx(measured, rel=0.05, abs=0)
 

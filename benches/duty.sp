@@ -1,11 +1,11 @@
-vco duty bench: duty cycle at the buffer output at the predicted 5 and 20 MHz points
+vco duty bench: duty cycle at the buffer output at the duty points just outside the predicted 5 to 20 MHz range
 .include $ROOT/build/sky130/vco.points.sp
 
 * DEVICE UNDER TEST
 xdut vctrl ibias out vdd 0 vco
 vsup vdd 0 {vdd}
 vctl vctrl 0 0
-iib vdd ibias {ibias_ua * 1e-6}
+iib vdd ibias 0
 
 * RING START
 * The start is centred near the loads' diode drop, and its common-mode error dies out in the settling periods.
@@ -17,6 +17,7 @@ if corner_count <> 1
   echo Error: vdd $&points_vdd V and temp $temp C match $&corner_count corners of the points file where one is needed
   quit 1
 end
+alter iib dc = $&points_ibias
 set wr_singlescale
 set wr_vecnames
 let kick_now = points_kick_start
@@ -36,6 +37,8 @@ while k < length(duty_vctrl)
   if kick <> kick_now
     alterparam points_kick = $&kick
     reset
+    * The bias goes back in here, since reset undoes every alter.
+    alter iib dc = $&points_ibias
     let kick_now = kick
   end
   alter vctl dc = $&vc

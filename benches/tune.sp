@@ -5,7 +5,7 @@ vco tune bench: frequency and supply current over the control range and at the p
 xdut vctrl ibias out vdd 0 vco
 vsup vdd 0 {vdd}
 vctl vctrl 0 0
-iib vdd ibias {ibias_ua * 1e-6}
+iib vdd ibias 0
 
 * RING START
 * The start is centred near the loads' diode drop, and its common-mode error dies out in the settling periods.
@@ -17,6 +17,7 @@ if corner_count <> 1
   echo Error: vdd $&points_vdd V and temp $temp C match $&corner_count corners of the points file where one is needed
   quit 1
 end
+alter iib dc = $&points_ibias
 set wr_singlescale
 set wr_vecnames
 let kick_now = points_kick_start
@@ -36,6 +37,8 @@ while k < length(tune_vctrl)
   if kick <> kick_now
     alterparam points_kick = $&kick
     reset
+    * The bias goes back in here, since reset undoes every alter.
+    alter iib dc = $&points_ibias
     let kick_now = kick
   end
   alter vctl dc = $&vc

@@ -1,7 +1,7 @@
 Review table
 ============
 
-Every finding of the three reviews of the plan, with its severity, what we did about it and the test or run that
+Every finding of the four reviews of the plan, with its severity, what we did about it and the test or run that
 covers it. Severity is high where the finding would let a wrong figure pass or a right design fail, medium where it
 would cost accuracy, budget or a check, and low otherwise. Figures named "the signoff run" are from
 ``signoff run signoff/vco_sky130.toml`` on the extracted layout of the tree that carries this table, as listed in
@@ -28,7 +28,7 @@ the SKY130 sizing note, section Results.
      - The ten points lie between the 5 and 20 MHz output voltages that the sizing chain's large-signal level
        predicts at each corner (``eggtimer predict``), and a point that does not run counts as 100%.
      - designs/sky130/vco.prediction.csv; tests/test_post.py (tune_no_oscillation, tune_predict_past);
-       tests/test_chain.py (committed prediction); the signoff run reads 4.0% at tt
+       tests/test_chain.py (committed prediction); the signoff run reads 3.6% at tt
    * - R3
      - The device tables stopped at VSB = 0.4 V, below the pair's source.
      - medium
@@ -71,11 +71,12 @@ the SKY130 sizing note, section Results.
      - Duty under mismatch was held at tt only.
      - high
      - The binding row duty_mc_corners runs 40 samples at each extreme corner.
-     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 317 of 320, open in signoff/pending
+     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 301 of 320, open in signoff/pending
    * - R10
      - The budget left out the fault passes, jitter and everything around signoff.
      - medium
-     - Every transient runs 12 output periods and asks for 1990 points; the timed CI run is recorded below.
+     - Tune transients run 12 output periods and duty transients 8, each asking for 1990 points; the timed CI run is
+       recorded below.
        Since the divider came in, ngspice adds points inside the logic edges (2,000 to 10,000 a run, see the sizing
        note, section Simulator settings), and one VCO run takes 27 minutes on 2 cores against the plan's 20. The
        whole CI run stays within its 60 minutes.
@@ -94,8 +95,10 @@ the SKY130 sizing note, section Results.
    * - S2
      - A VCO benched at the nominal ibias can miss its rows with the reference's current at hot or cold.
      - medium
-     - Not built in this release; ibias sets the buffer's tail and the starving of its first inverter.
-     - brief:tool:size_vco and release2:bias_beside_vco_sky130 in signoff/pending, with the measured sensitivity
+     - Until the reference is sized, every bench and the chain feed ibias at each corner's factor from the sizes
+       file (B1). ibias sets only floors of 0.105 of itself in the buffer.
+     - the signoff run at those currents; tests/test_post.py (test_bench_feeds_its_corner_bias_at_every_run); release2:bias_beside_vco_sky130 in
+       signoff/pending
    * - S3
      - Sweep points inside the span can miss the bow of a curved tuning law.
      - medium
@@ -114,20 +117,20 @@ the SKY130 sizing note, section Results.
        included; the tail's drain falls to 0.105 V at ss_cold's 20 MHz point (``eggtimer predict``). The grid
        search that holds the linearity row with the chain is not built yet (brief:tool:size_vco).
      - tests/test_chain.py (operating point against ngspice); the
-       signoff run: linearity 0.41 MHz at ss_cold and at most 1.06 MHz at any corner, prediction at ss_cold 3.5%
+       signoff run: linearity 0.44 MHz at ss_cold and at most 1.03 MHz at any corner, prediction at ss_cold 3.5%
    * - D2
      - The divider needs the buffer to toggle every period, and the old buffer's offset reached 0.9 of the
        ring's amplitude.
      - high
      - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
-       study in the sizing note.
-     - the signoff run: duty_mc 80 of 80, duty_mc_corners 317 of 320; the three misses stand open in
-       signoff/pending with the attempts
+       study in the sizing note; its currents follow the ring since H1.
+     - the signoff run: duty_mc 80 of 80, duty_mc_corners 301 of 320; the misses stand open in signoff/pending with
+       nine attempts in the sizing note
    * - D3
      - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
      - high
      - Smaller ring devices, a divider of six NAND gates and a placement that keeps the logic nets short.
-     - the signoff run: idd_20mhz at most 28.3 uA (ff_hot); tests/test_post.py
+     - the signoff run: idd_20mhz at most 28.8 uA (ff_hot, at 1.6 times ibias); tests/test_post.py
        (test_supply_current_against_tails_legs_and_switched_nodes)
    * - D4
      - Behind a divider every output edge is full swing, so a missed or extra buffer edge or a dying ring would
@@ -142,6 +145,67 @@ the SKY130 sizing note, section Results.
      - high
      - The counts are checked before any ratio; a duty run without them reads 0%.
      - tests/test_post.py (duty_latched, duty_ring_still, duty_missed_edge, duty_extra_edge)
+   * - H1
+     - out stopped dividing above 53 to 97 MHz of ring at four corners, and f_high read the highest point that still
+       counted.
+     - high
+     - f_high is read at the top sweep point and reads 0 when any point from the 5 MHz point up fails the counting
+       rule. A schematic study chose buffer currents that follow the ring over a bounded control current, and the
+       buffer's tail and starving now have devices on vctrl.
+     - tests/test_post.py (tune_f_high_gap, tune_f_high_low_fails, tune_f_high_below_range, tune_f_high_middle,
+       tune_dying); the signoff run: f_high 41.0 to 216.7 MHz, out divides to the top at every corner
+   * - H2
+     - The chain answered at two thirds of held-out points, and lookups between table lengths read far off.
+     - high
+     - Not built in this release. A test of the chain's buffer operating point against ngspice finds the buffer
+       load's diode voltage 0.06 to 0.1 V off at L = 0.26 um, between table lengths.
+     - tests/test_chain.py (test_buffer_drain_against_ngspice); miss:chain_buffer_drain_sky130 in signoff/pending
+   * - E1
+     - Two VCO signoff runs would leave little of CI's 60 minutes.
+     - medium
+     - The duty runs count 4 settling and 4 measured output periods, against 4 and 8 in tune.
+     - tests/test_post.py (test_run_length_follows_its_bench); the timed run below; the score run of 240 samples at two corners
+       took 3 min 46 s on 8 cores
+   * - E2
+     - The duty Monte Carlo ran below 20 MHz when the chain read fast.
+     - high
+     - The duty points are the chain's control voltages for 5/1.1 and 20 x 1.1 MHz, and a nominal run whose out is
+       below 20 MHz at the high point or above 5 MHz at the low point reads 0%.
+     - tests/test_post.py (duty_inside, duty_outside); tests/test_chain.py (test_prediction_csv_reads_back); the signoff run: the
+       nominal high points run at 20.98 to 21.37 MHz and the low points at 4.31 to 4.46 MHz
+   * - E3
+     - A least-current search could keep rings that fail the new f_high reading.
+     - medium
+     - Not built in this release: the grid search is not built yet.
+     - brief:tool:size_vco in signoff/pending
+   * - E4
+     - The large-signal level is too slow for a one-minute search over the whole grid.
+     - medium
+     - Not built in this release: the grid search is not built yet.
+     - brief:tool:size_vco in signoff/pending
+   * - E5
+     - The reference's currents break idd_20mhz at ff_hot and starve the buffer at ss_cold.
+     - high
+     - The output-path study and the benches run at B1's currents. The buffer's current follows vctrl, so idd at
+       ff_hot moves little with ibias; the cold corners' duty samples still miss.
+     - the signoff run: idd_20mhz 28.8 uA at ff_hot; duty_mc_corners open in signoff/pending with the attempts
+   * - B1
+     - A plain beta multiplier moves 0.64 to 1.71 times its nominal current over the corners.
+     - high
+     - The sizes file's [ibias_factor] holds 0.65, 1.05, 1.05 and 1.6 at ss_cold, ss_hot, ff_cold and ff_hot; the
+       points file, confirm and the chain read it.
+     - tests/test_post.py (test_points_with_a_bad_bias_factor_fail, test_bench_feeds_its_corner_bias_at_every_run);
+       tests/test_chain.py (test_buffer_source_against_ngspice at ss_cold)
+   * - B2
+     - Sub-1 V operation is out of reach with pfet_01v8, and the floor is set by line sensitivity.
+     - medium
+     - Not built in this release: the reference is not sized yet.
+     - brief:tool:size_bias and brief:stretch:supply_floor_sky130 in signoff/pending
+   * - B3
+     - ngspice drops the temperature coefficients of res_xhigh_po.
+     - medium
+     - Not built in this release: the reference is not sized yet.
+     - brief:tool:size_bias and bias_sky130:* in signoff/pending
 
 Timed run
 ---------

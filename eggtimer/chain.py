@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from eggtimer import tables, views
+from eggtimer import post
 from eggtimer.post import DIVIDE_RATIO
 
 STAGES = 5
@@ -46,6 +47,7 @@ STEP_LIMIT = 8000
 PREDICTION_POINTS = 10
 F_LOW_MHZ = 5.0
 F_HIGH_MHZ = 20.0
+DUTY_MARGIN = 1.1
 CONTROL_LOW, CONTROL_HIGH, CONTROL_STEP = 0.1, 0.9, 0.01
 WINDOW = 2.5
 REFINEMENTS = 4
@@ -223,7 +225,7 @@ class Curve:
 
 # CORNER MODEL
 
-ROLES = ("pair", "load", "tail", "bias", "buffer_tail", "buffer_pair", "buffer_load")
+ROLES = ("pair", "load", "tail", "bias", "buffer_tail", "buffer_follow", "buffer_pair", "buffer_load")
 TABLE_DEVICES = {"n": "nmos", "p": "pmos"}
 
 
@@ -252,15 +254,19 @@ def corner_model(kit, design, corner, wiring, root="."):
     vdd = float(corner["vdd"])
     if not math.isclose(table.axes["vgs"][-1], vdd, abs_tol=1e-6):
         raise ChainError(f"{table.source}: built for vdd = {table.axes['vgs'][-1]:g} V, the corner has {vdd:g} V")
-    return build_model(kit, design, table, wiring)
+    try:
+        factor = post.ibias_factors(design.path, [entry["name"] for entry in corners(kit.name, root)])[corner["name"]]
+    except post.Unreadable as error:
+        raise ChainError(str(error)) from None
+    return build_model(kit, design, table, wiring, factor)
 
 
-def build_model(kit, design, table, wiring):
+def build_model(kit, design, table, wiring, ibias_factor=1.0):
     """The design's devices on one table; the supply is the table's top VGS."""
     symbols = views.kit_for(kit.name).symbols
     devices = {role: Sized(table, TABLE_DEVICES[symbols[design.sizes[role].model][0]], design.sizes[role],
                            kit.drain_strips) for role in ROLES}
-    return Corner(table.corner["name"], float(table.axes["vgs"][-1]), design.ibias, devices,
+    return Corner(table.corner["name"], float(table.axes["vgs"][-1]), design.ibias * ibias_factor, devices,
                   np.asarray(wiring, dtype=float), oxide_capacitance(table), table.source)
 
 
@@ -294,7 +300,7 @@ class Point:
     source: np.ndarray
     common: np.ndarray
     buffer_source: np.ndarray
-    buffer_drain: float
+    buffer_drain: np.ndarray
 
 
 def check_control(model, vctrl):
@@ -333,13 +339,23 @@ def operating_point(model, vctrl):
     tail, common = level(source)
 
     # BUFFER PAIR
+    # The buffer's tail is a mirror of ibias beside a device on vctrl, whose drain is the pair's own source.
     bias, mirror = devices["bias"].size, devices["buffer_tail"].size
-    side = 0.5 * model.ibias * (mirror.w / mirror.l) / (bias.w / bias.l)
-    drain = vdd - float(diode_voltage(devices["buffer_load"], np.array([side]), vdd)[0])
-    buffer = devices["buffer_pair"]
-    buffer_source = bisect(lambda s: np.nan_to_num(buffer("id", common - s, drain - s, s), nan=-1.0) - side,
-                           np.zeros(vctrl.shape), np.minimum(common, buffer.axes[2][-1]))
-    return Point(vctrl, tail, source, common, buffer_source, drain)
+    floor = model.ibias * (mirror.w / mirror.l) / (bias.w / bias.l)
+    follow, buffer = devices["buffer_follow"], devices["buffer_pair"]
+
+    def sides(source):
+        drain_voltage = np.maximum(source, follow.axes[1][0])
+        return 0.5 * (floor + follow("id", vctrl, drain_voltage, 0.0))
+
+    def drains(source):
+        return vdd - diode_voltage(devices["buffer_load"], sides(source), vdd)
+
+    def buffer_residual(source):
+        return np.nan_to_num(buffer("id", common - source, drains(source) - source, source), nan=-1.0) - sides(source)
+
+    buffer_source = bisect(buffer_residual, np.zeros(vctrl.shape), np.minimum(common, buffer.axes[2][-1]))
+    return Point(vctrl, tail, source, common, buffer_source, drains(np.nan_to_num(buffer_source)))
 
 
 # NODE CAPACITANCE
@@ -365,7 +381,8 @@ def node_capacitance(model, point, voltage, stage):
     if stage == STAGES - 1:
         buffer = model.devices["buffer_pair"]
         buffer_source = point.buffer_source.reshape(source.shape)
-        total = total + buffer("cgg", voltage - buffer_source, point.buffer_drain - buffer_source, buffer_source)
+        buffer_drain = point.buffer_drain.reshape(source.shape)
+        total = total + buffer("cgg", voltage - buffer_source, buffer_drain - buffer_source, buffer_source)
     return total
 
 
@@ -683,29 +700,33 @@ def control_grid(vdd):
 
 
 def span(model, corner_name):
-    """The control voltages of the predicted 5 and 20 MHz output, from the large-signal level."""
+    """The control voltages of the predicted 5/1.1, 5, 20 and 20 x 1.1 MHz output, from the large-signal level.
+
+    The middle two bound the prediction points, and the outer two are the duty points.
+    """
+    targets = np.array([F_LOW_MHZ / DUTY_MARGIN, F_LOW_MHZ, F_HIGH_MHZ, F_HIGH_MHZ * DUTY_MARGIN]) * 1e6
     grid = control_grid(model.vdd)
     point = operating_point(model, grid)
     small = small_signal(model, point)["f_ring"] / DIVIDE_RATIO
-    # The small-signal level runs fast by about half, so its 2 to 50 MHz brackets the large-signal span.
-    inside = np.flatnonzero((small >= F_LOW_MHZ * 1e6 / WINDOW) & (small <= F_HIGH_MHZ * 1e6 * WINDOW))
+    # The small-signal level runs fast by about half, so a window of 2.5 around the outer targets brackets the
+    # large-signal span.
+    inside = np.flatnonzero((small >= targets[0] / WINDOW) & (small <= targets[-1] * WINDOW))
     if inside.size == 0:
-        raise ChainError(f"{corner_name}: the small-signal level never comes near {F_LOW_MHZ:g} to {F_HIGH_MHZ:g} MHz "
-                         f"between {grid[0]:g} and {grid[-1]:g} V of vctrl")
+        raise ChainError(f"{corner_name}: the small-signal level never comes near {targets[0] / 1e6:.4g} to "
+                         f"{targets[-1] / 1e6:.4g} MHz between {grid[0]:g} and {grid[-1]:g} V of vctrl")
     chosen = grid[max(inside[0] - 1, 0):inside[-1] + 2:2]
     found = evaluate(model, chosen)
     unsettled(found, corner_name)
     values = found.output("large_signal")
     ends = []
-    for target in (F_LOW_MHZ * 1e6, F_HIGH_MHZ * 1e6):
+    for target in targets:
         vctrl = crossing(chosen, values, target)
         if vctrl is None:
-            raise ChainError(f"{corner_name}: the large-signal level never reaches {target / 1e6:g} MHz between "
+            raise ChainError(f"{corner_name}: the large-signal level never reaches {target / 1e6:.4g} MHz between "
                              f"{chosen[0]:g} and {chosen[-1]:g} V of vctrl")
         ends.append(vctrl)
     ends = np.array(ends)
     slopes = np.gradient(values, chosen)
-    targets = np.array([F_LOW_MHZ, F_HIGH_MHZ]) * 1e6
     for _ in range(REFINEMENTS):
         found = evaluate(model, ends)
         unsettled(found, corner_name)
@@ -718,19 +739,23 @@ def span(model, corner_name):
 
 
 def predict_corner(kit_name, design_path, corner, wiring, root=".", vctrls=None):
-    """The three levels at the ten prediction points of one corner, or at the given control voltages."""
+    """The three levels at the ten prediction points and the two duty points of one corner, or at the given control
+    voltages as rows of the kind given."""
     started = time.monotonic()
     kit = kit_for(kit_name)
     design = load_design(kit_name, design_path)
     model = corner_model(kit, design, corner, wiring, root)
     if vctrls is None:
-        low, high = span(model, corner["name"])
-        vctrls = low + (high - low) * np.arange(PREDICTION_POINTS) / (PREDICTION_POINTS - 1)
+        duty_low, low, high, duty_high = span(model, corner["name"])
+        vctrls = [*(low + (high - low) * np.arange(PREDICTION_POINTS) / (PREDICTION_POINTS - 1)), duty_low, duty_high]
+        names = [("prediction", point) for point in range(PREDICTION_POINTS)] + [("duty", 0), ("duty", 1)]
+    else:
+        names = [("given", point) for point in range(len(vctrls))]
     found = evaluate(model, np.asarray(vctrls, dtype=float))
     unsettled(found, corner["name"])
     rows = []
-    for index, vctrl in enumerate(found.point.vctrl):
-        row = {"corner": corner["name"], "point": index, "vctrl": float(vctrl),
+    for index, (vctrl, (kind, point)) in enumerate(zip(found.point.vctrl, names)):
+        row = {"corner": corner["name"], "kind": kind, "point": point, "vctrl": float(vctrl),
                "ring_ua": float(STAGES * found.point.tail[index] * 1e6), "source": float(found.point.source[index]),
                "least_source": float(found.large_signal["least_source"][index]),
                "swing": float(found.large_signal["swing"][STAGES - 1, index])}
@@ -835,9 +860,10 @@ def write_prediction(path, kit_name, sizes, rows):
         handle.write(f"# Generated by eggtimer predict --kit {kit_name} from {sizes}, the device tables and "
                      "vco.wiring.toml; large-signal level\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "point", "vctrl_v", "f_mhz"])
+        writer.writerow(["corner", "kind", "point", "vctrl_v", "f_mhz"])
         for row in rows:
-            writer.writerow([row["corner"], row["point"], f"{row['vctrl']:.4f}", f"{row['large_signal'] / 1e6:.3f}"])
+            writer.writerow([row["corner"], row["kind"], row["point"], f"{row['vctrl']:.4f}",
+                             f"{row['large_signal'] / 1e6:.3f}"])
 
 
 def table_text(rows):

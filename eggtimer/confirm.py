@@ -117,6 +117,7 @@ def confirm(kit_name, sizes=None, prediction=None, corner_names=None, points=POI
     prediction = Path(prediction) if prediction else chain.design_dir(kit_name, root) / "vco.prediction.csv"
     try:
         predicted = post.read_predictions(prediction, names)
+        factors = post.ibias_factors(sizes, names)
     except post.Unreadable as error:
         raise ConfirmError(str(error)) from None
 
@@ -134,11 +135,13 @@ def confirm(kit_name, sizes=None, prediction=None, corner_names=None, points=POI
 
     started = time.monotonic()
     jobs = jobs or len(os.sched_getaffinity(0))
-    work = {corner["name"]: [(predicted[corner["name"]][point][0], post.DIVIDE_RATIO * predicted[corner["name"]][point][1])
-                             for point in points] for corner in chosen}
+    work = {corner["name"]: [(predicted[corner["name"]].points[point][0],
+                              post.DIVIDE_RATIO * predicted[corner["name"]].points[point][1]) for point in points]
+            for corner in chosen}
     with ProcessPoolExecutor(max_workers=max(1, min(jobs, len(chosen)))) as pool:
         futures = {corner["name"]: pool.submit(confirm_corner, kit_name, corner, str(netlist), work[corner["name"]],
-                                               allowance, options, design.ibias * 1e6, str(folder / corner["name"]))
+                                               allowance, options, design.ibias * 1e6 * factors[corner["name"]],
+                                               str(folder / corner["name"]))
                    for corner in chosen}
         results = {name: future.result() for name, future in futures.items()}
     rows = []

@@ -10,9 +10,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = "python3 -m eggtimer.post points"
 
+# RUN KINDS
+SWEEP, PREDICTION, DUTY = 0, 1, 2
+
 # RUN SETTINGS
+# A duty run measures only the periods that the counting rule needs, to keep the mismatch samples short.
 SETTLE_PERIODS = 4
-MEASURED_PERIODS = 8
+MEASURED_PERIODS = {SWEEP: 8, PREDICTION: 8, DUTY: 4}
 # ngspice writes a few points of its own at the start of a run, so the step aims under the budget of 2000.
 POINTS_PER_RUN = 1990
 FLOOR_HZ = 2e6
@@ -20,7 +24,7 @@ SWEEP_STEPS = 19
 SWEEP_LOW = 0.1
 SWEEP_HIGH = 0.9
 PREDICTION_POINTS = 10
-DUTY_POINTS = (0, PREDICTION_POINTS - 1)
+DUTY_LOW, DUTY_HIGH = 0, 1
 KICK_V = 0.2
 SMALL_KICK_V = 0.005
 
@@ -38,13 +42,23 @@ NOT_OSCILLATING_ERROR_PCT = 100.0
 # FILES OF A RUN
 RUNS_COLUMNS = ("run", "kind", "point", "vdd_v", "vctrl_v", "f_pred_hz", "f_run_hz", "length_s", "kick_v")
 WAVE_COLUMNS = ("time", "v(out)", "v(xdut.s1p)", "v(xdut.s1n)", "i(vsup)", "v(vctrl)")
-SWEEP, PREDICTION = 0, 1
 VCTRL_TOLERANCE_V = 1e-4
-PREDICTION_COLUMNS = ["corner", "point", "vctrl_v", "f_mhz"]
+
+# PREDICTION FILE
+PREDICTION_COLUMNS = ["corner", "kind", "point", "vctrl_v", "f_mhz"]
+POINT_COUNTS = {"prediction": PREDICTION_POINTS, "duty": 2}
 
 
 class Unreadable(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Prediction:
+    """The ten prediction points and the two duty points of one corner, each as (vctrl, output frequency in Hz)."""
+
+    points: tuple
+    duty: tuple
 
 
 @dataclass(frozen=True)
@@ -85,6 +99,10 @@ class Result:
 
 # READING A RUN
 
+def run_periods(kind):
+    return SETTLE_PERIODS + MEASURED_PERIODS[kind]
+
+
 def _numbers(path, names):
     try:
         lines = Path(path).read_text().splitlines()
@@ -112,12 +130,13 @@ def read_runs(folder, bench):
     runs = [Run(int(row[0]), int(row[1]), int(row[2]), *row[3:]) for row in _numbers(path, RUNS_COLUMNS)]
     if [run.run for run in runs] != list(range(len(runs))):
         raise Unreadable(f"{path}: the runs are not numbered 0, 1, 2 and so on")
-    if any(run.kind not in (SWEEP, PREDICTION) or run.length <= 0 or run.f_run <= 0 or run.vdd <= 0 for run in runs):
+    if any(run.kind not in MEASURED_PERIODS or run.length <= 0 or run.f_run <= 0 or run.vdd <= 0 for run in runs):
         raise Unreadable(f"{path}: a run has an unknown kind, or a length, frequency or supply that is not positive")
     for run in runs:
+        periods = run_periods(run.kind)
         if not (math.isclose(run.f_run, max(run.f_pred, FLOOR_HZ), rel_tol=1e-5)
-                and math.isclose(run.length * run.f_run, SETTLE_PERIODS + MEASURED_PERIODS, rel_tol=1e-5)):
-            raise Unreadable(f"{path}: run {run.run} does not last {SETTLE_PERIODS + MEASURED_PERIODS} periods of the larger of its "
+                and math.isclose(run.length * run.f_run, periods, rel_tol=1e-5)):
+            raise Unreadable(f"{path}: run {run.run} does not last {periods} periods of the larger of its "
                              f"predicted frequency and {FLOOR_HZ / 1e6:g} MHz")
     return runs
 
@@ -198,7 +217,7 @@ def ring_rises(wave, start):
 # ONE RUN
 
 def measure(run, wave):
-    window = run.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS)
+    window = run.length * SETTLE_PERIODS / run_periods(run.kind)
     crossings = ring_rises(wave, window)
     rises, falls = full_swing_edges(wave.time, wave.out, run.vdd)
     rises = [time for time in rises if time >= window]
@@ -217,7 +236,7 @@ def measure(run, wave):
     # A ring started small must have grown since the run's first output period; any other may not fall by more than a tenth.
     last = amplitude(wave, crossings[-2], crossings[-1])
     if run.kick < KICK_V:
-        dying = last <= amplitude(wave, 0, run.length / (SETTLE_PERIODS + MEASURED_PERIODS))
+        dying = last <= amplitude(wave, 0, run.length / run_periods(run.kind))
     else:
         dying = last < (1 - DYING_FALL) * amplitude(wave, crossings[0], crossings[1])
     if dying:
@@ -261,6 +280,21 @@ def prediction_error(result):
     return abs(result.frequency - result.run.f_pred) / result.run.f_pred * 100
 
 
+def top_frequency(sweep, chain):
+    """Frequency of the sweep's top point, or 0 where a sweep point from the 5 MHz point up to the top fails to count.
+
+    A sweep point below the 5 MHz point may fail. A ring that starts above 5 MHz has no crossing, so its lowest
+    running point stands for the 5 MHz point. A ring that never reaches 5 MHz is judged at its top point alone.
+    """
+    top = max(sweep, key=lambda result: result.run.vctrl)
+    low = at_frequency(chain, LOW_TARGET_HZ)
+    first = next((result for result in chain if result.frequency >= LOW_TARGET_HZ), top)
+    start = low[0] if low else first.run.vctrl
+    if any(not result.oscillates for result in sweep if result.run.vctrl >= start):
+        return 0.0
+    return top.frequency
+
+
 def tune_figures(found):
     sweep = [result for result in found if result.run.kind == SWEEP]
     predicted = sorted((result for result in found if result.run.kind == PREDICTION), key=lambda result: result.run.point)
@@ -271,8 +305,8 @@ def tune_figures(found):
     if not running:
         return {"f_high_mhz": 0.0}
 
-    figures = {"f_low_mhz": min(running) / 1e6, "f_high_mhz": max(running) / 1e6}
     chain = sorted((result for result in found if result.oscillates), key=lambda result: result.run.vctrl)
+    figures = {"f_low_mhz": min(running) / 1e6, "f_high_mhz": top_frequency(sweep, chain) / 1e6}
     high = at_frequency(chain, HIGH_TARGET_HZ)
     if high:
         figures["idd_20mhz_ua"] = high[1] * 1e6
@@ -285,10 +319,34 @@ def tune_figures(found):
     return figures
 
 
-def duty_figures(found):
-    if [(result.run.kind, result.run.point) for result in found] != [(PREDICTION, point) for point in DUTY_POINTS]:
-        raise Unreadable(f"duty ran {[(result.run.kind, result.run.point) for result in found]}, not the prediction points {DUTY_POINTS}")
-    return [("duty_pct", result.duty * 100) for result in found]
+def nominal_run():
+    """True in a run without mismatch, told by signoff's SIGNOFF_SEED."""
+    seed = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not seed:
+        return True
+    try:
+        return int(seed) == 0
+    except ValueError:
+        raise Unreadable(f"SIGNOFF_SEED = {seed!r} is not an integer") from None
+
+
+def duty_pct(result, nominal):
+    # A nominal run must lie outside the 5 to 20 MHz range, so that its two points bracket the range. Mismatch moves
+    # the frequency of a sample, so a sample is judged by the counting rule alone.
+    if result.run.point == DUTY_HIGH:
+        outside = result.frequency >= HIGH_TARGET_HZ
+    else:
+        outside = result.frequency <= LOW_TARGET_HZ
+    if not result.oscillates or (nominal and not outside):
+        return 0.0
+    return result.duty * 100
+
+
+def duty_figures(found, nominal):
+    ran = [(result.run.kind, result.run.point) for result in found]
+    if ran != [(DUTY, DUTY_LOW), (DUTY, DUTY_HIGH)]:
+        raise Unreadable(f"duty ran {ran}, not the duty points {DUTY_LOW} and {DUTY_HIGH} of kind {DUTY}")
+    return [("duty_pct", duty_pct(result, nominal)) for result in found]
 
 
 # POINTS OF EACH CORNER
@@ -307,6 +365,7 @@ def interpolate(points, vctrl):
 
 
 def read_predictions(path, corners):
+    """{corner: Prediction} from a prediction csv, for each of the given corners."""
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
     except OSError as error:
@@ -314,37 +373,73 @@ def read_predictions(path, corners):
     rows = list(csv.reader(lines))
     if not rows or rows[0] != PREDICTION_COLUMNS:
         raise Unreadable(f"{path}: the header is not {','.join(PREDICTION_COLUMNS)}")
+
+    # Rows
     table = {}
     for number, row in enumerate(rows[1:], 2):
         try:
-            corner, point, vctrl, frequency = row[0], int(row[1]), float(row[2]), float(row[3]) * 1e6
+            corner, kind, point, vctrl, frequency = row[0], row[1], int(row[2]), float(row[3]), float(row[4]) * 1e6
         except (ValueError, IndexError):
-            raise Unreadable(f"{path}: row {number} is not a corner, a point and two numbers: {','.join(row)}") from None
-        if len(row) != 4 or corner not in corners or point in table.get(corner, {}) or not frequency > 0:
-            raise Unreadable(f"{path}: row {number} names an unknown corner, repeats a point or has no positive frequency")
-        table.setdefault(corner, {})[point] = (vctrl, frequency)
-    points = {}
+            raise Unreadable(f"{path}: row {number} is not a corner, a kind, a point and two numbers: {','.join(row)}") from None
+        if len(row) != len(PREDICTION_COLUMNS) or corner not in corners:
+            raise Unreadable(f"{path}: row {number} names an unknown corner or has more than {len(PREDICTION_COLUMNS)} columns")
+        if kind not in POINT_COUNTS:
+            raise Unreadable(f"{path}: row {number} has the kind {kind!r}, not one of {', '.join(POINT_COUNTS)}")
+        if point in table.get((corner, kind), {}):
+            raise Unreadable(f"{path}: row {number} repeats the {kind} point {point} of corner {corner}")
+        if not (math.isfinite(vctrl) and math.isfinite(frequency) and frequency > 0):
+            raise Unreadable(f"{path}: row {number} has no finite control voltage or no positive frequency")
+        table.setdefault((corner, kind), {})[point] = (vctrl, frequency)
+
+    # Corners
+    found = {}
     for corner in corners:
-        found = table.get(corner, {})
-        if sorted(found) != list(range(PREDICTION_POINTS)):
-            raise Unreadable(f"{path}: corner {corner} has the points {sorted(found)}, not 0 to {PREDICTION_POINTS - 1}")
-        points[corner] = [found[point] for point in range(PREDICTION_POINTS)]
-        if any(later[0] <= earlier[0] for earlier, later in zip(points[corner], points[corner][1:])):
-            raise Unreadable(f"{path}: the control voltages of corner {corner} do not rise with the point")
-    return points
+        for kind, count in POINT_COUNTS.items():
+            points = sorted(table.get((corner, kind), {}))
+            if points != list(range(count)):
+                raise Unreadable(f"{path}: corner {corner} has the {kind} points {points}, not 0 to {count - 1}")
+        points = tuple(table[corner, "prediction"][point] for point in range(PREDICTION_POINTS))
+        if any(later[0] <= earlier[0] for earlier, later in zip(points, points[1:])):
+            raise Unreadable(f"{path}: the control voltages of corner {corner} do not rise with the prediction point")
+        duty = (table[corner, "duty"][DUTY_LOW], table[corner, "duty"][DUTY_HIGH])
+        if not duty[0][0] < duty[1][0]:
+            raise Unreadable(f"{path}: the low duty point of corner {corner} does not lie below its high duty point")
+        found[corner] = Prediction(points, duty)
+    return found
 
 
-def corner_runs(vdd, predictions):
+def ibias_factors(path, corners):
+    """{corner: factor} on the nominal ibias_ua, from the [ibias_factor] table of a sizes file."""
+    try:
+        table = tomllib.loads(Path(path).read_text()).get("ibias_factor")
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise Unreadable(f"{path}: can't read the sizes file: {error}") from None
+    if not isinstance(table, dict):
+        raise Unreadable(f"{path}: no [ibias_factor] table")
+    missing = [name for name in corners if name not in table]
+    if missing:
+        raise Unreadable(f"{path}: [ibias_factor] has no factor for {', '.join(missing)}")
+    unknown = [name for name in table if name not in corners]
+    if unknown:
+        raise Unreadable(f"{path}: [ibias_factor] names {', '.join(unknown)}, which the limits file does not have")
+    bad = [name for name in corners if isinstance(table[name], bool) or not isinstance(table[name], (int, float))
+           or not (math.isfinite(table[name]) and table[name] > 0)]
+    if bad:
+        raise Unreadable(f"{path}: the ibias_factor of {', '.join(bad)} is not a positive number")
+    return {name: float(table[name]) for name in corners}
+
+
+def corner_runs(vdd, prediction):
     """The tune and duty runs of one corner, as (kind, point, vctrl, predicted frequency, kick)."""
     sweep = []
     for step in range(SWEEP_STEPS):
         vctrl = round(vdd * (SWEEP_LOW + (SWEEP_HIGH - SWEEP_LOW) * step / (SWEEP_STEPS - 1)), 4)
-        sweep.append((SWEEP, step, vctrl, interpolate(predictions, vctrl), KICK_V))
+        sweep.append((SWEEP, step, vctrl, interpolate(prediction.points, vctrl), KICK_V))
     predicted = [(PREDICTION, point, vctrl, frequency, SMALL_KICK_V if point == 0 else KICK_V)
-                 for point, (vctrl, frequency) in enumerate(predictions)]
+                 for point, (vctrl, frequency) in enumerate(prediction.points)]
     # The small start needs a reset of the circuit, so it runs last.
     tune = sweep + predicted[1:] + predicted[:1]
-    duty = [(PREDICTION, point, *predictions[point], KICK_V) for point in DUTY_POINTS]
+    duty = [(DUTY, point, vctrl, frequency, KICK_V) for point, (vctrl, frequency) in enumerate(prediction.duty)]
     return tune, duty
 
 
@@ -354,7 +449,7 @@ def _compose(name, values):
 
 
 def _bench_vectors(bench, runs):
-    lengths = [(SETTLE_PERIODS + MEASURED_PERIODS) / max(frequency, FLOOR_HZ) for *_, frequency, _ in runs]
+    lengths = [run_periods(kind) / max(frequency, FLOOR_HZ) for kind, *_, frequency, _ in runs]
     return [_compose(f"{bench}_kind", [run[0] for run in runs]),
             _compose(f"{bench}_point", [run[1] for run in runs]),
             _compose(f"{bench}_vctrl", [run[2] for run in runs]),
@@ -365,10 +460,9 @@ def _bench_vectors(bench, runs):
             _compose(f"{bench}_kick", [run[4] for run in runs])]
 
 
-def points_text(kit, corners, predictions, ibias_ua):
+def points_text(kit, corners, predictions, currents):
     lines = [f"* Runs of the vco tune and duty benches at each corner. Generated by {GENERATOR} --kit {kit}",
              f"* from designs/{kit}/vco.prediction.csv and designs/{kit}/vco.sizes.toml.",
-             f".param ibias_ua = {ibias_ua:g}",
              f".param points_kick = {KICK_V:g}",
              ".csparam points_vdd = {vdd}",
              ".csparam points_kick_start = {points_kick}",
@@ -379,6 +473,7 @@ def points_text(kit, corners, predictions, ibias_ua):
         lines += [f"* corner {name}",
                   f"if abs(points_vdd - {vdd:g}) < 1e-6 & abs($temp - ({temp:g})) < 1e-6",
                   "  let corner_count = corner_count + 1",
+                  f"  let points_ibias = {currents[name]:.6g}",
                   *_bench_vectors("tune", tune),
                   *_bench_vectors("duty", duty),
                   "end"]
@@ -396,10 +491,12 @@ def write_points(kit, root=ROOT):
         raise Unreadable(f"kit {kit}: can't read the corners of {limits} or ibias_ua of {sizes}: {error}") from None
     if len(set(corners.values())) != len(corners):
         raise Unreadable(f"{limits}: two corners share a supply and temperature, so a deck can't tell them apart")
+    factors = ibias_factors(sizes, list(corners))
+    currents = {name: ibias_ua * factors[name] * 1e-6 for name in corners}
     predictions = read_predictions(root / "designs" / kit / "vco.prediction.csv", list(corners))
     target = root / "build" / kit / "vco.points.sp"
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(points_text(kit, corners, predictions, ibias_ua))
+    target.write_text(points_text(kit, corners, predictions, currents))
     return target
 
 
@@ -428,7 +525,7 @@ def main(arguments=None):
             for name, value in tune_figures(results(folder, "tune")).items():
                 _print(name, value)
         else:
-            for name, value in duty_figures(results(folder, "duty")):
+            for name, value in duty_figures(results(folder, "duty"), nominal_run()):
                 _print(name, value)
     except Unreadable as error:
         print(f"eggtimer.post {options.task}: {error}", file=sys.stderr)

@@ -117,11 +117,12 @@ STAGE = Cell(
 
 BUFFER = Cell(
     name="vco_buffer",
-    ports=("inp", "inn", "ibias", "clk", "vdd", "vss"),
-    directions=("in", "in", "in", "out", "inout", "inout"),
+    ports=("inp", "inn", "ibias", "vctrl", "clk", "vdd", "vss"),
+    directions=("in", "in", "in", "in", "out", "inout", "inout"),
     devices=(
         Device("m1", "bias", "n", ("ibias", "ibias", "vss", "vss"), 0, 2),
         Device("m2", "buffer_tail", "n", ("tail", "ibias", "vss", "vss"), 1, 2),
+        Device("m16", "buffer_follow", "n", ("tail", "vctrl", "vss", "vss"), 2, 2),
         Device("m3", "buffer_pair", "n", ("left", "inp", "tail", "vss"), 1, 1),
         Device("m4", "buffer_pair", "n", ("right", "inn", "tail", "vss"), 2, 1),
         Device("m5", "buffer_load", "p", ("left", "left", "vdd", "vdd"), 1, 0),
@@ -133,6 +134,7 @@ BUFFER = Cell(
         Device("m11", "first_n", "n", ("mid", "amp", "starve", "vss"), 5, 1),
         Device("m12", "first_p", "p", ("mid", "amp", "vdd", "vdd"), 5, 0),
         Device("m15", "buffer_starve", "n", ("starve", "ibias", "vss", "vss"), 5, 2),
+        Device("m17", "starve_follow", "n", ("starve", "vctrl", "vss", "vss"), 5, 3),
         Device("m13", "clock_n", "n", ("clk", "mid", "vss", "vss"), 6, 2),
         Device("m14", "clock_p", "p", ("clk", "mid", "vdd", "vdd"), 6, 0),
     ),
@@ -201,7 +203,7 @@ VCO = Cell(
         Block("x3", "vco_stage", ("s2p", "s2n", "s3p", "s3n", "vctrl", "vdd", "vss"), 2),
         Block("x4", "vco_stage", ("s3p", "s3n", "s4p", "s4n", "vctrl", "vdd", "vss"), 3),
         Block("x5", "vco_stage", ("s4p", "s4n", "s5p", "s5n", "vctrl", "vdd", "vss"), 4),
-        Block("x6", "vco_buffer", ("s5p", "s5n", "ibias", "clk", "vdd", "vss"), 5),
+        Block("x6", "vco_buffer", ("s5p", "s5n", "ibias", "vctrl", "clk", "vdd", "vss"), 5),
         Block("x7", "vco_divider", ("clk", "out", "vdd", "vss"), 6),
     ),
 )

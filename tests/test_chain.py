@@ -167,47 +167,88 @@ def test_crossing_never_reached_is_none():
 
 
 def fake_levels(monkeypatch, output):
-    """Small-signal and large-signal levels replaced by the given output frequency against vctrl."""
+    """Every level replaced by the given output frequency against vctrl, the small-signal level running 1.5 times fast."""
     def small(model, point):
         return {"f_ring": 1.5 * chain.DIVIDE_RATIO * output(point.vctrl)}
 
     def evaluate(model, vctrl):
         vctrl = np.asarray(vctrl, dtype=float)
-        point = chain.Point(vctrl, *[np.zeros(vctrl.shape)] * 4, 1.0)
-        return chain.Evaluation(point, {}, {}, {"f_ring": chain.DIVIDE_RATIO * output(vctrl),
-                                                "settled": np.ones(vctrl.shape, dtype=bool)})
+        zeros = np.zeros(vctrl.shape)
+        ring = {"f_ring": chain.DIVIDE_RATIO * output(vctrl)}
+        square = ring | {"tail": zeros, "beta_tail": 0.0, "vth_tail": 0.0, "beta_load": 0.0, "capacitance": 0.0}
+        large = ring | {"settled": np.ones(vctrl.shape, dtype=bool), "least_source": zeros,
+                        "swing": np.zeros((chain.STAGES, *vctrl.shape))}
+        return chain.Evaluation(chain.Point(vctrl, *[zeros] * 4, 1.0), square, ring | {"gain": zeros}, large)
 
     monkeypatch.setattr(chain, "small_signal", small)
     monkeypatch.setattr(chain, "evaluate", evaluate)
 
 
+def curved_law(vctrl):
+    return 1e6 + 60e6 * np.maximum(vctrl - 0.5, 0) ** 1.5
+
+
+def span_targets():
+    return [5e6 / chain.DUTY_MARGIN, 5e6, 20e6, 20e6 * chain.DUTY_MARGIN]
+
+
 def test_span_finds_the_ends_of_a_curved_law(synthetic, monkeypatch):
-    fake_levels(monkeypatch, lambda vctrl: 1e6 + 60e6 * np.maximum(vctrl - 0.5, 0) ** 1.5)
-    low, high = chain.span(synthetic, "tt")
-    assert 1e6 + 60e6 * (low - 0.5) ** 1.5 == pytest.approx(5e6, rel=chain.TARGET_TOLERANCE, abs=0)
-    assert 1e6 + 60e6 * (high - 0.5) ** 1.5 == pytest.approx(20e6, rel=chain.TARGET_TOLERANCE, abs=0)
+    fake_levels(monkeypatch, curved_law)
+    ends = chain.span(synthetic, "tt")
+    assert np.all(np.diff(ends) > 0)
+    assert curved_law(ends) == pytest.approx(span_targets(), rel=chain.TARGET_TOLERANCE, abs=0)
 
 
-def test_span_that_never_reaches_20_mhz_fails(synthetic, monkeypatch):
-    fake_levels(monkeypatch, lambda vctrl: np.minimum(1e6 + 40e6 * np.maximum(vctrl - 0.5, 0), 19.9e6))
-    with pytest.raises(chain.ChainError, match="never reaches 20 MHz"):
+@pytest.mark.parametrize("law, target", [
+    (lambda vctrl: np.minimum(1e6 + 40e6 * np.maximum(vctrl - 0.5, 0), 19.9e6), "20"),
+    (lambda vctrl: np.minimum(1e6 + 40e6 * np.maximum(vctrl - 0.5, 0), 21.9e6), "22"),
+    (lambda vctrl: 4.8e6 + 40e6 * np.maximum(vctrl - 0.5, 0), "4.545"),
+])
+def test_span_that_misses_a_target_fails(synthetic, monkeypatch, law, target):
+    fake_levels(monkeypatch, law)
+    with pytest.raises(chain.ChainError, match=f"never reaches {target} MHz"):
         chain.span(synthetic, "tt")
 
 
 def test_span_far_from_the_range_fails(synthetic, monkeypatch):
     fake_levels(monkeypatch, lambda vctrl: np.full(vctrl.shape, 200e6))
-    with pytest.raises(chain.ChainError, match="never comes near 5 to 20 MHz"):
+    with pytest.raises(chain.ChainError, match="never comes near 4.545 to 22 MHz"):
         chain.span(synthetic, "tt")
 
 
+def test_corner_prediction_holds_both_kinds(synthetic, monkeypatch):
+    fake_levels(monkeypatch, curved_law)
+    monkeypatch.setattr(chain, "corner_model", lambda *arguments: synthetic)
+    rows, _, _ = chain.predict_corner("sky130", SQUARE_LAW_SIZES, {"name": "tt"}, [0.0] * 2 * chain.STAGES)
+    kinds = [("prediction", point) for point in range(chain.PREDICTION_POINTS)] + [("duty", 0), ("duty", 1)]
+    assert [(row["kind"], row["point"]) for row in rows] == kinds
+    vctrls = [row["vctrl"] for row in rows]
+    assert np.diff(vctrls[:10]) == pytest.approx([(vctrls[9] - vctrls[0]) / 9] * 9)
+    ends = [rows[index]["large_signal"] for index in (10, 0, 9, 11)]
+    assert ends == pytest.approx(span_targets(), rel=chain.TARGET_TOLERANCE, abs=0)
+
+
+def test_given_control_voltages_have_no_duty_points(synthetic, monkeypatch):
+    fake_levels(monkeypatch, curved_law)
+    monkeypatch.setattr(chain, "corner_model", lambda *arguments: synthetic)
+    rows, _, _ = chain.predict_corner("sky130", SQUARE_LAW_SIZES, {"name": "tt"}, [0.0] * 2 * chain.STAGES, vctrls=[0.7, 0.8])
+    assert [(row["kind"], row["point"], row["vctrl"]) for row in rows] == [("given", 0, 0.7), ("given", 1, 0.8)]
+
+
 def test_prediction_csv_reads_back(tmp_path):
-    rows = [{"corner": "tt", "point": index, "vctrl": 0.6 + 0.01 * index, "large_signal": 5e6 + 1e6 * index}
+    rows = [{"corner": "tt", "kind": "prediction", "point": index, "vctrl": 0.6 + 0.01 * index, "large_signal": 5e6 + 1e6 * index}
             for index in range(chain.PREDICTION_POINTS)]
+    rows += [{"corner": "tt", "kind": "duty", "point": 0, "vctrl": 0.59, "large_signal": 5e6 / 1.1},
+             {"corner": "tt", "kind": "duty", "point": 1, "vctrl": 0.71, "large_signal": 22e6}]
     path = tmp_path / "vco.prediction.csv"
     chain.write_prediction(path, "sky130", "designs/sky130/vco.sizes.toml", rows)
-    points = post.read_predictions(path, ["tt"])["tt"]
-    assert points[0] == pytest.approx((0.6, 5e6)) and points[9] == pytest.approx((0.69, 14e6))
-    assert path.read_text().startswith("# Generated by eggtimer predict --kit sky130")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# Generated by eggtimer predict --kit sky130")
+    assert lines[1:3] == ["corner,kind,point,vctrl_v,f_mhz", "tt,prediction,0,0.6000,5.000"]
+    assert lines[-2:] == ["tt,duty,0,0.5900,4.545", "tt,duty,1,0.7100,22.000"]
+    found = post.read_predictions(path, ["tt"])["tt"]
+    assert found.points[0] == pytest.approx((0.6, 5e6)) and found.points[9] == pytest.approx((0.69, 14e6))
+    assert found.duty[0] == pytest.approx((0.59, 4.545e6)) and found.duty[1] == pytest.approx((0.71, 22e6))
 
 
 # SIZES AND KITS
@@ -332,9 +373,10 @@ def test_committed_prediction_is_the_chains(design_tt):
     _, corner, model = design_tt
     names = [corner["name"] for corner in chain.corners("sky130", ROOT)]
     committed = post.read_predictions(ROOT / "designs" / "sky130" / "vco.prediction.csv", names)["tt"]
-    found = chain.evaluate(model, np.array([committed[0][0], committed[9][0]]))
-    assert found.output("large_signal") == pytest.approx([committed[0][1], committed[9][1]], rel=2e-3, abs=0)
-    assert committed[0][1] == pytest.approx(5e6, rel=1e-3) and committed[9][1] == pytest.approx(20e6, rel=1e-3)
+    ends = [committed.duty[0], committed.points[0], committed.points[9], committed.duty[1]]
+    found = chain.evaluate(model, np.array([vctrl for vctrl, _ in ends]))
+    assert found.output("large_signal") == pytest.approx([frequency for _, frequency in ends], rel=2e-3, abs=0)
+    assert [frequency for _, frequency in ends] == pytest.approx(span_targets(), rel=1e-3)
 
 
 def test_operating_point_against_ngspice(design_tt, tmp_path):
@@ -376,3 +418,46 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
 
     tails = np.loadtxt(folder / "tail0.txt")
     assert found.large_signal["least_source"][0] == pytest.approx(tails[settled][:, 1::2].min(), abs=0.01)
+
+
+
+# BUFFER OPERATING POINT
+# The follower on vctrl sits in triode at ss_cold, where the buffer pair's source is below 0.1 V. The drain is a listed
+# miss: the buffer load's L of 0.26 um lies between the tables' lengths, and the lookup there reads the diode's
+# voltage about 0.1 V low.
+BUFFER_MISS = "miss:chain_buffer_drain_sky130"
+
+
+@pytest.fixture(scope="module", params=[("tt", 0.80), ("ss_cold", 0.90)], ids=["tt", "ss_cold"])
+def buffer_point(request, tmp_path_factory):
+    name, vctrl = request.param
+    sizes = ROOT / "designs" / "sky130" / "vco.sizes.toml"
+    design = chain.load_design("sky130", sizes)
+    corners = chain.corners("sky130", ROOT)
+    corner = next(corner for corner in corners if corner["name"] == name)
+    model = chain.corner_model(chain.kit_for("sky130"), design, corner, chain.read_wiring("sky130", ROOT), ROOT)
+    factor = post.ibias_factors(sizes, [entry["name"] for entry in corners])[name]
+    kit = tables.kit_for("sky130")
+    deck = [f"* buffer operating point at {name}, {vctrl} V", tables.library_line(kit, corner["process"]),
+            f".temp {corner['temp']}", f".include {ROOT / 'build' / 'sky130' / 'vco.spice'}",
+            "xdut vctrl ibias out vdd 0 vco", f"vsup vdd 0 {corner['vdd']}", f"vctl vctrl 0 {vctrl}",
+            f"iref vdd ibias {design.ibias * factor}", ".control", "op",
+            "echo $&v(xdut.x6.tail) $&v(xdut.x6.left) $&v(xdut.x6.right) >> op.txt", "quit", ".endc", ".end"]
+    folder = spice.simulate(tables.init_lines(kit), "\n".join(deck) + "\n", tmp_path_factory.mktemp("op") / name)
+    return chain.operating_point(model, [vctrl]), spice.read_rows(folder / "op.txt", 3, 1)[0]
+
+
+def test_buffer_source_against_ngspice(buffer_point):
+    point, (source, _, _) = buffer_point
+    assert point.buffer_source[0] == pytest.approx(source, abs=0.01)
+
+
+def test_buffer_drain_against_ngspice(buffer_point):
+    point, (_, left, right) = buffer_point
+    inside = point.buffer_drain[0] == pytest.approx((left + right) / 2, abs=0.01)
+    assert not inside, f"{BUFFER_MISS} passes now; drop its row from signoff/pending"
+    pytest.xfail(f"{BUFFER_MISS}: {point.buffer_drain[0]:.3f} V against {(left + right) / 2:.3f} V")
+
+
+def test_buffer_miss_is_listed():
+    assert BUFFER_MISS in (ROOT / "signoff" / "pending").read_text().split()

@@ -92,7 +92,8 @@ def test_unknown_corner_fails():
 
 def test_a_prediction_of_other_corners_fails(tmp_path):
     path = tmp_path / "vco.prediction.csv"
-    path.write_text("corner,point,vctrl_v,f_mhz\n" + "".join(f"tt,{index},{0.6 + index / 100},{5 + index}\n"
-                                                             for index in range(10)))
-    with pytest.raises(confirm.ConfirmError, match="corner ss_cold has the points"):
+    path.write_text("corner,kind,point,vctrl_v,f_mhz\n"
+                    + "".join(f"tt,prediction,{index},{0.6 + index / 100},{5 + index}\n" for index in range(10))
+                    + "tt,duty,0,0.59,4.545\ntt,duty,1,0.71,22\n")
+    with pytest.raises(confirm.ConfirmError, match="corner ss_cold has the prediction points"):
         confirm.confirm("sky130", prediction=path, corner_names=["ss_cold"], root=ROOT)

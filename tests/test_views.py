@@ -103,7 +103,7 @@ def test_netlist_holds_the_four_subcircuits_and_their_ports(built):
     cells = subcircuits((built / NETLIST).read_text())
     assert set(cells) == {"vco", "vco_stage", "vco_buffer", "vco_divider"}
     assert cells["vco"]["ports"] == ["vctrl", "ibias", "out", "vdd", "vss"]
-    assert cells["vco_buffer"]["ports"] == ["inp", "inn", "ibias", "clk", "vdd", "vss"]
+    assert cells["vco_buffer"]["ports"] == ["inp", "inn", "ibias", "vctrl", "clk", "vdd", "vss"]
     assert cells["vco_divider"]["ports"] == ["clk", "out", "vdd", "vss"]
     assert "IS MISSING" not in (built / NETLIST).read_text()
 
@@ -120,7 +120,7 @@ def test_first_stage_outputs_are_labelled_in_the_top_cell(built):
 def test_buffer_clocks_the_divider_in_the_top_cell(built):
     cells = subcircuits((built / NETLIST).read_text())
     top = cells["vco"]["elements"]
-    assert top["x6"][0][3] == "clk" and top["x6"][1] == "vco_buffer"
+    assert top["x6"][0][4] == "clk" and top["x6"][1] == "vco_buffer"
     assert top["x7"][0] == ["clk", "out", "vdd", "vss"] and top["x7"][1] == "vco_divider"
 
 
@@ -260,10 +260,10 @@ def test_unchanged_netlist_passes_the_check(built, tmp_path):
         ".ends\n", "**.ends\n", 1), "element outside a subcircuit"),
     (lambda t: t.replace(".subckt vco vctrl ibias out", ".subckt vco vctrl out ibias"), "has ports"),
     (lambda t: t.replace(".subckt vco vctrl ibias out", ".subckt vco ibias vctrl out"), "has ports"),
-    (lambda t: t.replace(".subckt vco_buffer inp inn ibias clk", ".subckt vco_buffer inp inn clk ibias"), "has ports"),
+    (lambda t: t.replace(".subckt vco_buffer inp inn ibias vctrl clk", ".subckt vco_buffer inp inn ibias clk vctrl"), "has ports"),
     (lambda t: t.replace(".subckt vco_divider clk out", ".subckt vco_divider out clk"), "has ports"),
     (lambda t: t.replace("x2 s1p s1n", "x2 s1n s1p"), "x2 on s1n s1p"),
-    (lambda t: t.replace("x6 s5p s5n ibias clk", "x6 s5p s5n ibias out"), "x6 on s5p s5n ibias out"),
+    (lambda t: t.replace("x6 s5p s5n ibias vctrl clk", "x6 s5p s5n ibias vctrl out"), "x6 on s5p s5n ibias vctrl out"),
     (lambda t: t.replace("x7 clk out", "x7 out clk"), "x7 on out clk"),
     (lambda t: t.replace("xm9 x3 x4 stack3_upper", "xm9 x3 x2 stack3_upper").replace(
         "xm10 stack3_upper x2 stack3_lower", "xm10 stack3_upper x4 stack3_lower"), "xm9 on x3 x2 stack3_upper"),

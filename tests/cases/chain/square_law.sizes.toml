@@ -5,6 +5,14 @@ cell = "vco"
 vdd = 1.8
 ibias_ua = 1.0
 
+# The reference's current at each corner, as a share of ibias_ua, until the reference itself is sized
+[ibias_factor]
+tt = 1.0
+ss_cold = 0.65
+ss_hot = 1.05
+ff_cold = 1.05
+ff_hot = 1.6
+
 # STAGE
 [device.pair]
 cell = "vco_stage"
@@ -40,6 +48,13 @@ cell = "vco_buffer"
 model = "nfet_01v8"
 w = 2.0
 l = 1.0
+nf = 1
+
+[device.buffer_follow]
+cell = "vco_buffer"
+model = "nfet_01v8"
+w = 2.0
+l = 2.0
 nf = 1
 
 [device.buffer_pair]
@@ -83,6 +98,13 @@ model = "nfet_01v8"
 w = 8.0
 l = 1.0
 nf = 4
+
+[device.starve_follow]
+cell = "vco_buffer"
+model = "nfet_01v8"
+w = 1.0
+l = 4.0
+nf = 1
 
 [device.clock_n]
 cell = "vco_buffer"

@@ -7,7 +7,9 @@ SCRIPT = "python3 tests/cases/post/make_cases.py"
 
 VDD = 1.8
 COMMON_MODE = 1.2
-SETTLE_PERIODS, MEASURED_PERIODS = 4, 8
+SWEEP, PREDICTION, DUTY = 0, 1, 2
+SETTLE_PERIODS = 4
+MEASURED_PERIODS = {SWEEP: 8, PREDICTION: 8, DUTY: 4}
 FLOOR_HZ = 2e6
 KICK_V, SMALL_KICK_V = 0.2, 0.005
 AMPLITUDE_V = 0.15
@@ -21,6 +23,8 @@ DIVIDE_RATIO = 2
 
 SWEEP_VCTRL = [round(VDD * (0.1 + 0.8 * step / 18), 4) for step in range(19)]
 PREDICTED_VCTRL = [round(0.68 + 0.15 * point / 9, 4) for point in range(10)]
+DUTY_VCTRL = (0.6755, 0.85)
+DUTY_PREDICTED = (5e6 / 1.1, 22e6)
 RUNS_HEADER = "run kind point vdd_v vctrl_v f_pred_hz f_run_hz length_s kick_v"
 WAVE_HEADER = "time v(out) v(xdut.s1p) v(xdut.s1n) i(vsup) v(vctrl)"
 
@@ -58,13 +62,13 @@ class Ring:
     @property
     def length(self):
         """To six digits, as the deck passes it to ngspice and writes it down."""
-        return float(f"{(SETTLE_PERIODS + MEASURED_PERIODS) / self.f_run:.6g}")
+        return float(f"{(SETTLE_PERIODS + MEASURED_PERIODS[self.kind]) / self.f_run:.6g}")
 
 
 # WAVEFORMS
 
 def _window(ring):
-    return ring.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS)
+    return ring.length * SETTLE_PERIODS / (SETTLE_PERIODS + MEASURED_PERIODS[ring.kind])
 
 
 def _ring_rise(ring, index):
@@ -194,14 +198,14 @@ def nominal_current(frequency):
 def sweep_ring(step, frequency, **changes):
     vctrl = SWEEP_VCTRL[step]
     prediction = frequency if frequency else 3e6 + 100e6 * (vctrl - 0.66)
-    return Ring(0, step, vctrl, prediction, frequency=frequency, current=nominal_current(frequency), **changes)
+    return Ring(SWEEP, step, vctrl, prediction, frequency=frequency, current=nominal_current(frequency), **changes)
 
 
 def predicted_ring(point, frequency, error=1 / 11, **changes):
     vctrl = PREDICTED_VCTRL[point]
     prediction = (3e6 + 100e6 * (vctrl - 0.66)) / (1 - error)
     extra = {"kick": SMALL_KICK_V, "start_amplitude": 0.01, "first_amplitude": 0.08} if point == 0 else {}
-    return Ring(1, point, vctrl, prediction, frequency=frequency, current=nominal_current(frequency), **(extra | changes))
+    return Ring(PREDICTION, point, vctrl, prediction, frequency=frequency, current=nominal_current(frequency), **(extra | changes))
 
 
 def in_deck_order(sweep, predicted):
@@ -241,6 +245,20 @@ def tune_cases():
 
     peaked = sweep[:12] + [sweep_ring(12, 150e6)] + sweep[13:]
     cases["tune_f_high_middle"] = (peaked, predicted, "The nominal ring with the sweep point 12 at 150 MHz, the highest and not the last.")
+
+    gap = sweep[:12] + [replace(sweep[12], missed_rise=True)] + sweep[13:]
+    cases["tune_f_high_gap"] = (gap, predicted, "The nominal ring with out missing one rise in the middle of the measured window "
+                                "at the sweep point 12, between the 5 MHz point and the top.")
+
+    low_fails = sweep[:5] + [sweep_ring(5, 2.5e6, missed_rise=True)] + sweep[6:]
+    cases["tune_f_high_low_fails"] = (low_fails, predicted, "The nominal ring with the sweep point 5 running at 2.5 MHz and "
+                                      "missing one rise at out in the middle of the measured window, below the 5 MHz point.")
+
+    slow = [sweep_ring(step, 2.5e6 + 2e6 * (vctrl - 0.66) if vctrl >= 0.65 else 0.0) for step, vctrl in enumerate(SWEEP_VCTRL)]
+    slow[12] = replace(slow[12], missed_rise=True)
+    cases["tune_f_high_below_range"] = (slow, [replace(ring, frequency=0.0) for ring in predicted],
+                                        "A slow ring at f = 2.5 MHz + 2 MHz/V (vctrl - 0.66 V), 4.42 MHz at the top sweep point, "
+                                        "with out missing one rise at the sweep point 12, and no prediction point running.")
 
     hungry = [replace(ring, current=2.1e-6 + 1.4e-6 * ring.frequency / 1e6) for ring in sweep]
     hungry_predicted = [replace(ring, current=2.1e-6 + 1.4e-6 * ring.frequency / 1e6) for ring in predicted]
@@ -330,9 +348,9 @@ def broken_tune_cases(still):
 
 # DUTY CASES
 
-def duty_rings(low_duty, high_duty, high_frequency=20e6):
-    return [Ring(1, 0, PREDICTED_VCTRL[0], 5e6, frequency=4.6e6, duty=low_duty),
-            Ring(1, 9, PREDICTED_VCTRL[9], 20e6, frequency=high_frequency, duty=high_duty)]
+def duty_rings(low_duty, high_duty, high_frequency=21e6, low_frequency=4.6e6):
+    return [Ring(DUTY, 0, DUTY_VCTRL[0], DUTY_PREDICTED[0], frequency=low_frequency, duty=low_duty),
+            Ring(DUTY, 1, DUTY_VCTRL[1], DUTY_PREDICTED[1], frequency=high_frequency, duty=high_duty)]
 
 
 def broken_at(index, **changes):
@@ -342,18 +360,22 @@ def broken_at(index, **changes):
 
 
 def duty_cases():
-    return {"duty_nominal": (duty_rings(0.48, 0.52), "Duty 48% at the 5 MHz point and 52% at the 20 MHz point."),
-            "duty_low_past": (duty_rings(0.449, 0.50), "Duty 44.9% at the 5 MHz point and 50% at the 20 MHz point."),
-            "duty_high_past": (duty_rings(0.50, 0.551), "Duty 50% at the 5 MHz point and 55.1% at the 20 MHz point."),
-            "duty_still": (duty_rings(0.48, 0.52, 0.0), "Duty 48% at the 5 MHz point, and no oscillation at the 20 MHz point."),
-            "duty_missed_edge": (broken_at(0, missed_rise=True), "Duty 48% at the 5 MHz point, which misses one rise at out in the "
-                                 "middle of the measured window, and 52% at the 20 MHz point."),
-            "duty_extra_edge": (broken_at(1, extra_pulse=True), "Duty 48% at the 5 MHz point, and 52% at the 20 MHz point, which has "
-                                "an extra full-swing pulse at out in the middle of the measured window."),
-            "duty_latched": (broken_at(0, frequency=0.0, latched=True), "The 5 MHz point latched, with s1p 150 mV above s1n and out "
-                             "held at vdd, and duty 52% at the 20 MHz point."),
+    return {"duty_nominal": (duty_rings(0.48, 0.52), "Duty 48% at the low duty point (4.6 MHz) and 52% at the high duty point (21 MHz)."),
+            "duty_low_past": (duty_rings(0.449, 0.50), "Duty 44.9% at the low duty point and 50% at the high duty point."),
+            "duty_high_past": (duty_rings(0.50, 0.551), "Duty 50% at the low duty point and 55.1% at the high duty point."),
+            "duty_still": (duty_rings(0.48, 0.52, 0.0), "Duty 48% at the low duty point, and no oscillation at the high duty point."),
+            "duty_inside": (duty_rings(0.48, 0.52, 20.01e6, 4.99e6), "Duty 48% at the low duty point running at 4.99 MHz, "
+                            "and 52% at the high duty point running at 20.01 MHz."),
+            "duty_outside": (duty_rings(0.48, 0.52, 19.99e6, 5.01e6), "Duty 48% at the low duty point running at 5.01 MHz, "
+                             "and 52% at the high duty point running at 19.99 MHz."),
+            "duty_missed_edge": (broken_at(0, missed_rise=True), "Duty 48% at the low duty point, which misses one rise at out in the "
+                                 "middle of the measured window, and 52% at the high duty point."),
+            "duty_extra_edge": (broken_at(1, extra_pulse=True), "Duty 48% at the low duty point, and 52% at the high duty point, which "
+                                "has an extra full-swing pulse at out in the middle of the measured window."),
+            "duty_latched": (broken_at(0, frequency=0.0, latched=True), "The low duty point latched, with s1p 150 mV above s1n and "
+                             "out held at vdd, and duty 52% at the high duty point."),
             "duty_ring_still": (broken_at(1, start_amplitude=0.0, first_amplitude=0.0, last_amplitude=0.0),
-                                "Duty 48% at the 5 MHz point, and 52% at out at the 20 MHz point with s1p and s1n held together.")}
+                                "Duty 48% at the low duty point, and 52% at out at the high duty point with s1p and s1n held together.")}
 
 
 def broken_duty_cases():

@@ -6,7 +6,7 @@ xm3 outn outn vdd vdd <load>
 xm4 outp outp vdd vdd <load>
 xm5 tail vctrl vss vss <tail>
 .ends
-.subckt vco_buffer inp inn ibias clk vdd vss
+.subckt vco_buffer inp inn ibias vctrl clk vdd vss
 xm1 ibias ibias vss vss <bias>
 xm2 tail ibias vss vss <buffer_tail>
 xm3 left inp tail vss <buffer_pair>
@@ -22,6 +22,8 @@ xm12 mid amp vdd vdd <first_p>
 xm13 clk mid vss vss <clock_n>
 xm14 clk mid vdd vdd <clock_p>
 xm15 starve ibias vss vss <buffer_starve>
+xm16 tail vctrl vss vss <buffer_follow>
+xm17 starve vctrl vss vss <starve_follow>
 .ends
 .subckt vco_divider clk out vdd vss
 xm1 x1 x2 stack1 vss <nand_n>
@@ -59,6 +61,6 @@ x2 s1p s1n s2p s2n vctrl vdd vss vco_stage
 x3 s2p s2n s3p s3n vctrl vdd vss vco_stage
 x4 s3p s3n s4p s4n vctrl vdd vss vco_stage
 x5 s4p s4n s5p s5n vctrl vdd vss vco_stage
-x6 s5p s5n ibias clk vdd vss vco_buffer
+x6 s5p s5n ibias vctrl clk vdd vss vco_buffer
 x7 clk out vdd vss vco_divider
 .ends

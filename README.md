@@ -7,14 +7,15 @@ low-offset buffer and a static divide-by-two, drawn in SKY130 and, in a later re
 Each stage has an NMOS input pair, two diode-connected PMOS loads and an NMOS tail whose gate is the control input.
 The fifth stage feeds the first with its outputs crossed, and the ring runs at 10 to 40 MHz. The buffer is a push-pull
 converter on the fifth stage: its PMOS loads are mirrored to one node, one directly and one through an NMOS mirror,
-and a starved inverter and a clock inverter make a rail-to-rail clock. A flip-flop of six NAND gates divides that
-clock by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the same kind, not by the buffer's
-offset.
+and a starved inverter and a clock inverter make a rail-to-rail clock. The buffer's tail and the starving of its first
+inverter each have a device on vctrl beside a small mirror of ibias, so the buffer's current follows the ring's tail
+current and out divides the ring up to the top of the control sweep. A flip-flop of six NAND gates divides the clock
+by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the same kind, not by the buffer's offset.
 
 | port | direction | meaning |
 |---|---|---|
-| vctrl | input | control voltage, swept from 10% to 90% of vdd |
-| ibias | input | bias current from the reference, sunk by the cell; sets the buffer's tail and the starving of its first inverter |
+| vctrl | input | control voltage, swept from 10% to 90% of vdd; drives the ring's tails and the buffer's follower devices |
+| ibias | input | bias current from the reference, sunk by the cell; sets a floor under the buffer's tail and under the starving of its first inverter |
 | out | output | rail-to-rail clock from the divider, at half the ring's frequency |
 | vdd | supply | 1.80 V on SKY130 |
 | vss | supply | ground and substrate |
@@ -27,7 +28,7 @@ offset.
 | `make test` | the device tables of both kits, the unit tests, then all of `make` on SKY130, then prints signoff/pending |
 | `eggtimer tables --kit KIT` | sweeps the kit's NMOS and PMOS in ngspice at every corner into build/tables/KIT (see doc/device-tables.md) |
 | `eggtimer tables --kit KIT --show` | prints gm/ID, vth and cgg against VGS from a built table and plots them |
-| `eggtimer predict --kit sky130` | the letter's chain on the tables at three levels, side by side, at every corner; writes designs/sky130/vco.prediction.csv (see doc/sizing-sky130.md) |
+| `eggtimer predict --kit sky130` | the letter's chain on the tables at three levels, side by side, at every corner; writes the ten prediction points and the two duty points of each corner to designs/sky130/vco.prediction.csv (see doc/sizing-sky130.md) |
 | `eggtimer confirm --kit sky130` | schematic transients at three prediction points of every corner, beside the prediction |
 | `eggtimer wiring --kit sky130` | the wiring allowance of each ring net from `signoff extract`, into designs/sky130/vco.wiring.toml |
 

@@ -1,28 +1,31 @@
 # SKY130 VCO: sizing
 
 This note gives the design of the SKY130 VCO, the sizes in designs/sky130/vco.sizes.toml (hand-written), the sizing
-chain's prediction, the study that chose the output path, and the results of the signed-off run. The grid search of
+chain's prediction, the two studies that chose the output path, and the results of the signoff run. The grid search of
 a later release writes the sizes file itself.
 
 ## Design
 
 The ring has five stages of the letter's delay cell (Sugimoto, IEICE letter, 1994, section 4, Fig. 3(a)), with the
 tail's gate on vctrl. It runs at 10 to 40 MHz. A push-pull buffer reads the fifth stage and makes a rail-to-rail clock,
-and a static flip-flop divides that clock by two into out, at 5 to 20 MHz.
+and a static flip-flop divides that clock by two into out, at 5 to 20 MHz. The buffer's tail and the starving of its
+first inverter follow the ring's own tail current, so out divides the ring up to the top of the control sweep.
 
 | device | cell | model | W (um) | L (um) | nf | role |
 |---|---|---|---|---|---|---|
 | pair | vco_stage | nfet_01v8 | 8 | 0.3 | 2 | input pair, weak inversion |
 | load | vco_stage | pfet_01v8 | 3 | 0.15 | 1 | diode load, R_L = 1/g_m |
 | tail | vco_stage | nfet_01v8 | 1 | 4 | 1 | control current |
-| bias | vco_buffer | nfet_01v8 | 2 | 1 | 1 | takes ibias (1 uA) |
-| buffer_tail | vco_buffer | nfet_01v8 | 8 | 1 | 4 | 4 uA, four fingers of the bias device |
+| bias | vco_buffer | nfet_01v8 | 2 | 1 | 1 | takes ibias (1 uA nominal) |
+| buffer_tail | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the buffer's tail, 0.105 of ibias |
+| buffer_follow | vco_buffer | nfet_01v8 | 1.75 | 4 | 2 | on vctrl, 1.75 times a ring tail |
 | buffer_pair | vco_buffer | nfet_01v8 | 6 | 0.5 | 2 | input pair on s5p and s5n |
-| buffer_load | vco_buffer | pfet_01v8 | 8 | 0.26 | 4 | two diodes and their two mirror outputs |
+| buffer_load | vco_buffer | pfet_01v8 | 4 | 0.26 | 2 | two diodes and their two mirror outputs |
 | buffer_mirror | vco_buffer | nfet_01v8 | 1 | 1 | 1 | turns the second mirror output round onto amp |
 | first_n, first_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | first inverter on amp |
-| buffer_starve | vco_buffer | nfet_01v8 | 8 | 1 | 4 | limits the first inverter's pull-down to 4 uA |
-| clock_n, clock_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | clock inverter, drives clk |
+| buffer_starve | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the first inverter's pull-down, 0.105 of ibias |
+| starve_follow | vco_buffer | nfet_01v8 | 1 | 4 | 1 | on vctrl, one ring tail beside buffer_starve |
+| clock_n, clock_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | clock inverter, drives clk |
 | nand_n, nand_p | vco_divider | nfet_01v8, pfet_01v8 | 0.84, 0.42 | 0.15 | 1 | six NAND gates of the flip-flop |
 | out_n, out_p | vco_divider | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | output inverter |
 
@@ -31,17 +34,33 @@ and a static flip-flop divides that clock by two into out, at 5 to 20 MHz.
 - The buffer's pair currents are mirrored onto the node amp, one directly and one through the NMOS mirror, so amp
   slews towards the side whose pair current is larger. Its offset only shifts the clock's duty, which the divider does
   not see. What it must do is reach the first inverter's threshold once in every ring period.
-- The first inverter's pull-down runs through buffer_starve, four fingers of the bias device. This caps the crossover
-  current while amp slews through the threshold; at ff_hot it saved 0.7 uA against two fingers and 1.9 uA against
-  none (schematic runs with the extracted wiring modelled as capacitors, scratch, not kept).
+- The buffer's tail is buffer_follow on vctrl, at the L of the ring's tails, beside a floor mirrored from ibias. Its
+  current is 1.75 times a ring tail wherever both are in saturation, so the buffer's slew rate keeps pace with the
+  ring from the bottom of the sweep to the top. At ss_cold the buffer pair's source sits at 0.08 V and the follower is
+  in triode, as the ring's tails are.
+- The first inverter's pull-down runs through starve_follow and buffer_starve, one ring tail and a floor. This caps
+  the crossover current while amp slews through the threshold. A weaker pull-down (half a ring tail) cost 1.1 uA more
+  at ff_hot's 20 MHz point, since the clock inverter then sees a slower edge (Duty under mismatch, attempts).
 - The divider is the classic positive-edge flip-flop of six NAND gates with D on qb. It needs a single clock, so no
   clock skew can make both of its latches transparent at once, and every node is driven at all times. In each NMOS
   stack the latch's own feedback input is on top and the input that releases the latch at the bottom, which keeps the
   stack's inner charge off the latch nodes.
 - out rises on every second rising edge of clk, so its high time is one ring period plus the difference between the
-  flip-flop's rise and fall delays. The nominal duty reads 49.53 to 49.95% over the corners (Results).
+  flip-flop's rise and fall delays. The nominal duty reads 49.59 to 49.98% over the corners (Results).
 
-The ibias port sets the buffer's tail and the starving device. It sets no ring current.
+### Bias current
+
+ibias sets the two floors, and the bias device sinks it. Until the reference is sized, the benches and the chain feed
+ibias at each corner with the share of the nominal 1 uA that a plain beta multiplier gives there, from the table
+[ibias_factor] of the sizes file:
+
+| corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ibias (uA) | 1.00 | 0.65 | 1.05 | 1.05 | 1.60 |
+
+The floors carry 0.105 of ibias each, against 1.75 and 1 ring tails on vctrl. By that arithmetic, not by a run, a uA
+of ibias adds about 1.2 uA to the supply current (ibias itself, and the buffer's floor twice through its mirrors), and
+the buffer's current moves with ibias by a few percent.
 
 ### Placement
 
@@ -54,12 +73,16 @@ at ff_hot.
 ## Sizing chain
 
 `eggtimer predict --kit sky130` (`make prediction`) evaluates the letter's chain on the device tables of each corner
-and writes designs/sky130/vco.prediction.csv from its large-signal level. It reads the sizes file, the tables and
-the wiring allowance, and nothing else. No ngspice run of the design feeds it, and no constant is fitted.
+and writes designs/sky130/vco.prediction.csv from its large-signal level. It reads the sizes file with its ibias
+factors, the tables and the wiring allowance, and nothing else. No ngspice run of the design feeds it, and no
+constant is fitted. Beside the ten prediction points of each corner the file holds two duty points, the control
+voltages for 5/1.1 and 20 x 1.1 MHz, so that a chain a few percent fast still puts the duty runs outside the 5 to 20
+MHz span (E2).
 
 1. The still ring's operating point. The tail's current is read at vctrl and at its own drain voltage, so a tail in
    triode is covered (D1). Each load carries half of it, and the pair's common source sits where each side of the
-   pair carries half (bisection on the tables).
+   pair carries half (bisection on the tables). The buffer pair's source sits where each side carries half of the
+   floor and the follower's current, the follower read at vctrl and at that source as its drain.
 2. Square law (study only). Eqs. 3 and 4 with beta and Vth of the tail and the load read from the tables at
    VGS = Vth + 0.2 V, and C_s = Cox W L of the next pair's gate.
 3. Small signal. R_L = 1/g_m of the load at I_tail/2. C_s of each ring node holds the load (cgg + cdd - 2 cgd, since
@@ -78,8 +101,8 @@ SHA-256. A capacitor to a net outside the ring counts once. One between two ring
 difference, with each stage a tenth of a period behind the one before: twice across a stage's own pair, 1.81 times
 between opposite sides of neighbouring stages, 0.19 times between like sides. The layout puts about 1 fF between
 opposite sides of neighbouring stages (s1p to s2n, s4p to s5n, s1n to s5n and so on), which counted once left the
-prediction 5.8 to 8.5% fast of the extracted ring. The allowance holds 8.0 to 8.8 fF on s1 to s4 and 13.9 and 15.4 fF
-on the feedback pair.
+prediction 5.8 to 8.5% fast of the extracted ring. The allowance of the drawn layout holds 8.1 to 8.8 fF on s1 to s4
+and 14.3 and 15.9 fF on the feedback pair.
 
 The large-signal level needs two things of the tables that the first build lacked (doc/device-tables.md), both
 found in scratch runs at one control voltage against a transient of the schematic with the allowance (not kept).
@@ -99,38 +122,38 @@ Output frequency in MHz at the ten prediction points, from `eggtimer predict --k
 
 | point | vctrl (V) | ring current (uA) | square law | small signal | large signal | extracted | error (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.6710 | 2.14 | 75.6 | 7.36 | 5.00 | 4.81 | 3.83 |
-| 1 | 0.6861 | 2.63 | 85.2 | 9.00 | 6.12 | 5.88 | 3.91 |
-| 2 | 0.7012 | 3.18 | 94.9 | 10.88 | 7.38 | 7.09 | 3.98 |
-| 3 | 0.7163 | 3.79 | 104.5 | 12.94 | 8.80 | 8.44 | 4.02 |
-| 4 | 0.7315 | 4.47 | 114.2 | 15.20 | 10.35 | 9.94 | 3.92 |
-| 5 | 0.7466 | 5.21 | 123.8 | 17.62 | 12.04 | 11.57 | 3.86 |
-| 6 | 0.7617 | 6.01 | 133.4 | 20.20 | 13.86 | 13.34 | 3.75 |
-| 7 | 0.7769 | 6.87 | 143.1 | 22.99 | 15.80 | 15.24 | 3.50 |
-| 8 | 0.7920 | 7.78 | 152.7 | 25.92 | 17.85 | 17.26 | 3.29 |
-| 9 | 0.8071 | 8.75 | 162.4 | 28.92 | 20.00 | 19.40 | 3.01 |
+| 0 | 0.6708 | 2.13 | 75.5 | 7.38 | 5.00 | 4.82 | 3.60 |
+| 1 | 0.6860 | 2.62 | 85.1 | 9.03 | 6.12 | 5.90 | 3.61 |
+| 2 | 0.7012 | 3.17 | 94.8 | 10.90 | 7.39 | 7.12 | 3.62 |
+| 3 | 0.7164 | 3.79 | 104.5 | 12.97 | 8.80 | 8.48 | 3.62 |
+| 4 | 0.7316 | 4.47 | 114.2 | 15.22 | 10.36 | 9.98 | 3.60 |
+| 5 | 0.7468 | 5.22 | 123.9 | 17.64 | 12.04 | 11.62 | 3.53 |
+| 6 | 0.7620 | 6.02 | 133.6 | 20.21 | 13.86 | 13.38 | 3.47 |
+| 7 | 0.7771 | 6.88 | 143.3 | 22.99 | 15.80 | 15.25 | 3.48 |
+| 8 | 0.7923 | 7.80 | 153.0 | 25.91 | 17.85 | 17.25 | 3.39 |
+| 9 | 0.8075 | 8.78 | 162.6 | 28.90 | 20.00 | 19.35 | 3.27 |
 
-- The square law runs 8 to 15 times fast. Its tail current is close (1.97 against 2.14 uA at point 0, 9.07 against
-  8.75 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
+- The square law runs 8 to 15 times fast. Its tail current is close (1.96 against 2.13 uA at point 0, 9.10 against
+  8.78 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
   0.2 V of overdrive is 999 uA/V2, and sqrt(2 beta I) gives 20.7 uS at 0.21 uA, where the table gives 3.2 uS: the
   load sits in weak inversion, at a gm/ID of 15 per V. Its C_s, the next pair's gate area alone at 18.9 fF, leaves
   out the load, the own drain, the wiring and the buffer, 27 to 51 fF a node in all.
-- The small signal runs 45 to 47% fast. The outputs swing 174 to 197 mV differentially, several times n kT/q, so
+- The small signal runs 44 to 48% fast of the large signal. The outputs swing 174 to 198 mV differentially, several times n kT/q, so
   the stage does not work as a linear load, and ln 2 of the letter's step into a resistor is too short a delay.
-- The large signal runs 3.0 to 4.0% fast of the extracted ring. Against schematic transients that carry the same
-  wiring allowance as capacitors to ground it is within 0.5 to 1.0% at tt (Confirmation). The rest lies between
+- The large signal runs 3.3 to 3.6% fast of the extracted ring. Against schematic transients that carry the same
+  wiring allowance as capacitors to ground it is within 0.5 to 0.9% at tt (Confirmation). The rest lies between
   the extracted wiring and its allowance, which weighs each coupling by the first harmonic of equal swings and counts
   the 3 fF from each ring net to its stage's moving common source once. That part was not measured apart.
 
 ### Prediction at every corner
 
-| corner | 5 MHz (V) | 20 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
-|---|---|---|---|---|---|
-| tt | 0.6710 | 0.8071 | 8.75 | 0.508 | 4.02 |
-| ss_cold | 0.7199 | 0.8707 | 6.95 | 0.105 | 3.53 |
-| ss_hot | 0.6670 | 0.8578 | 11.42 | 0.504 | 5.31 |
-| ff_cold | 0.6695 | 0.7699 | 6.49 | 0.545 | 5.09 |
-| ff_hot | 0.6138 | 0.7849 | 10.69 | 0.965 | 5.86 |
+| corner | 5/1.1 MHz (V) | 5 MHz (V) | 20 MHz (V) | 20 x 1.1 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
+|---|---|---|---|---|---|---|---|
+| tt | 0.6640 | 0.6708 | 0.8075 | 0.8211 | 8.78 | 0.507 | 3.62 |
+| ss_cold | 0.7139 | 0.7197 | 0.8711 | 0.8983 | 6.97 | 0.105 | 3.52 |
+| ss_hot | 0.6576 | 0.6668 | 0.8586 | 0.8787 | 11.47 | 0.504 | 5.10 |
+| ff_cold | 0.6640 | 0.6693 | 0.7701 | 0.7797 | 6.50 | 0.545 | 4.72 |
+| ff_hot | 0.6050 | 0.6136 | 0.7856 | 0.8031 | 10.73 | 0.965 | 5.23 |
 
 The error column is the signoff run's prediction row at tt and its stretch row prediction_corners at the others, all
 met. At ss_cold the tail's drain falls to 0.11 V at the 20 MHz point, in triode, and the chain follows it there.
@@ -143,18 +166,20 @@ out. The transients never feed the prediction.
 
 | corner | point 0 | point 4 | point 9 |
 |---|---|---|---|
-| tt | +1.02% | +1.00% | +0.54% |
-| ss_cold | -1.58% | -0.65% | -1.18% |
-| ss_hot | +1.77% | +0.96% | -0.10% |
-| ff_cold | +1.09% | +2.16% | +2.67% |
-| ff_hot | +3.18% | +3.69% | +3.16% |
+| tt | +0.93% | +0.85% | +0.49% |
+| ss_cold | -1.61% | -0.72% | -1.16% |
+| ss_hot | +1.68% | +0.83% | -0.08% |
+| ff_cold | +1.07% | +2.06% | +2.33% |
+| ff_hot | +3.15% | +3.31% | +2.91% |
 
 The figures are the prediction's error against half the transient's ring frequency; out ran at half the ring in
-every run. `make confirm` ran 15 transients with 12.04 us simulated in 24 s on 6 cores shared with a signoff run.
+every run. `make confirm` ran 15 transients with 12.04 us simulated in 9.4 s on 8 cores, each corner at its ibias
+factor.
 
 The six rings of tests/cases/rings, with pairs of 5 to 10 um at 0.3 and 0.5 um, loads of 2 to 5 um and tails of 4
 and 8 um, ran the same way without wiring (`eggtimer predict --sizes RING --no-wiring --csv`, then `eggtimer
-confirm` on that csv):
+confirm` on that csv). These figures are from commit 9f7a7e2, with the buffer of that commit and ibias at its nominal
+value, and were not rerun since:
 
 | ring | pair (um) | load (um) | tail (um) | error at tt (%) | error at every corner (%) |
 |---|---|---|---|---|---|
@@ -176,11 +201,12 @@ and the prediction row holds with the unfitted figure.
 | run | figure |
 |---|---|
 | `taskset -c 4,5 eggtimer predict --kit sky130 --csv FILE` on commit 54898ac, five corners, tables built | 70.1 s, the same csv as the committed one |
+| `eggtimer predict --kit sky130` on the tree of this note, five corners, 8 cores shared with scratch runs | 92.5 s |
 | `eggtimer confirm --kit sky130` | 15 transients, 12.04 us simulated |
 
 The prediction runs one process a corner. Each corner runs the large-signal level on every second control voltage
-that the small-signal level puts between 2 and 50 MHz, refines the 5 and 20 MHz ends, and then evaluates the ten
-points.
+that the small-signal level puts around 5/1.1 to 20 x 1.1 MHz, refines the four ends, and then evaluates the ten
+prediction points and the two duty points.
 
 ## Sizing decisions
 
@@ -192,20 +218,23 @@ points.
   stopped at ff_cold from 0.89 V of vctrl up, where the pair leaves weak inversion while the wide loads stay in it and
   the stage gain falls. At 3/0.15 um the ring runs over the whole sweep at every corner. (Scratch mismatch runs of
   the schematic ring with 40 samples, not kept.)
-- The fifth stage's swing is only 55 to 70 mV at the cold corners' 40 MHz point, so the buffer's own offset must stay
-  well under that. With its pair of 6/0.5 um and loads of 8/0.26 um it reads 8 to 9 mV rms, and 16 mV of systematic
-  offset at ff_hot, where the mirrors' output conductance tilts the balance (DC sweeps of 40 samples at the ring's
-  common mode, scratch runs, not kept). The loads are short because at ff_hot the ring's common mode sits 0.3 V under
-  vdd, and a longer load would push the pair's drains below its gates.
-- The buffer's tail takes 4 uA. A 5 uA tail held one more ss_cold sample of 40 and cost 1.3 uA at ff_hot, where
-  idd_20mhz has under 2 uA to spare (Duty under mismatch, attempt 2).
+- The fifth stage swings 115 to 135 mV differentially at the cold corners' high duty point, so the buffer's own
+  offset must stay well under that. The buffer pair of 6/0.5 um kept its size: a pair of 12/0.3 um in four fingers
+  lowered its source's headroom loss at ss_cold by 16 mV but lost samples at both cold corners (Duty under mismatch,
+  attempt 2). The loads are short because at ff_hot the ring's common mode sits 0.3 V under vdd, and a longer load
+  would push the pair's drains below its gates. Half their former width (4/0.26 um in two fingers) halves amp's drain
+  capacitance and toggled 8 more samples at ss_cold (attempt 4 against 1).
+- The buffer's current follows vctrl at 1.75 ring tails, with floors of 0.105 of ibias, and the clock inverter's PMOS
+  is 0.42 um. idd_20mhz at ff_hot then reads 28.8 uA, with 1.2 uA to spare. Each further ring tail on the follower
+  costs about 4 uA there (attempts 4 and 6, 7 and 8).
 
-## Output-path study
+## Output-path study: divider or duty loop
 
 We compared the divider at schematic level with the one alternative that keeps the ring at 5 to 20 MHz: a
 duty-correction loop in which a charge pump on out charges a MOS capacitor whose voltage trims the buffer's threshold.
 
-- Candidate (a) is the design above, at schematic level (build/sky130/vco.spice of the drawn sizes).
+- Candidate (a) is the divider with the buffer of commit 28de811, whose tail was fixed at four times ibias, at schematic
+  level.
 - Candidate (b) is the first drawn ring (commit c3c0ce8) with a loop of 16 devices added to vco_buffer: a trim pair on
   the buffer's mirror nodes with a 3.5 uA tail from ibias, a reference leg, pump currents mirrored from vctrl, steered
   switches and a 7/7 um nfet_01v8 as the capacitor. doc/study/duty-loop.patch holds it. It needs 17 to 24 settling
@@ -252,24 +281,95 @@ On the schematic neither candidate meets every binding row. Candidate (a) loses 
 one sweep point that read an extra edge, which divides cleanly when rerun and on the extracted layout. Candidate (b)
 loses f_low and linearity at ff_hot to its own oscillation and does not settle within the benches' budget. We drew
 candidate (a). It holds the duty with the larger margin, and at the lower current on the schematic at four of the five
-corners; at ff_hot it draws 0.5 uA more than (b). After extraction it stays under 30 uA at every corner (Results).
+corners; at ff_hot it draws 0.5 uA more than (b). After extraction it stayed under 30 uA at every corner at the
+nominal ibias (commit 5aeb2fe).
+
+## Output path to the top of the sweep
+
+In the CI run of 5aeb2fe out stopped dividing the ring above 53 to 97 MHz of ring at four corners, where the buffer's
+node amp no longer reached the first inverter's threshold, and f_high was read as the highest point that still
+counted (H1). A phase-locked loop that drives vctrl there gets no edges back. We compared two ways of making out
+follow the ring to the top of the sweep at schematic level before drawing either.
+
+- The follower, buffer currents that follow the ring. A device on vctrl at the ring tail's L sits beside the
+  buffer's tail mirror, and another beside the starving device, so the buffer's slew rate grows with the ring's
+  current. The study's sizing F1 had 2 ring tails on each beside floors of 1 times ibias.
+- The bounded control, a bounded control current. vctrl drives an NMOS of the tail's size whose source is degenerated by
+  long nfet_01v8 in triode (gate on vdd), and its current is mirrored through a PMOS pair into an NMOS diode at half
+  the tail's width, whose gate feeds the five tails. The buffer stays as drawn in 5aeb2fe, 4 times ibias. C1 has
+  four 0.42/8 um devices in the degeneration, C2 two.
+
+Every run fed ibias at 0.65, 1.05, 1.05 and 1.6 times nominal at ss_cold, ss_hot, ff_cold and ff_hot (B1). The runs
+were scratch ngspice runs of the schematic netlist with the ring nets' wiring allowance as capacitors to ground, 19
+sweep points a corner, each judged by the tune bench's counting rule (eggtimer.post.measure) on 12 output periods; the
+scripts were not kept. Mismatch used the kit's mismatch sections with seeds 1 to 40. The baseline is the drawn design
+of 5aeb2fe in the same runs.
+
+Top of the sweep, the span of vctrl between 5 and 20 MHz, and the rows (interpolated between the 19 sweep points, so
+linearity reads coarser than the bench's):
+
+| corner | design | ring at the top (MHz) | f_high (MHz) | span (mV) | idd_20mhz (uA) | linearity (MHz) |
+|---|---|---|---|---|---|---|
+| tt | baseline | 255 | 0, out stops from 1.30 V | 138 | 19.5 | 1.06 |
+| tt | F1 | 252 | 126.0 | 138 | 20.6 | 1.05 |
+| tt | C1 | 63 | 31.5 | 405 | 21.3 | 0.10 |
+| tt | C2 | 107 | 53.3 | 239 | 21.3 | 0.33 |
+| ss_cold | baseline | 86 | 42.9 | 153 | 13.9 | 0.34 |
+| ss_cold | F1 | 86 | 42.8 | 154 | 14.9 | 0.35 |
+| ss_cold | C1 | 40 | 19.9, never 20 MHz | | | |
+| ss_cold | C2 | 52 | 25.8 | 279 | 15.8 | 0.86 |
+| ss_hot | baseline | 135 | 67.3 | 190 | 22.3 | 0.64 |
+| ss_hot | F1 | 134 | 66.8 | 191 | 24.8 | 0.63 |
+| ss_hot | C1 | 26 | 12.9, never 20 MHz | | | |
+| ss_hot | C2 | 46 | 23.0 | 534 | 24.5 | 0.31 |
+| ff_cold | baseline | 443 | 0, out stops from 1.06 V | 108 | 18.3 | 1.81 |
+| ff_cold | F1 | 437 | 218.7 | 108 | 17.8 | 1.80 |
+| ff_cold | C1 | 136 | 67.9 | 209 | 19.7 | 0.42 |
+| ff_cold | C2 | 211 | 0, out stops from 1.32 V | 146 | 19.7 | 0.92 |
+| ff_hot | baseline | 287 | 0, out stops from 1.50 V | 177 | 29.0 | 0.91 |
+| ff_hot | F1 | 283 | 141.6 | 177 | 28.6 | 0.91 |
+| ff_hot | C1 | 54 | 27.1 | 616 | 31.3 | 0.22 |
+| ff_hot | C2 | 95 | 47.3 | 340 | 31.3 | 0.26 |
+
+Samples that divide cleanly, of 40, at the control voltage of 22 MHz in each candidate's nominal sweep and at the top
+of the sweep:
+
+| design | ss_cold, 22 MHz | ss_cold, top | ff_cold, 22 MHz | ff_cold, top |
+|---|---|---|---|---|
+| F1 | 40 | 36 | 40 | 40 |
+| C2 | 40 | 37 | 40 | 1 |
+
+C1 never reaches 22 MHz at ss_cold and was not sampled. With the tail width halved, F1 still reads f_high of 29.3
+MHz at ss_cold and 37.7 to 146.6 MHz at the other corners. The bounded control was not run with the tail halved.
+
+- The bound of the bounded control spreads four to five times over the corners, since the degeneration's resistance and the
+  devices' thresholds move the same way. Enough degeneration to keep ff_cold's top inside what the buffer follows
+  (C1) leaves ss_cold and ss_hot short of 20 MHz; less (C2) reaches them and lets ff_cold run past the buffer again.
+- The bounded control linearises the tuning law, 0.1 to 0.9 MHz against 0.35 to 1.8 MHz, and widens the span of vctrl two to five times.
+  It keeps the buffer on ibias, which at 1.6 times nominal puts ff_hot's idd_20mhz at 31.3 uA on the schematic,
+  before the layout's wiring.
+- The follower follows the ring to the top at every corner in every sample at ff_cold and in 36 of 40 at ss_cold, whose top is
+  no duty point. Its buffer current follows vctrl, so its rows move little with ibias. It keeps the baseline's span
+  and linearity.
+
+We drew the follower. It meets every binding row on the schematic, with the larger margin on f_high and on the duty samples at
+the lower current at ff_hot. Sizing it against idd_20mhz at ff_hot and the cold corners' duty samples on the extracted
+layout took nine attempts (Duty under mismatch); the drawn sizes are those of the Design table.
 
 ## The divider at the ends of the sweep
 
 - Bottom of the sweep. The flip-flop is static, so a slow clock costs it nothing. The lowest counted points run the ring
-  at 1.4 MHz at ss_hot, 2.1 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.71, 1.07 and 1.51 MHz). Below them the ring
+  at 1.4 MHz at ss_hot, 2.2 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.72, 1.08 and 1.52 MHz). Below them the ring
   runs too slowly to give the counted periods in a run timed for 2 MHz, and lower still it stops. With a charge
   tolerance of 1e-15 C the tt point at 0.58 V read 0 Hz; at 1e-16 C it counts (Simulator settings).
-- Top of the sweep. The ring runs over the whole sweep, up to 250 to 440 MHz at tt and the fast corners, but above 53 to
-  95 MHz of ring the buffer's node amp no longer reaches the first inverter's threshold in every period (at ss_cold the
-  sweep ends at 82 MHz first). out then runs slower than half the ring and the tune bench reads 0 Hz. f_high is
-  therefore the highest point that the buffer follows, 26.3 to 47.4 MHz of output over the corners, against the row's 20
-  MHz.
+- Top of the sweep. The ring runs over the whole sweep, and out divides it at every sweep point from the 5 MHz point
+  to the top at every corner of the signoff run: 41.0 MHz of output at ss_cold's top and 216.7 MHz at ff_cold's, where
+  the ring runs at 433 MHz and the flip-flop toggles on a clock of 2.3 ns. f_high is read at the top sweep point.
 - Initial state. At the operating point that starts every bench, the ring is balanced, clk is low and the output
   latch q, qb sits at its metastable point (0.79 V on both at tt). The first rising edge of clk sets it, well inside
   the four settling periods. In silicon it powers up in either state, and both are valid.
 - Leakage at 125 C. Every node of the flip-flop is driven through a conducting device in both clock phases, so
-  nothing is held on a capacitor. The 1.43 MHz point at ss_hot runs with half-periods of 350 ns at 125 C and counts.
+  nothing is held on a capacitor. The 1.44 MHz point at ss_hot runs with half-periods of 350 ns at 125 C and counts.
 
 ## Simulator settings
 
@@ -283,86 +383,114 @@ plan's budget for it (review table, timed run).
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (979 um2), with the prediction points of the sizing
-chain, figure per corner:
+`signoff run signoff/vco_sky130.toml` on the extracted layout (1073 um2) of the tree that carries this note, with the
+prediction and duty points of the sizing chain and ibias at each corner's factor, figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| f_low (MHz) | at most 5 | 1.07 | 1.51 | 0.71 | 2.18 | 2.01 |
-| f_high (MHz) | at least 20 | 34.3 | 41.2 | 47.4 | 26.3 | 31.4 |
-| idd_20mhz (uA) | at most 30 | 22.56 | 18.49 | 24.58 | 21.45 | 28.31 |
-| linearity (MHz) | at most 2 | 0.93 | 0.41 | 0.83 | 1.06 | 0.82 |
-| duty at 5 / 20 MHz (%) | 45 to 55 | 49.93 / 49.72 | 49.89 / 49.55 | 49.90 / 49.58 | 49.95 / 49.81 | 49.95 / 49.80 |
-| prediction (%) | at most 20 | 4.02 | 3.53 | 5.31 | 5.09 | 5.86 |
+| f_low (MHz) | at most 5 | 1.08 | 1.52 | 0.72 | 2.20 | 2.02 |
+| f_high (MHz) | at least 20 | 122.9 | 41.0 | 64.3 | 216.7 | 139.5 |
+| idd_20mhz (uA) | at most 30 | 21.33 | 16.45 | 25.03 | 18.78 | 28.76 |
+| linearity (MHz) | at most 2 | 0.90 | 0.44 | 0.81 | 1.03 | 0.74 |
+| duty at the low / high duty point (%) | 45 to 55 | 49.96 / 49.75 | 49.94 / 49.59 | 49.94 / 49.59 | 49.98 / 49.85 | 49.98 / 49.84 |
+| out at the low / high duty point (MHz) | below 5 / above 20 | 4.38 / 21.31 | 4.46 / 21.37 | 4.31 / 21.30 | 4.41 / 21.05 | 4.32 / 20.98 |
+| prediction (%) | at most 20 | 3.62 | 3.52 | 5.10 | 4.72 | 5.23 |
 
 DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
-are the stretch row prediction_corners, met at every corner. f_high is the highest point that the buffer follows, see
-The divider at the ends of the sweep.
+are the stretch row prediction_corners, met at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 301 of
+320 (Duty under mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. It took 10 min on 8
+cores shared with scratch runs.
 
 The stretch rows pushing, startup and jitter have no bench yet.
 
+The supply-current test (tests/test_post.py, tails, buffer legs with the follower, and C V f of the switched nodes
+against a schematic transient at tt's 20 MHz point) holds its 10% on this design.
+
 ## Duty under mismatch
 
-| run | 5 MHz point | 20 MHz point | outside 45 to 55% |
+| run | low duty point | high duty point | outside 45 to 55% |
 |---|---|---|---|
-| duty_mc, tt, 40 samples | 49.91 to 49.95% | 49.64 to 49.80% | 0 of 80 |
-| duty_mc_corners, ss_cold | 49.84 to 49.93% | 49.36 to 49.75%, and 0% in samples 6, 32 and 40 | 3 of 80 |
-| duty_mc_corners, ss_hot | 49.86 to 49.93% | 49.44 to 49.71% | 0 of 80 |
-| duty_mc_corners, ff_cold | 49.94 to 49.97% | 49.75 to 49.87% | 0 of 80 |
-| duty_mc_corners, ff_hot | 49.94 to 49.97% | 49.74 to 49.85% | 0 of 80 |
+| duty_mc, tt, 40 samples | 49.92 to 50.02% | 49.65 to 49.89% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.87 to 50.02% | 49.39 to 49.94%, and 0% in 13 samples | 13 of 80 |
+| duty_mc_corners, ss_hot | 49.88 to 50.00% | 49.46 to 49.77% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.93 to 50.03% | 49.75 to 50.12%, and 0% in 6 samples | 6 of 80 |
+| duty_mc_corners, ff_hot | 49.93 to 50.03% | 49.76 to 49.95% | 0 of 80 |
 
-Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The three misses
-are samples in which the buffer does not toggle at ss_cold's 20 MHz point: the fifth stage swings only 55 to 70 mV
-at the cold corners' 40 MHz ring point, and with the ring's and the buffer's offsets (9 to 10 mV and 8 to 9 mV rms)
-the node amp slews through too small a part of its range to cross the first inverter's threshold in every period.
-duty_mc_corners stays open in signoff/pending.
+Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The 19 misses are
+samples in which the buffer does not toggle at the cold corners' high duty point, which runs the ring at 41 to 43 MHz
+with 115 to 135 mV of differential swing at the fifth stage. In the missing samples of attempt 1 below, amp slewed
+0.5 to 0.95 V each half period and rested at whichever rail the ring's and the buffer's offsets favoured, so from that
+rail it fell short of the first inverter's threshold. More buffer current widens that excursion. ff_hot's idd_20mhz caps the current, and the cold
+corners, where the ring needs the least, are where it is short.
 
-The duty points follow the prediction. With the hand calculation's points six samples missed (ss_cold samples 6, 9,
-19, 32 and 40, and ff_cold sample 6). A first build of the chain, whose allowance counted every capacitor between
-ring nets once, put the 20 MHz points where the extracted ring ran at 18.6 to 18.9 MHz, and only ss_cold sample 40
-missed. The drawn chain's points run it at 19.1 to 19.4 MHz, and three miss. The buffer is the same in all three.
+As a score, not a gate, `signoff sim signoff/vco_sky130.toml duty --corner ss_cold,ff_cold --samples 120` ran samples
+1 to 120 in 3 min 46 s on 8 cores. Samples 1 to 40 repeat the signoff run. Of samples 41 to 120, 16 read 0% at
+ss_cold and 19 at ff_cold, each at the high duty point, and each stands as a miss row in signoff/pending.
 
 Attempts on the extracted layout, each a change of the sizes with the views and layout rebuilt and extracted, then 40
-samples at the predicted 20 MHz points of ss_cold and ff_cold in scratch ngspice runs of build/extracted/vco.spice
-(samples toggling, and the current at ff_hot's 20 MHz point):
+samples at the high duty points of ss_cold (0.8984 V) and ff_cold (0.7798 V) in scratch ngspice runs of the extracted
+netlist with the kit's mismatch sections, and the supply current at ff_hot's 20 MHz point interpolated between 0.78
+and 0.80 V (samples toggling; all runs at the corner's ibias factor):
 
-| attempt | change | ss_cold | ff_cold | idd at ff_hot |
+| attempt | change from the study's F1 | ss_cold | ff_cold | idd at ff_hot (uA) |
 |---|---|---|---|---|
-| 1 | buffer loads 8/0.26 um in two fingers, NMOS mirror 2/2 um | 28 of 40 | 33 of 40 | 30.9 uA at 43.7 MHz of ring |
-| 2 | as 1 with a 5 uA tail | 29 of 40 | 38 of 40 | 32.2 uA, over the budget |
-| 3 | as 1 or 4 with a wider tail device, a wider pair, a narrower pair or no starving | 17 to 26 of 40 | 30 to 35 of 40 | 30.8 to 31.8 uA |
-| 4 | loads in four fingers, NMOS mirror 1/1 um (drawn) | 35 of 40 | 39 of 40 | 30.1 uA at 43.7 MHz of ring |
+| 1 | floors 0.5 times ibias, follower 2 tails, starving follower 1 tail | 23 of 40 | 29 of 40 | 32.2 (signoff tune 32.16) |
+| 2 | as 1, floors 0.105, follower 1.5, buffer pair 12/0.3 um in four fingers, clock_p 0.42 um | 16 of 40 | 16 of 40 | 28.6 |
+| 3 | as 2, buffer loads 4/0.26 um in two fingers | 22 of 40 | 31 of 40 | 28.2 |
+| 4 | as 1, buffer loads 4/0.26 um in two fingers | 31 of 40 | 36 of 40 | 31.7 |
+| 5 | as 4, NMOS mirror 0.5/1 um | 27 of 40 | 39 of 40 | 31.5 |
+| 6 | as 4, follower 3 tails | 38 of 40 | 40 of 40 | 35.7 |
+| 7 | as 4, floors 0.105, clock_p 0.42 um | 29 of 40 | 39 of 40 | 29.8 |
+| 8 | as 7, follower 1.75 tails (drawn) | 32 of 40 | 33 of 40 | 28.8 |
+| 9 | as 8, starving follower 2 tails | 28 of 40 | 32 of 40 | 28.7 |
 
-Before these, schematic trials (scratch, not kept) ruled out a current-mode readout of
-the ring's own loads (the short mirror devices' drain-induced barrier lowering let amp swing only 0.3 to 1.3 V at
-ff_hot) and a two-stage amplifier (the Miller capacitance of its first stage loaded s5n until the ring stalled at the
-cold corners). A buffer that holds all 320 samples needs more current at the cold corners than ff_hot's budget leaves,
-or a fifth stage with more swing.
+The signoff run of attempt 8 reads 27 and 34 of 40 with the same seeds; our scratch runs load the kit's mismatch
+through its own library sections, not through signoff's deck, and do not match sample for sample. A starving follower
+of half a tail on attempt 7 cost 1.1 uA more at ff_hot, and a follower of 1.25 tails with the pair of attempt 2 stopped
+dividing at ff_cold's 20 MHz point in the nominal run (amp reached 1.16 V, under the first inverter's threshold).
+
+On the schematic with the ring's wiring allowance the study's sizings held 40 of 40 at the 22 MHz points. The
+extracted layout adds the buffer's own wiring to amp, mid and clk, which the allowance leaves out, and it costs 4 to 5
+uA at ff_hot's 20 MHz point on top. Attempt 6 shows that a buffer with 1.7 times the drawn follower nearly holds the
+cold corners, at 5 uA over ff_hot's budget. A buffer that holds all 320 samples needs a way to keep amp's excursion
+centred on the first inverter's threshold whatever the offsets, or current that grows at the cold corners and not at
+the hot ones. Neither was drawn in this release.
+
+The buffer of 5aeb2fe, with a fixed tail of four times ibias and the duty points at the predicted 5 and 20 MHz, had
+missed 3 of 320 at the nominal ibias (four recorded attempts, in that commit's version of this note). The high duty
+point now lies at 22 MHz of prediction and ss_cold's ibias at 0.65 times nominal, and the buffer follows the ring to
+the top of the sweep.
 
 ## Bias current and the halved tail
 
-- ibias sets the buffer's tail and the starving device, not the ring. The reference's current rises about a third from
-  27 C to 125 C. With 1.33 times the nominal ibias idd_20mhz reads 31.04 uA at ff_hot, over the row, and 27.17 uA at
-  ss_hot; with 0.78 times at ss_cold and ff_cold every row reads met (`signoff sim signoff/vco_sky130.toml tune duty
-  --samples 0` in copies of the project with ibias_ua changed, extracted). The VCO must therefore be sized with the
-  reference's own current at each corner, which is the sizer's job (brief:tool:size_vco).
-- With the tail width halved, f_high still reads 25.7 to 41.0 MHz over the corners, 25.7 MHz at ff_cold (`signoff
-  sim signoff/vco_sky130.toml tune` in a copy with the tail at 0.5 um, extracted). f_high is set by the highest point
-  that the buffer follows, not by the tail, so spec:f_high can't catch that fault. It stands as miss:half_tail_sky130.
+- ibias sets only the two floors, about 5% of the buffer's current at the 20 MHz points, and the benches run each corner
+  at its factor (Design, Bias current). The rows above hold at those currents.
+- With the tail width halved, f_high reads 28.0 to 145.1 MHz over the corners, 28.0 MHz at ss_cold (`signoff sim
+  signoff/vco_sky130.toml tune` in a copy with the tail at 0.5 um, extracted). Half the tail current still takes the
+  ring past 40 MHz at the top of the sweep, so spec:f_high can't catch that fault. It stands as miss:half_tail_sky130.
+  The same run reads idd_20mhz of 35.2 uA at ff_hot and 33.1 uA at ss_hot, since the ring then sits at a higher vctrl
+  for 20 MHz and the followers carry more, and f_low of 0.65 to 1.35 MHz.
 
 ## Crossings outside CI
 
 The shortest benches ran once at two supply crossings on the extracted layout, with `signoff sim
 signoff/vco_sky130.toml tune duty --corner C --at vdd=V --samples 0`. The decks find their points by supply and
-temperature, so each crossing ran at the points of the specified corner that shares them, ss_hot's for ff at 1.60 V and
-ff_cold's for ss at 1.95 V, and its prediction figure means nothing.
+temperature, so each crossing ran at the points and ibias of the specified corner that shares them, ss_hot's for ff at
+1.60 V and ff_cold's for ss at 1.95 V. Its prediction figure and its duty points therefore belong to another process.
 
-| crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty (%) |
+| crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty at the low / high point |
 |---|---|---|---|---|---|
-| ff, 125 C, 1.60 V | 1.41 | 37.5 | 25.45 | 1.15 | 49.58 to 49.87 |
-| ss, -40 C, 1.95 V | 0.81 | 31.6 | 20.53 | 1.23 | 49.83 to 49.97 |
+| ff, 125 C, 1.60 V | 1.42 | 88.7 | 25.28 | 1.21 | 0% (out at 7.24 MHz, duty 49.92%) / 49.61% at 29.38 MHz |
+| ss, -40 C, 1.95 V | 0.82 | 145.9 | 18.55 | 1.00 | 0% / 0% |
 
-Passives against transistors changes nothing here, since the cell holds no resistor or capacitor device.
+- At ff and 1.60 V the low point runs out at 7.24 MHz, above 5 MHz, so the nominal run reads 0% by the duty rule; its
+  duty is 49.92%. The duty row on the crossing is a reading of ss_hot's points on a fast ring, not of the output path.
+- At ss and 1.95 V, ff_cold's points run the slow ring at 1.80 and 11.46 MHz of output, in runs timed for 4.55 and 22
+  MHz, so neither holds the counted periods and both read 0%. The tune bench's sweep at that crossing divides at every
+  point from 0.63 V to the top.
+
+Every tune row holds at both crossings, and out divides the ring up to the top of the sweep at both. Passives against
+transistors changes nothing here, since the cell holds no resistor or capacitor device.
 
 ## First drawn ring
 

@@ -97,8 +97,8 @@ the SKY130 sizing note, section Results.
      - medium
      - Until the reference is sized, every bench and the chain feed ibias at each corner's factor from the sizes
        file (B1). ibias sets only floors of 0.105 of itself in the buffer.
-     - the signoff run at those currents; tests/test_post.py (test_bench_feeds_its_corner_bias_at_every_run); release2:bias_beside_vco_sky130 in
-       signoff/pending
+     - the signoff run at those currents; tests/test_post.py (test_bench_feeds_its_corner_bias_at_every_run);
+       release2:bias_beside_vco_sky130 in signoff/pending
    * - S3
      - Sweep points inside the span can miss the bow of a curved tuning law.
      - medium
@@ -164,15 +164,15 @@ the SKY130 sizing note, section Results.
      - Two VCO signoff runs would leave little of CI's 60 minutes.
      - medium
      - The duty runs count 4 settling and 4 measured output periods, against 4 and 8 in tune.
-     - tests/test_post.py (test_run_length_follows_its_bench); the timed run below; the score run of 240 samples at two corners
-       took 3 min 46 s on 8 cores
+     - tests/test_post.py (test_run_length_follows_its_bench); the timed run below; the score run of 240 samples at
+       two corners took 3 min 46 s on 8 cores
    * - E2
      - The duty Monte Carlo ran below 20 MHz when the chain read fast.
      - high
      - The duty points are the chain's control voltages for 5/1.1 and 20 x 1.1 MHz, and a nominal run whose out is
        below 20 MHz at the high point or above 5 MHz at the low point reads 0%.
-     - tests/test_post.py (duty_inside, duty_outside); tests/test_chain.py (test_prediction_csv_reads_back); the signoff run: the
-       nominal high points run at 20.98 to 21.37 MHz and the low points at 4.31 to 4.46 MHz
+     - tests/test_post.py (duty_inside, duty_outside); tests/test_chain.py (test_prediction_csv_reads_back); the
+       signoff run: the nominal high points run at 20.98 to 21.37 MHz and the low points at 4.31 to 4.46 MHz
    * - E3
      - A least-current search could keep rings that fail the new f_high reading.
      - medium

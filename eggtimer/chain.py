@@ -867,10 +867,10 @@ def write_prediction(path, kit_name, sizes, rows):
 
 
 def table_text(rows):
-    lines = [f"{'corner':8} {'point':>5} {'vctrl V':>8} {'ring uA':>8} {'sq law':>8} {'gain':>6} {'source V':>8} "
+    lines = [f"{'corner':8} {'kind':10} {'point':>5} {'vctrl V':>8} {'ring uA':>8} {'sq law':>8} {'gain':>6} {'source V':>8} "
              f"{'least V':>8} {'swing mV':>8} {'square law':>10} {'small sig':>10} {'large sig':>10}  (MHz at out)"]
     for row in rows:
-        lines.append(f"{row['corner']:8} {row['point']:5d} {row['vctrl']:8.4f} {row['ring_ua']:8.2f} "
+        lines.append(f"{row['corner']:8} {row['kind']:10} {row['point']:5d} {row['vctrl']:8.4f} {row['ring_ua']:8.2f} "
                      f"{row['small_tail_ua']:8.2f} {row['gain']:6.2f} "
                      f"{row['source']:8.3f} {row['least_source']:8.3f} {row['swing'] * 1e3:8.1f} "
                      f"{row['square_law'] / 1e6:10.3f} {row['small_signal'] / 1e6:10.3f} {row['large_signal'] / 1e6:10.3f}")

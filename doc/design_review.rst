@@ -125,7 +125,7 @@ the SKY130 sizing note, section Results.
      - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
        study in the sizing note; its currents follow the ring since H1.
      - the signoff run: duty_mc 80 of 80, duty_mc_corners 301 of 320; the misses stand open in signoff/pending with
-       nine attempts in the sizing note
+       ten attempts in the sizing note
    * - D3
      - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
      - high
@@ -225,3 +225,8 @@ Timed run
      - exit 0 after 1469 s, commit 471ca3e; tables of SKY130 in 67 s and of SG13G2 in 26 s; 361 unit tests passed
        and two expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2) in 78 s; SIGNOFF OPEN with spec 9
        of 10 (duty_mc_corners open) taking 1258 s
+   * - the same, after out came to follow the ring to the top of the sweep
+     - exit 0 after 1372 s, commit 1c7a36e; tables of SKY130 in 61 s and of SG13G2 in 26 s; 411 unit tests passed
+       and four expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2 and miss:chain_buffer_drain_sky130
+       at two corners) in 91 s; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners open) taking 1160 s, within the plan's
+       20 minutes for one VCO run, and the faults 7 s

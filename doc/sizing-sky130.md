@@ -355,7 +355,7 @@ MHz at ss_cold and 37.7 to 146.6 MHz at the other corners. The bounded control w
 
 We drew the follower. It meets every binding row on the schematic, with the larger margin on f_high and on the duty
 samples, at the lower current at ff_hot. Sizing it against idd_20mhz at ff_hot and the cold corners' duty samples on
-the extracted layout took nine attempts (Duty under mismatch). The drawn sizes are those of the Design table.
+the extracted layout took ten attempts (Duty under mismatch). The drawn sizes are those of the Design table.
 
 ## The divider at the ends of the sweep
 
@@ -444,11 +444,14 @@ and 0.80 V (samples toggling; all runs at the corner's ibias factor):
 | 7 | as 4, floors 0.105, clock_p 0.42 um | 29 of 40 | 39 of 40 | 29.8 |
 | 8 | as 7, follower 1.75 tails (drawn) | 32 of 40 | 33 of 40 | 28.8 |
 | 9 | as 8, starving follower 2 tails | 28 of 40 | 32 of 40 | 28.7 |
+| 10 | as 8, the NMOS mirror's output device at 0.8, 1.2 or 1.5 times its input's width | 22, 27 and 17 of 40 | 35, 24 and 9 of 40 | not run |
 
-The signoff run of attempt 8 reads 27 and 34 of 40 with the same seeds; our scratch runs load the kit's mismatch
-through its own library sections, not through signoff's deck, and do not match sample for sample. A starving follower
-of half a tail on attempt 7 cost 1.1 uA more at ff_hot, and a follower of 1.25 tails with the pair of attempt 2 stopped
-dividing at ff_cold's 20 MHz point in the nominal run (amp reached 1.16 V, under the first inverter's threshold).
+Attempt 10 edited the extracted netlist of attempt 8 in place, to see whether a systematic offset held amp at one
+rail; both ways lose samples, so the drawn mirror is near its balance. The signoff run of attempt 8 reads 27 and 34 of
+40 with the same seeds; our scratch runs load the kit's mismatch through its own library sections, not through
+signoff's deck, and do not match sample for sample. A starving follower of half a tail on attempt 7 cost 1.1 uA more
+at ff_hot, and a follower of 1.25 tails with the pair of attempt 2 stopped dividing at ff_cold's 20 MHz point in the
+nominal run (amp reached 1.16 V, under the first inverter's threshold).
 
 On the schematic with the ring's wiring allowance the study's sizings held 40 of 40 at the 22 MHz points. The
 extracted layout adds the buffer's own wiring to amp, mid and clk, which the allowance leaves out, and it costs 4 to 5

@@ -40,7 +40,7 @@ first inverter follow the ring's own tail current, so out divides the ring up to
   in triode, as the ring's tails are.
 - The first inverter's pull-down runs through starve_follow and buffer_starve, one ring tail and a floor. This caps
   the crossover current while amp slews through the threshold. A weaker pull-down (half a ring tail) cost 1.1 uA more
-  at ff_hot's 20 MHz point, since the clock inverter then sees a slower edge (Duty under mismatch, attempts).
+  at ff_hot's 20 MHz point, and a stronger one (two tails) saved 0.1 uA (Duty under mismatch).
 - The divider is the classic positive-edge flip-flop of six NAND gates with D on qb. It needs a single clock, so no
   clock skew can make both of its latches transparent at once, and every node is driven at all times. In each NMOS
   stack the latch's own feedback input is on top and the input that releases the latch at the bottom, which keeps the

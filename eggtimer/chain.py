@@ -355,7 +355,7 @@ def operating_point(model, vctrl):
         return np.nan_to_num(buffer("id", common - source, drains(source) - source, source), nan=-1.0) - sides(source)
 
     buffer_source = bisect(buffer_residual, np.zeros(vctrl.shape), np.minimum(common, buffer.axes[2][-1]))
-    return Point(vctrl, tail, source, common, buffer_source, drains(np.nan_to_num(buffer_source)))
+    return Point(vctrl, tail, source, common, buffer_source, drains(buffer_source))
 
 
 # NODE CAPACITANCE

@@ -361,12 +361,20 @@ def test_committed_wiring_names_its_run():
 
 # THE DESIGN ON THE KIT'S TABLES
 
-@pytest.fixture(scope="module")
-def design_tt():
-    design = chain.load_design("sky130", ROOT / "designs" / "sky130" / "vco.sizes.toml")
-    corner = next(corner for corner in chain.corners("sky130", ROOT) if corner["name"] == "tt")
+DESIGN_SIZES = ROOT / "designs" / "sky130" / "vco.sizes.toml"
+
+
+def design_at(name):
+    """The drawn design, one of its corners and the chain's model of it there."""
+    design = chain.load_design("sky130", DESIGN_SIZES)
+    corner = next(corner for corner in chain.corners("sky130", ROOT) if corner["name"] == name)
     model = chain.corner_model(chain.kit_for("sky130"), design, corner, chain.read_wiring("sky130", ROOT), ROOT)
     return design, corner, model
+
+
+@pytest.fixture(scope="module")
+def design_tt():
+    return design_at("tt")
 
 
 def test_committed_prediction_is_the_chains(design_tt):
@@ -420,7 +428,6 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
     assert found.large_signal["least_source"][0] == pytest.approx(tails[settled][:, 1::2].min(), abs=0.01)
 
 
-
 # BUFFER OPERATING POINT
 # The follower on vctrl sits in triode at ss_cold, where the buffer pair's source is below 0.1 V. The drain is a listed
 # miss: the buffer load's L of 0.26 um lies between the tables' lengths, and the lookup there reads the diode's
@@ -431,12 +438,9 @@ BUFFER_MISS = "miss:chain_buffer_drain_sky130"
 @pytest.fixture(scope="module", params=[("tt", 0.80), ("ss_cold", 0.90)], ids=["tt", "ss_cold"])
 def buffer_point(request, tmp_path_factory):
     name, vctrl = request.param
-    sizes = ROOT / "designs" / "sky130" / "vco.sizes.toml"
-    design = chain.load_design("sky130", sizes)
-    corners = chain.corners("sky130", ROOT)
-    corner = next(corner for corner in corners if corner["name"] == name)
-    model = chain.corner_model(chain.kit_for("sky130"), design, corner, chain.read_wiring("sky130", ROOT), ROOT)
-    factor = post.ibias_factors(sizes, [entry["name"] for entry in corners])[name]
+    design, corner, model = design_at(name)
+    # The bench's bias is read from the sizes file apart from the chain, so that a wrong factor in the chain shows.
+    factor = post.ibias_factors(DESIGN_SIZES, [entry["name"] for entry in chain.corners("sky130", ROOT)])[name]
     kit = tables.kit_for("sky130")
     deck = [f"* buffer operating point at {name}, {vctrl} V", tables.library_line(kit, corner["process"]),
             f".temp {corner['temp']}", f".include {ROOT / 'build' / 'sky130' / 'vco.spice'}",

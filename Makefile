@@ -3,7 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup tables views layout points cell signoff unit test wiring prediction confirm
+.PHONY: all setup tables views layout points cell signoff unit test wiring prediction confirm rings
 
 all: signoff
 
@@ -49,6 +49,9 @@ prediction: tables
 
 confirm: views
 	$(PYTHON) -m eggtimer confirm --kit $(KIT)
+
+rings: tables
+	$(PYTHON) -m eggtimer rings --points all
 
 # TESTS
 # Some unit tests simulate the schematic netlist, read the layout or compare the tables with ngspice, so all three

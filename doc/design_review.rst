@@ -32,10 +32,11 @@ the SKY130 sizing note, section Results.
    * - R3
      - The device tables stopped at VSB = 0.4 V, below the pair's source.
      - medium
-     - ``eggtimer tables`` sweeps VSB from 0 to the first 0.1 V step at or above 3/4 of vdd at every corner of both
-       kits, since the pair's source reaches 1.12 V at ff_hot's 5 MHz point, and a lookup outside the grid raises.
-     - tests/test_tables.py (grid per supply, a point just past each end of each axis); tests/test_chain.py (a
-       point that leaves the table is marked); the tables of both kits are built in CI (doc/device-tables.md)
+     - ``eggtimer tables`` sweeps VSB from 0 to the first 0.1 V step at or above vdd at every corner of both kits,
+       so any source between the rails lies inside the table, and a lookup outside the grid raises.
+     - tests/test_tables.py (grid per supply, a point just past each end of each axis); tests/test_chain.py
+       (test_sized_lookup_matches_the_square_law_and_marks_points_off_the_grid); the tables of both kits are built
+       in CI (doc/device-tables.md)
    * - R4
      - A whole-cell wiring total put every ring node 40 to 60% high.
      - medium
@@ -157,9 +158,21 @@ the SKY130 sizing note, section Results.
    * - H2
      - The chain answered at two thirds of held-out points, and lookups between table lengths read far off.
      - high
-     - Not built in this release. A test of the chain's buffer operating point against ngspice finds the buffer
-       load's diode voltage 0.06 to 0.1 V off at L = 0.26 um, between table lengths.
-     - tests/test_chain.py (test_buffer_drain_against_ngspice); miss:chain_buffer_drain_sky130 in signoff/pending
+     - The chain gives a frequency or a reason at every control voltage, and one point that fails never aborts a call.
+       The tables hold every length and finger width that the search may pick, with VDS from 0 V and VSB to vdd,
+       and the chain refuses any other size, so the drawn design moved onto the grid. The chain models a tail in
+       deep triode, a buffer tail that starves, the diode load's charge (cgg - cgd + cdd - cdg), nodes stiffer than
+       its sample step and the common level of a ring whose tail is a near short, and its ring current is the
+       average over its own period. Fourteen case rings that span the grid are held to 10% of ngspice at four points of every corner:
+       225 of 280 points are within, 8 agree that the ring does not run, and 47 on 22 rings and corners fail,
+       mostly long devices 10 to 19% off where the common source's charge is left out. Each stands as a miss row
+       in signoff/pending with its figures; one, miss:rings_fixture_still_rule, is the fixture's own fault.
+     - tests/test_rings.py (test_chain_against_ngspice, points 0 and 3 of every case ring at every corner, and the
+       fixture's reader and verdicts); tests/test_chain.py (test_reasons_name_the_first_cause,
+       test_a_tail_in_deep_triode_has_an_operating_point, test_ring_current_against_a_transient,
+       test_buffer_drain_against_ngspice, test_a_failing_point_leaves_the_others); tests/test_tables.py (lengths
+       and widths off the grid, deep triode against a second run); the ``eggtimer rings`` table in the SKY130 sizing
+       note, section Case rings
    * - E1
      - Two VCO signoff runs would leave little of CI's 60 minutes.
      - medium

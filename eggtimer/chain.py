@@ -17,6 +17,7 @@ from eggtimer import post
 from eggtimer.post import DIVIDE_RATIO
 
 STAGES = 5
+GAIN_LIMIT = 1 / math.cos(math.pi / STAGES)
 LEVELS = ("square_law", "small_signal", "large_signal")
 SQUARE_LAW_OVERDRIVE = 0.2
 
@@ -24,19 +25,27 @@ SQUARE_LAW_OVERDRIVE = 0.2
 GATE_REFINE = 4
 DRAIN_REFINE = 8
 BODY_REFINE = 3
+LOG_STEEPEST = 8.0
+LOG_RATE_RATIO = 2.0
 NODE_STEP = 0.002
 SOLVE_STEPS = 50
 
 # LARGE SIGNAL
-SAMPLES = 64
+SAMPLES = 32
 WARM_START = 3 * SAMPLES // 4
 ITERATIONS = 60
 SETTLED = 1e-4
 START_V = 0.05
 STILL_V = 1e-3
+DECAY = 0.97
+DECAY_PASSES = 5
+DECAY_LEVEL = 0.1
+COMMON_SHARE = 0.5
 NEWTON_STEPS = 1
 NEWTON_DELTA = 1e-3
 NEWTON_LIMIT = 0.02
+STABLE_STEP = 2.0
+MOST_SUBSTEPS = 16
 
 # STEP DELAY
 STEP_V = 0.3
@@ -131,24 +140,58 @@ QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgd", "cdg", "cdd", "cdb")
 SCALED = ("id", "gm", "gds", "cgg", "cgd", "cdg", "cdd")
 
 
-def locate(axis, values):
-    """Cell index and fraction inside the cell of each value, and a mask of the values off the axis."""
-    index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
-    low = axis[index]
-    fraction = np.minimum(np.maximum((values - low) / (axis[index + 1] - low), 0.0), 1.0)
+def locate(axis, values, step=None):
+    """Cell index and fraction inside the cell of each value, and a mask of the values off the axis. An axis of even
+    steps is given its step, which spares the search."""
+    if step is None:
+        index = np.minimum(np.maximum(np.searchsorted(axis, values, side="right") - 1, 0), len(axis) - 2)
+        low = axis[index]
+        fraction = np.minimum(np.maximum((values - low) / (axis[index + 1] - low), 0.0), 1.0)
+    else:
+        position = (values - axis[0]) / step
+        position = np.where(position == position, position, 0.0)
+        index = np.minimum(np.maximum(position, 0), len(axis) - 2).astype(np.intp)
+        fraction = np.minimum(np.maximum(position - index, 0.0), 1.0)
     outside = (values < axis[0] - tables.GRID_TOLERANCE) | (values > axis[-1] + tables.GRID_TOLERANCE)
     return index, fraction, outside | np.isnan(values)
 
 
-def refine(axis, values, slopes, factor, dimension):
-    """Values on an axis with factor points to each cell, by cubic Hermite interpolation on the table's slopes."""
+def even_step(axis):
+    """The step of an axis of even steps, None for another."""
+    steps = np.diff(axis)
+    return float(steps.mean()) if np.allclose(steps, steps.mean(), rtol=1e-6, atol=1e-12) else None
+
+
+def refine(axis, values, slopes, factor, dimension, logarithmic=False):
+    """Values on an axis with factor points to each cell, by cubic Hermite interpolation on the table's slopes.
+
+    With logarithmic set, a cell whose ends are both positive is interpolated on the logarithm of the values, which
+    follows a current that grows exponentially with VDS or VSB in weak inversion. A cell that reaches zero, such as
+    the first VDS cell, stays linear.
+    """
     values, slopes = np.moveaxis(values, dimension, 0), np.moveaxis(slopes, dimension, 0)
     widths = np.diff(axis).reshape((-1,) + (1,) * (values.ndim - 1))
+    positive = values > 0
+    with np.errstate(divide="ignore", invalid="ignore", over="ignore"):
+        logs = np.log(np.where(positive, values, 1.0))
+        log_slopes = np.where(positive, slopes / np.where(positive, values, 1.0), 0.0)
+    # A cell is taken on the logarithm only where it looks exponential, its two ends growing at like relative
+    # rates. A value at the model's noise floor, or a square law's triode, stays linear.
+    steep = np.abs(log_slopes * np.concatenate([widths, widths[-1:]])) > LOG_STEEPEST
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = log_slopes[1:] / log_slopes[:-1]
+    alike = (ratio >= 1 / LOG_RATE_RATIO) & (ratio <= LOG_RATE_RATIO)
+    logarithmic_cells = logarithmic & positive[:-1] & positive[1:] & ~steep[:-1] & ~steep[1:] & alike
     parts, points = [], []
     for index in range(factor):
         t = index / factor
         h00, h10, h01, h11 = 2 * t ** 3 - 3 * t ** 2 + 1, t ** 3 - 2 * t ** 2 + t, -2 * t ** 3 + 3 * t ** 2, t ** 3 - t ** 2
-        parts.append(h00 * values[:-1] + h10 * widths * slopes[:-1] + h01 * values[1:] + h11 * widths * slopes[1:])
+        linear = h00 * values[:-1] + h10 * widths * slopes[:-1] + h01 * values[1:] + h11 * widths * slopes[1:]
+        if np.any(logarithmic_cells):
+            exponent = h00 * logs[:-1] + h10 * widths * log_slopes[:-1] + h01 * logs[1:] + h11 * widths * log_slopes[1:]
+            curved = np.exp(np.where(logarithmic_cells, exponent, 0.0))
+            linear = np.where(logarithmic_cells, curved, linear)
+        parts.append(linear)
         points.append(axis[:-1] + t * np.diff(axis))
     fine = np.stack(parts, axis=1).reshape((-1,) + values.shape[1:])
     fine = np.concatenate([fine, values[-1:]])
@@ -159,49 +202,100 @@ def refine(axis, values, slopes, factor, dimension):
 class Sized:
     """One device of the design on one corner's table: nf fingers of w/nf each, looked up by VGS, VDS and VSB.
 
-    The lookup is multilinear with L and W fixed, and gives NaN off the grid, so that a point that leaves the table
-    is marked instead of extrapolated. The drain current is first refined between the grid's points by cubic Hermite
-    interpolation on gmb, gds and gm. Linear interpolation between VDS points 0.4 V apart put the slope of a short
-    device's current twice as steep as its gds, and the diode loads' conductance with it; between VSB points it put
-    the square-law pair's current 12% high at 67 mV of overdrive.
+    L and the finger width must be values of the table's grid, so that nothing is interpolated between lengths or
+    widths. The lookup is multilinear in the voltages and gives NaN off the grid, so that a point that leaves the
+    table is marked instead of extrapolated. The drain current, gm and gds are first refined between the grid's
+    points by cubic Hermite interpolation on the logarithm, with slopes from the table's own derivatives. Linear
+    interpolation between VDS points 0.44 V apart put a 3/0.15 um load's gm 23% high at ff_cold in weak inversion.
     """
 
-    def __init__(self, table, device, size, strips):
+    def __init__(self, table, device, size, strips, grounded=False):
         self.size = size
-        axes = [np.asarray(table.axes[axis]) for axis in ("vgs", "vds", "vsb")]
-        vgs, vds, vsb = np.meshgrid(*axes, indexing="ij")
-        try:
-            found = {quantity: table(device, quantity, size.l, size.w / size.nf, vgs, vds, vsb)
-                     for quantity in QUANTITIES}
-        except tables.TableError as error:
-            raise ChainError(f"device {size.name} ({size.w:g}/{size.l:g} um, nf {size.nf}): {error}") from None
-        for quantity in SCALED:
-            found[quantity] = found[quantity] * size.nf
-        found["cdd"] = found["cdd"] - (size.nf - strips(size.nf)) * found["cdb"]
-        found["cdb"] = found["cdb"] * strips(size.nf)
-        self.axes = axes
-        self.grids = {quantity: (axes, found[quantity]) for quantity in QUANTITIES}
+        finger = size.w / size.nf
+        if not table.on_grid(size.l, finger):
+            listed = (", ".join(f"{value:g}" for value in table.axes["l"]), ", ".join(f"{value:g}" for value in table.axes["w"]))
+            raise ChainError(f"device {size.name} ({size.w:g}/{size.l:g} um, nf {size.nf}): L {size.l:g} um or finger "
+                             f"width {finger:g} um is not on the tables' grid (L {listed[0]}; W {listed[1]}); the "
+                             "chain reads only the grid's lengths and widths")
+        self.table, self.device, self.strips = table, device, strips
+        self.place = (int(table.places("l", size.l)), int(table.places("w", finger)))
+        self.axes = [np.asarray(table.axes[axis], dtype=float) for axis in ("vgs", "vds", "vsb")]
+        # A device whose source sits on its bulk keeps only the first two VSB planes, which spares most of the
+        # refinement.
+        self.bodies = 2 if grounded else len(self.axes[2])
+        self.axes[2] = self.axes[2][:self.bodies]
+        self.planes = {}
+        self.grids = {}
 
-        gmb = table(device, "gmb", size.l, size.w / size.nf, vgs, vds, vsb) * size.nf
-        body_axis, current = refine(axes[2], found["id"], -gmb, BODY_REFINE, 2)
-        _, gds = refine(axes[2], found["gds"], np.gradient(found["gds"], axes[2], axis=2), BODY_REFINE, 2)
-        _, gm = refine(axes[2], found["gm"], np.gradient(found["gm"], axes[2], axis=2), BODY_REFINE, 2)
-        drain_axis, current = refine(axes[1], current, gds, DRAIN_REFINE, 1)
-        _, gm = refine(axes[1], gm, np.gradient(gm, axes[1], axis=1), DRAIN_REFINE, 1)
-        gate_axis, current = refine(axes[0], current, gm, GATE_REFINE, 0)
-        self.grids["id"] = ([gate_axis, drain_axis, body_axis], current)
+    def plane(self, quantity):
+        """The device's raw table over VGS, VDS and VSB, scaled to its fingers."""
+        if quantity not in self.planes:
+            nf = self.size.nf
+            found = self.table.arrays[f"{self.device}_{quantity}"][self.place][:, :, :self.bodies].astype(float)
+            if quantity in SCALED + ("gmb",):
+                found = found * nf
+            if quantity == "cdd":
+                found = found - (nf - self.strips(nf)) * self.table.arrays[f"{self.device}_cdb"][self.place][:, :, :self.bodies]
+            elif quantity == "cdb":
+                found = found * self.strips(nf)
+            self.planes[quantity] = found
+        return self.planes[quantity]
+
+    def refined(self):
+        """id, gm and gds refined on VSB and VDS, and id on VGS as well."""
+        gate, drain, body = self.axes
+        current, gm, gds, gmb = (self.plane(quantity) for quantity in ("id", "gm", "gds", "gmb"))
+        body_axis, current = refine(body, current, -gmb, BODY_REFINE, 2, True)
+        _, gm = refine(body, gm, -np.gradient(gmb, gate, axis=0), BODY_REFINE, 2, True)
+        _, gds = refine(body, gds, np.gradient(gds, body, axis=2), BODY_REFINE, 2, True)
+        drain_axis, current = refine(drain, current, gds, DRAIN_REFINE, 1, True)
+        _, gm_fine = refine(drain, gm, np.gradient(gds, gate, axis=0), DRAIN_REFINE, 1, True)
+        _, gds_fine = refine(drain, gds, np.gradient(gds, drain, axis=1), DRAIN_REFINE, 1, True)
+        gate_axis, current = refine(gate, current, gm_fine, GATE_REFINE, 0, True)
+        _, gm_fine = refine(gate, gm_fine, np.gradient(gm_fine, gate, axis=0), GATE_REFINE, 0, True)
+        _, gds_fine = refine(gate, gds_fine, np.gradient(gds_fine, gate, axis=0), GATE_REFINE, 0, True)
+        # A cubic through a kink, such as a square law at its threshold, can dip under zero there.
+        for quantity, values in (("id", current), ("gm", gm_fine), ("gds", gds_fine)):
+            self.grids[quantity] = ([gate_axis, drain_axis, body_axis], np.maximum(values, 0.0))
+
+    def grid(self, quantity):
+        """Axes, their even steps, and the values flattened, of one quantity."""
+        if quantity not in self.grids:
+            if quantity in ("id", "gm", "gds"):
+                self.refined()
+            else:
+                self.grids[quantity] = (self.axes, self.plane(quantity))
+        if not isinstance(self.grids[quantity], Grid):
+            axes, array = self.grids[quantity]
+            self.grids[quantity] = Grid(axes, [even_step(axis) for axis in axes], np.ascontiguousarray(array).reshape(-1),
+                                        array.shape)
+        return self.grids[quantity]
 
     def __call__(self, quantity, vgs, vds, vsb):
         vgs, vds, vsb = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float),
                                             np.asarray(vsb, dtype=float))
-        axes, array = self.grids[quantity]
-        (i, fi, oi), (j, fj, oj), (k, fk, ok) = (locate(axis, values) for axis, values in zip(axes, (vgs, vds, vsb)))
-        result = 0.0
-        for di, wi in ((0, 1 - fi), (1, fi)):
-            for dj, wj in ((0, 1 - fj), (1, fj)):
-                weight = wi * wj
-                result = result + weight * ((1 - fk) * array[i + di, j + dj, k] + fk * array[i + di, j + dj, k + 1])
-        return np.where(oi | oj | ok, np.nan, result)
+        grid = self.grid(quantity)
+        (i, fi, oi), (j, fj, oj), (k, fk, ok) = (locate(axis, values, step) for axis, values, step
+                                                 in zip(grid.axes, (vgs, vds, vsb), grid.steps))
+        rows, columns = grid.shape[1] * grid.shape[2], grid.shape[2]
+        base = i * rows + j * columns + k
+        flat = grid.values
+
+        def plane(offset):
+            low = flat[base + offset]
+            return low + fk * (flat[base + offset + 1] - low)
+
+        near = plane(0) + fj * (plane(columns) - plane(0))
+        far = plane(rows) + fj * (plane(rows + columns) - plane(rows))
+        return np.where(oi | oj | ok, np.nan, near + fi * (far - near))
+
+
+@dataclass
+class Grid:
+    axes: list
+    steps: list
+    values: np.ndarray
+    shape: tuple
 
 
 class Curve:
@@ -211,21 +305,23 @@ class Curve:
         self.start = start
         self.step = step
         self.values = np.atleast_2d(np.asarray(values, dtype=float))
-        self.rows = np.arange(self.values.shape[0]) if self.values.shape[0] > 1 else 0
+        self.flat = self.values.reshape(-1)
+        self.offsets = np.arange(self.values.shape[0]) * self.values.shape[1]
+        self.last = self.values.shape[1] - 1
 
     def __call__(self, voltage):
         position = (np.asarray(voltage, dtype=float) - self.start) / self.step
-        last = self.values.shape[1] - 1
-        inside = (position >= -1e-9) & (position <= last + 1e-9)
-        index = np.minimum(np.maximum(np.where(inside, position, 0.0).astype(int), 0), last - 1)
-        low = self.values[self.rows, index]
-        high = self.values[self.rows, index + 1]
-        return np.where(inside, low + (position - index) * (high - low), np.nan)
+        inside = (position >= -1e-9) & (position <= self.last + 1e-9)
+        index = np.minimum(np.maximum(np.where(inside, position, 0.0), 0), self.last - 1).astype(np.intp)
+        place = index + self.offsets if self.values.shape[0] > 1 else index
+        low = self.flat[place]
+        return np.where(inside, low + (position - index) * (self.flat[place + 1] - low), np.nan)
 
 
 # CORNER MODEL
 
 ROLES = ("pair", "load", "tail", "bias", "buffer_tail", "buffer_follow", "buffer_pair", "buffer_load")
+FLOATING = ("pair", "buffer_pair")
 TABLE_DEVICES = {"n": "nmos", "p": "pmos"}
 
 
@@ -265,7 +361,7 @@ def build_model(kit, design, table, wiring, ibias_factor=1.0):
     """The design's devices on one table; the supply is the table's top VGS."""
     symbols = views.kit_for(kit.name).symbols
     devices = {role: Sized(table, TABLE_DEVICES[symbols[design.sizes[role].model][0]], design.sizes[role],
-                           kit.drain_strips) for role in ROLES}
+                           kit.drain_strips, role not in FLOATING) for role in ROLES}
     return Corner(table.corner["name"], float(table.axes["vgs"][-1]), design.ibias * ibias_factor, devices,
                   np.asarray(wiring, dtype=float), oxide_capacitance(table), table.source)
 
@@ -314,8 +410,8 @@ def check_control(model, vctrl):
 def operating_point(model, vctrl):
     """The still, balanced ring at each control voltage.
 
-    The tail's current is read at its own drain voltage, so a tail in triode is covered. NaN marks a point whose
-    solution lies off the tables.
+    The tail's current is read at its own drain voltage, so a tail in triode is covered down to a drain at 0 V. NaN
+    marks a point without a solution on the tables, such as a load that cannot carry the tail's current.
     """
     devices, vdd = model.devices, model.vdd
     vctrl = np.atleast_1d(np.asarray(vctrl, dtype=float))
@@ -327,32 +423,34 @@ def operating_point(model, vctrl):
 
     def residual(source):
         current, common = level(source)
+        # A load that cannot carry the tail's current even at vdd asks for a lower source, as a negative residual.
+        common = np.where(np.isnan(common) & np.isfinite(current), -np.inf, common)
         overdrive = common - source
-        # Below the table's first VDS the pair carries next to nothing, which is all that the bracket needs.
-        pair_current = np.where(overdrive < devices["pair"].axes[1][0], 0.0,
-                                devices["pair"]("id", overdrive, overdrive, source))
+        # A pair whose gate sits below its source carries next to nothing, which is all that the bracket needs.
+        pair_current = np.where(overdrive < 0.0, 0.0, devices["pair"]("id", overdrive, overdrive, source))
         return pair_current - current / 2
 
     pair = devices["pair"]
-    top = min(pair.axes[2][-1], vdd - pair.axes[1][0])
-    source = bisect(residual, np.full(vctrl.shape, pair.axes[1][0]), np.full(vctrl.shape, top))
+    top = min(pair.axes[2][-1], vdd)
+    source = bisect(residual, np.zeros(vctrl.shape), np.full(vctrl.shape, top))
     tail, common = level(source)
 
     # BUFFER PAIR
-    # The buffer's tail is a mirror of ibias beside a device on vctrl, whose drain is the pair's own source.
-    bias, mirror = devices["bias"].size, devices["buffer_tail"].size
-    floor = model.ibias * (mirror.w / mirror.l) / (bias.w / bias.l)
-    follow, buffer = devices["buffer_follow"], devices["buffer_pair"]
+    # The buffer's tail is a floor mirrored from ibias beside a device on vctrl, both with their drains on the pair's
+    # source. Both are read at that drain, so a buffer whose tail starves on a low common level is covered.
+    bias_gate = float(diode_voltage(devices["bias"], model.ibias, vdd))
+    floor, follow, buffer = devices["buffer_tail"], devices["buffer_follow"], devices["buffer_pair"]
 
     def sides(source):
-        drain_voltage = np.maximum(source, follow.axes[1][0])
-        return 0.5 * (floor + follow("id", vctrl, drain_voltage, 0.0))
+        return 0.5 * (floor("id", bias_gate, source, 0.0) + follow("id", vctrl, source, 0.0))
 
     def drains(source):
         return vdd - diode_voltage(devices["buffer_load"], sides(source), vdd)
 
     def buffer_residual(source):
-        return np.nan_to_num(buffer("id", common - source, drains(source) - source, source), nan=-1.0) - sides(source)
+        overdrive = np.maximum(common - source, 0.0)
+        drain = np.maximum(drains(source) - source, 0.0)
+        return np.nan_to_num(buffer("id", overdrive, drain, source), nan=-1.0) - sides(source)
 
     buffer_source = bisect(buffer_residual, np.zeros(vctrl.shape), np.minimum(common, buffer.axes[2][-1]))
     return Point(vctrl, tail, source, common, buffer_source, drains(buffer_source))
@@ -361,10 +459,15 @@ def operating_point(model, vctrl):
 # NODE CAPACITANCE
 
 def load_capacitance(model, voltage):
-    """A diode-connected load: gate and drain are one node, so the gate-drain capacitance counts on neither side."""
+    """A diode-connected load: gate and drain are one node, whose charge moves by cgg - cgd + cdd - cdg.
+
+    The two transcapacitances differ in saturation, where the drain takes a share of the channel's charge from the
+    gate; counting cgd twice in place of cgd and cdg put a 0.42/2 um load's node 10 to 20% heavy.
+    """
     load = model.devices["load"]
     drop = model.vdd - voltage
-    return (load("cgg", drop, drop, 0.0) + load("cdd", drop, drop, 0.0) - 2 * load("cgd", drop, drop, 0.0))
+    return (load("cgg", drop, drop, 0.0) + load("cdd", drop, drop, 0.0) - load("cgd", drop, drop, 0.0)
+            - load("cdg", drop, drop, 0.0))
 
 
 def node_capacitance(model, point, voltage, stage):
@@ -376,13 +479,16 @@ def node_capacitance(model, point, voltage, stage):
     pair = model.devices["pair"]
     source = point.source.reshape((-1,) + (1,) * (np.ndim(voltage) - 1))
     common = point.common.reshape(source.shape)
-    total = (load_capacitance(model, voltage) + pair("cdd", common - source, voltage - source, source)
-             + pair("cgg", voltage - source, common - source, source))
+    # A node below the pair's source reads the pair's capacitances at 0 V, where the device is off.
+    below = np.maximum(voltage - source, 0.0)
+    total = (load_capacitance(model, voltage) + pair("cdd", common - source, below, source)
+             + pair("cgg", below, common - source, source))
     if stage == STAGES - 1:
         buffer = model.devices["buffer_pair"]
         buffer_source = point.buffer_source.reshape(source.shape)
         buffer_drain = point.buffer_drain.reshape(source.shape)
-        total = total + buffer("cgg", voltage - buffer_source, buffer_drain - buffer_source, buffer_source)
+        total = total + buffer("cgg", np.maximum(voltage - buffer_source, 0.0),
+                               np.maximum(buffer_drain - buffer_source, 0.0), buffer_source)
     return total
 
 
@@ -451,6 +557,7 @@ class Stage:
         capacitance = node_capacitance(model, point, grid, stage)
         self.capacitance = [Curve(voltages[0], NODE_STEP, capacitance + wiring_of(model, stage, side))
                             for side in (0, 1)]
+        self.sides = Curve(voltages[0], NODE_STEP, np.concatenate([curve.values for curve in self.capacitance]))
         pair = model.devices["pair"]
         overdrive = point.common - point.source
         self.own_coupling = pair("cdg", overdrive, overdrive, point.source)
@@ -464,24 +571,25 @@ class Stage:
         source = guess
         for _ in range(NEWTON_STEPS):
             trial = np.stack([source, source + NEWTON_DELTA])[None, :, :]
-            currents = self.pair("id", gates - trial, drains - trial, trial)
+            # The side that is off has its gate below the source; it is read at 0 V of VGS.
+            currents = self.pair("id", np.maximum(gates - trial, 0.0), np.maximum(drains - trial, 0.0), trial)
             residual = currents.sum(axis=0) - self.tail(trial[0])
             slope = (residual[1] - residual[0]) / NEWTON_DELTA
             step = np.where(slope < 0, -residual[0] / np.where(slope < 0, slope, -1.0), 0.0)
             # A step is held to NEWTON_LIMIT, so that a flat stretch of the residual cannot throw the source off
             # the table's grid.
             step = np.clip(step, -NEWTON_LIMIT, NEWTON_LIMIT)
+            step = np.maximum(step, -source)
             source = source + step
             sides = currents[:, 0, :] + (currents[:, 1, :] - currents[:, 0, :]) / NEWTON_DELTA * step
         return source, sides
 
     def rates(self, outputs, inputs, input_slopes, next_slopes, guess):
         """dV/dt of outp and outn. The pair on inp pulls outn, the pair on inn pulls outp."""
-        source, (inp_current, inn_current) = self.source(inputs, outputs, guess)
-        outp, outn = outputs
-        into_p = self.load(outp) - inn_current + self.own_coupling * input_slopes[1] + self.next_coupling * next_slopes[0]
-        into_n = self.load(outn) - inp_current + self.own_coupling * input_slopes[0] + self.next_coupling * next_slopes[1]
-        return np.stack([into_p / self.capacitance[0](outp), into_n / self.capacitance[1](outn)]), source
+        source, sides = self.source(inputs, outputs, guess)
+        into = (self.load(outputs) - sides[::-1] + self.own_coupling * np.asarray(input_slopes)[::-1]
+                + self.next_coupling * np.asarray(next_slopes))
+        return into / self.sides(outputs.reshape(-1)).reshape(outputs.shape), source
 
 
 def stage_curves(model, point):
@@ -493,12 +601,35 @@ def stage_curves(model, point):
     return voltages, tail, load
 
 
-def hermite(values, rates, step):
-    """Midpoint values and slopes of a sampled periodic waveform from its samples and their slopes."""
+def hermite(values, rates, step, fraction=0.5):
+    """Values and slopes of a sampled periodic waveform at a fraction of each sample step, by cubic Hermite
+    interpolation on its samples and their slopes."""
     following, following_rates = np.roll(values, -1, axis=-1), np.roll(rates, -1, axis=-1)
-    middle = 0.5 * (values + following) + step / 8 * (rates - following_rates)
-    middle_rates = 1.5 * (following - values) / step - 0.25 * (rates + following_rates)
-    return middle, middle_rates
+    t = fraction
+    value = ((2 * t ** 3 - 3 * t ** 2 + 1) * values + (t ** 3 - 2 * t ** 2 + t) * step * rates
+             + (3 * t ** 2 - 2 * t ** 3) * following + (t ** 3 - t ** 2) * step * following_rates)
+    rate = ((6 * t ** 2 - 6 * t) * (values - following) / step + (3 * t ** 2 - 4 * t + 1) * rates
+            + (3 * t ** 2 - 2 * t) * following_rates)
+    return value, rate
+
+
+def substeps(model, sources, waves, stages, step, valid):
+    """Integration steps per sample, enough that RK4 stays stable on the fastest node.
+
+    A pair in triode pulls its drain with a conductance far above the load's, and on a small node that time constant
+    falls below the sample step. The bound takes the pair's conductance at 0 V of VDS with its gate at the highest
+    level of the waves and the load's at the lowest, against the smallest capacitance of the node.
+    """
+    pair, load = model.devices["pair"], model.devices["load"]
+    finite = np.isfinite(waves)
+    source = np.where(valid, np.min(np.where(np.isfinite(sources), sources, np.inf), axis=0), 0.0)
+    highest = np.where(valid, np.max(np.where(finite, waves, -np.inf), axis=(0, 1, 3)), model.vdd)
+    drop = model.vdd - np.where(valid, np.min(np.where(finite, waves, np.inf), axis=(0, 1, 3)), model.vdd)
+    conductance = (pair("gds", np.clip(highest - source, 0.0, model.vdd), 0.0, source)
+                   + load("gm", np.clip(drop, 0.0, model.vdd), np.clip(drop, 0.0, model.vdd), 0.0))
+    least = np.min([np.nanmin(stage.capacitance[side].values, axis=-1) for stage in stages for side in (0, 1)], axis=0)
+    rate = np.where(valid, step * conductance / least, 0.0)
+    return int(min(max(np.ceil(np.nanmax(rate, initial=0.0) / STABLE_STEP), 1), MOST_SUBSTEPS))
 
 
 def symmetric(pair):
@@ -547,12 +678,18 @@ def large_signal(model, point, start_period):
         slopes[stage, 0] = START_V * 2 * math.pi / period[:, None] * np.cos(2 * math.pi * (phase - stage / (2 * STAGES)))
         slopes[stage, 1] = -slopes[stage, 0]
     sources = np.tile(source0, (STAGES, 1))
+    tails = np.zeros((STAGES, count, SAMPLES))
     settled = np.zeros(count, dtype=bool)
+    falling = np.zeros(count, dtype=int)
+    dying = np.zeros(count, dtype=bool)
+    left = np.zeros(count, dtype=bool)
     amplitude = np.full(count, START_V)
 
     for iterations in range(1, ITERATIONS + 1):
         step = period / SAMPLES
+        parts = substeps(model, sources, waves, stages, step, valid & ~settled & ~dying & ~left)
         least_source = np.full(count, np.inf)
+        moved = np.zeros(count)
         for stage in range(STAGES):
             before = (stage - 1) % STAGES
             inputs = waves[before, ::-1] if stage == 0 else waves[before]
@@ -563,27 +700,40 @@ def large_signal(model, point, start_period):
             drain_rates = slopes[following] if stage == STAGES - 1 else slopes[following, ::-1]
             if stage == 0:
                 entry = rising_crossing(inputs[0] - inputs[1])
-            input_middle, input_middle_rates = hermite(inputs, input_rates, step[:, None])
-            drain_middle_rates = hermite(drains, drain_rates, step[:, None])[1]
+            # Inputs and slopes at every half substep, the last being the next sample
+            driven = []
+            for index in range(2 * parts + 1):
+                fraction = index / (2 * parts)
+                value, rate = hermite(inputs, input_rates, step[:, None], fraction)
+                driven.append((value, rate, hermite(drains, drain_rates, step[:, None], fraction)[1]))
             # A quarter period of run-in from the last solution lets the start's error die out before a period is kept.
             state = waves[stage][:, :, WARM_START].copy()
             source = sources[stage].copy()
             new_waves = np.empty((2, count, SAMPLES))
             new_slopes = np.empty((2, count, SAMPLES))
+            interval = step / parts
             for sample in list(range(WARM_START, SAMPLES)) + list(range(SAMPLES)):
-                later = (sample + 1) % SAMPLES
-                at = (inputs[:, :, sample], input_rates[:, :, sample], drain_rates[:, :, sample])
-                middle = (input_middle[:, :, sample], input_middle_rates[:, :, sample], drain_middle_rates[:, :, sample])
-                end = (inputs[:, :, later], input_rates[:, :, later], drain_rates[:, :, later])
-                k1, source = stages[stage].rates(state, at[0], at[1], at[2], source)
-                new_waves[:, :, sample] = state
-                new_slopes[:, :, sample] = k1
-                k2, source = stages[stage].rates(state + 0.5 * step * k1, middle[0], middle[1], middle[2], source)
-                k3, source = stages[stage].rates(state + 0.5 * step * k2, middle[0], middle[1], middle[2], source)
-                k4, source = stages[stage].rates(state + step * k3, end[0], end[1], end[2], source)
-                least_source = np.fmin(least_source, source)
-                state = state + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-            waves[stage], slopes[stage] = symmetric(new_waves), symmetric(new_slopes)
+                for part in range(parts):
+                    at, middle, end = ([term[:, :, sample] for term in driven[2 * part + offset]] for offset in (0, 1, 2))
+                    k1, source = stages[stage].rates(state, *at, source)
+                    if part == 0:
+                        tails[stage, :, sample] = stages[stage].tail(source)
+                        new_waves[:, :, sample] = state
+                        new_slopes[:, :, sample] = k1
+                    k2, source = stages[stage].rates(state + 0.5 * interval * k1, *middle, source)
+                    k3, source = stages[stage].rates(state + 0.5 * interval * k2, *middle, source)
+                    k4, source = stages[stage].rates(state + interval * k3, *end, source)
+                    least_source = np.fmin(least_source, source)
+                    state = state + interval / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            # A stage's common level moves by only COMMON_SHARE of its change each pass. Where the tail sits in deep
+            # triode the common mode sees the stage's full gain, and a loop of five inverting stages taken whole
+            # would swing it further round each pass, though the circuit holds it. The share converges for common
+            # mode gains from -3 to 1.
+            new_waves = symmetric(new_waves)
+            old_level, new_level = waves[stage].mean(axis=(0, 2)), new_waves.mean(axis=(0, 2))
+            moved = np.maximum(moved, np.abs(new_level - old_level))
+            waves[stage] = new_waves + ((COMMON_SHARE - 1) * (new_level - old_level))[None, :, None]
+            slopes[stage] = symmetric(new_slopes)
             sources[stage] = source
 
         crossings = np.array([rising_crossing(waves[stage, 0] - waves[stage, 1]) for stage in range(STAGES)])
@@ -592,20 +742,29 @@ def large_signal(model, point, start_period):
         total = delays.sum(axis=0)
         new_amplitude = np.ptp(waves[STAGES - 1, 0] - waves[STAGES - 1, 1], axis=-1) / 2
         change = np.abs(total - 0.5)
-        new_period = np.where(np.isfinite(total), period * 2 * total, period)
+        # A point keeps its verdict once it has settled or died, while the batch runs on for the others.
+        decided = settled | dying
+        left = left | (~decided & ~np.all(np.isfinite(waves), axis=(0, 1, 3)))
+        # A fading wave can show crossings far apart; the period moves by at most a factor of two a pass.
+        new_period = np.where(np.isfinite(total) & ~decided, period * np.clip(2 * total, 0.5, 2.0), period)
         slopes = slopes * (period / new_period)[None, None, :, None]
         period = new_period
-        settled = (change < SETTLED) & (np.abs(new_amplitude - amplitude) < SETTLED * np.maximum(new_amplitude, STILL_V))
-        amplitude = new_amplitude
-        if np.all(settled | ~valid | ~(amplitude >= STILL_V)):
+        settled = settled | (~dying & (change < SETTLED) & (moved < SETTLED * model.vdd)
+                             & (np.abs(new_amplitude - amplitude) < SETTLED * np.maximum(new_amplitude, STILL_V)))
+        falling = np.where((new_amplitude < DECAY_LEVEL * START_V) & (new_amplitude < DECAY * amplitude), falling + 1, 0)
+        dying = dying | (~settled & ((falling >= DECAY_PASSES) | (new_amplitude < STILL_V)))
+        amplitude = np.where(decided, amplitude, new_amplitude)
+        if np.all(settled | ~valid | ~(amplitude >= STILL_V) | dying | left):
             break
 
-    running = valid & (amplitude >= STILL_V) & np.isfinite(period)
-    ring = np.where(running, 1 / period, 0.0)
-    ring = np.where(valid & np.all(np.isfinite(waves), axis=(0, 1, 3)), ring, np.nan)
+    finite = valid & ~left
+    running = finite & (amplitude >= STILL_V) & ~dying & np.isfinite(period)
+    ring = np.where(running & settled, 1 / period, 0.0)
+    ring = np.where(finite, ring, np.nan)
     swing = (waves[:, 0] - waves[:, 1]).max(axis=-1) - (waves[:, 0] - waves[:, 1]).min(axis=-1)
-    return {"f_ring": ring, "settled": settled | ~running, "iterations": iterations, "swing": swing,
-            "delays": delays * period, "least_source": least_source}
+    return {"f_ring": ring, "settled": settled, "running": running, "finite": finite, "iterations": iterations,
+            "swing": swing, "delays": delays * period, "least_source": least_source,
+            "ring_current": tails.mean(axis=-1).sum(axis=0)}
 
 
 def held_levels(stage, model, inputs):
@@ -617,7 +776,9 @@ def held_levels(stage, model, inputs):
         return np.where(gate - source < pair.axes[0][0], 0.0, pair("id", gate - source, drain - source, source))
 
     def output(gate, source):
-        return bisect(lambda v: stage.load(v) - pair_current(gate, v, source), source + floor, vdd - 2 * floor)
+        # Where neither the load nor the pair conducts at the source, the node is left at the source.
+        found = bisect(lambda v: stage.load(v) - pair_current(gate, v, source), source + floor, vdd - 2 * floor)
+        return np.where(np.isnan(found), source, found)
 
     def residual(source):
         outn, outp = output(inputs[0], source), output(inputs[1], source)
@@ -664,24 +825,49 @@ class Evaluation:
     square_law: dict
     small_signal: dict
     large_signal: dict
+    reasons: np.ndarray
 
     def output(self, level):
         return getattr(self, level)["f_ring"] / DIVIDE_RATIO
 
+    @property
+    def runs(self):
+        return self.reasons == ""
+
+    @property
+    def ring_current(self):
+        """The ring's supply current: the average over the chain's own period where it runs, the still ring's
+        elsewhere."""
+        return np.where(self.runs, self.large_signal["ring_current"], STAGES * self.point.tail)
+
+
+def reasons(point, small, large):
+    """Why the ring does not run at each point, or an empty string where it runs."""
+    found = np.full(point.vctrl.shape, "", dtype=object)
+    for index in range(point.vctrl.size):
+        if not (np.isfinite(point.source[index]) and np.isfinite(point.common[index])
+                and np.isfinite(point.buffer_source[index]) and point.tail[index] > 0):
+            found[index] = "no operating point"
+        elif not small["gain"][index] >= GAIN_LIMIT:
+            found[index] = f"loop gain {small['gain'][index]:.3f} under 1/cos(pi/5)"
+        elif not large["finite"][index]:
+            found[index] = "waveform leaves the tables"
+        elif not large["running"][index]:
+            found[index] = "amplitude decays"
+        elif not large["settled"][index]:
+            found[index] = f"no settled period in {ITERATIONS} passes"
+    return found
+
 
 def evaluate(model, vctrl):
+    """The three levels at each control voltage, and at each the reason why the ring does not run, if it does not."""
     point = operating_point(model, vctrl)
     small = small_signal(model, point)
+    starts = (small["gain"] >= GAIN_LIMIT) & (small["f_ring"] > 0) & (point.tail > 0)
     with np.errstate(divide="ignore", invalid="ignore"):
-        start = np.where(small["f_ring"] > 0, 1 / small["f_ring"], np.nan)
-    return Evaluation(point, square_law(model, point), small, large_signal(model, point, start))
-
-
-def unsettled(evaluation, corner):
-    if not np.all(evaluation.large_signal["settled"]):
-        bad = evaluation.point.vctrl[~evaluation.large_signal["settled"]][0]
-        raise ChainError(f"{corner}: the large-signal level did not settle in {ITERATIONS} iterations at vctrl = "
-                         f"{bad:.4f} V")
+        start = np.where(starts, 1 / small["f_ring"], np.nan)
+    large = large_signal(model, point, start)
+    return Evaluation(point, square_law(model, point), small, large, reasons(point, small, large))
 
 
 # PREDICTION
@@ -699,10 +885,16 @@ def control_grid(vdd):
     return np.round(np.arange(CONTROL_LOW * vdd, CONTROL_HIGH * vdd + 1e-9, CONTROL_STEP), 4)
 
 
+def running_output(found):
+    """The large-signal output where the ring runs, NaN where it does not."""
+    return np.where(found.runs, found.output("large_signal"), np.nan)
+
+
 def span(model, corner_name):
     """The control voltages of the predicted 5/1.1, 5, 20 and 20 x 1.1 MHz output, from the large-signal level.
 
-    The middle two bound the prediction points, and the outer two are the duty points.
+    The middle two bound the prediction points, and the outer two are the duty points. A control voltage where the
+    ring does not run is left out of the search for them.
     """
     targets = np.array([F_LOW_MHZ / DUTY_MARGIN, F_LOW_MHZ, F_HIGH_MHZ, F_HIGH_MHZ * DUTY_MARGIN]) * 1e6
     grid = control_grid(model.vdd)
@@ -715,9 +907,7 @@ def span(model, corner_name):
         raise ChainError(f"{corner_name}: the small-signal level never comes near {targets[0] / 1e6:.4g} to "
                          f"{targets[-1] / 1e6:.4g} MHz between {grid[0]:g} and {grid[-1]:g} V of vctrl")
     chosen = grid[max(inside[0] - 1, 0):inside[-1] + 2:2]
-    found = evaluate(model, chosen)
-    unsettled(found, corner_name)
-    values = found.output("large_signal")
+    values = running_output(evaluate(model, chosen))
     ends = []
     for target in targets:
         vctrl = crossing(chosen, values, target)
@@ -726,21 +916,25 @@ def span(model, corner_name):
                              f"{chosen[0]:g} and {chosen[-1]:g} V of vctrl")
         ends.append(vctrl)
     ends = np.array(ends)
-    slopes = np.gradient(values, chosen)
+    known = np.isfinite(values)
+    slopes = np.gradient(values[known], chosen[known]) if known.sum() > 1 else np.zeros(known.sum())
     for _ in range(REFINEMENTS):
         found = evaluate(model, ends)
-        unsettled(found, corner_name)
+        if not np.all(found.runs):
+            index = np.flatnonzero(~found.runs)[0]
+            raise ChainError(f"{corner_name}: the ring does not run at vctrl = {ends[index]:.4f} V "
+                             f"({found.reasons[index]}), the control voltage for {targets[index] / 1e6:.4g} MHz")
         reached = found.output("large_signal")
         if np.all(np.abs(reached / targets - 1) < TARGET_TOLERANCE):
             break
-        slope = np.interp(ends, chosen, slopes)
+        slope = np.interp(ends, chosen[known], slopes)
         ends = ends + (targets - reached) / slope
     return ends
 
 
 def predict_corner(kit_name, design_path, corner, wiring, root=".", vctrls=None):
     """The three levels at the ten prediction points and the two duty points of one corner, or at the given control
-    voltages as rows of the kind given."""
+    voltages as rows of the kind given. A point where the ring does not run gives its reason instead of a frequency."""
     started = time.monotonic()
     kit = kit_for(kit_name)
     design = load_design(kit_name, design_path)
@@ -752,14 +946,16 @@ def predict_corner(kit_name, design_path, corner, wiring, root=".", vctrls=None)
     else:
         names = [("given", point) for point in range(len(vctrls))]
     found = evaluate(model, np.asarray(vctrls, dtype=float))
-    unsettled(found, corner["name"])
     rows = []
     for index, (vctrl, (kind, point)) in enumerate(zip(found.point.vctrl, names)):
         row = {"corner": corner["name"], "kind": kind, "point": point, "vctrl": float(vctrl),
-               "ring_ua": float(STAGES * found.point.tail[index] * 1e6), "source": float(found.point.source[index]),
+               "reason": str(found.reasons[index]), "ring_ua": float(found.ring_current[index] * 1e6),
+               "source": float(found.point.source[index]),
                "least_source": float(found.large_signal["least_source"][index]),
                "swing": float(found.large_signal["swing"][STAGES - 1, index])}
         row.update({level: float(found.output(level)[index]) for level in LEVELS})
+        if row["reason"]:
+            row["large_signal"] = 0.0
         row["small_tail_ua"] = float(STAGES * found.square_law["tail"][index] * 1e6)
         row["gain"] = float(found.small_signal["gain"][index])
         rows.append(row)
@@ -856,6 +1052,11 @@ def write_wiring(kit_name, root="."):
 # OUTPUT
 
 def write_prediction(path, kit_name, sizes, rows):
+    stopped = [row for row in rows if row["reason"]]
+    if stopped:
+        row = stopped[0]
+        raise ChainError(f"{row['corner']}: the ring does not run at the {row['kind']} point {row['point']}, vctrl = "
+                         f"{row['vctrl']:.4f} V ({row['reason']}); no prediction csv is written")
     with open(path, "w", newline="") as handle:
         handle.write(f"# Generated by eggtimer predict --kit {kit_name} from {sizes}, the device tables and "
                      "vco.wiring.toml; large-signal level\n")
@@ -866,6 +1067,20 @@ def write_prediction(path, kit_name, sizes, rows):
                              f"{row['large_signal'] / 1e6:.3f}"])
 
 
+def write_points(path, kit_name, sizes, rows, wiring=True):
+    """The given control voltages of each corner, with the output frequency where the ring runs and the reason where
+    it does not."""
+    with open(path, "w", newline="") as handle:
+        allowance = "vco.wiring.toml" if wiring else "no wiring allowance"
+        handle.write(f"# Generated by eggtimer predict --kit {kit_name} --vctrl from {sizes}, the device tables and "
+                     f"{allowance}; large-signal level, 0 MHz where the ring does not run\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(["corner", "point", "vctrl_v", "f_mhz", "ring_ua", "reason"])
+        for row in rows:
+            writer.writerow([row["corner"], row["point"], f"{row['vctrl']:.4f}", f"{row['large_signal'] / 1e6:.3f}",
+                             f"{row['ring_ua']:.3f}", row["reason"]])
+
+
 def table_text(rows):
     lines = [f"{'corner':8} {'kind':10} {'point':>5} {'vctrl V':>8} {'ring uA':>8} {'sq law':>8} {'gain':>6} {'source V':>8} "
              f"{'least V':>8} {'swing mV':>8} {'square law':>10} {'small sig':>10} {'large sig':>10}  (MHz at out)"]
@@ -873,7 +1088,8 @@ def table_text(rows):
         lines.append(f"{row['corner']:8} {row['kind']:10} {row['point']:5d} {row['vctrl']:8.4f} {row['ring_ua']:8.2f} "
                      f"{row['small_tail_ua']:8.2f} {row['gain']:6.2f} "
                      f"{row['source']:8.3f} {row['least_source']:8.3f} {row['swing'] * 1e3:8.1f} "
-                     f"{row['square_law'] / 1e6:10.3f} {row['small_signal'] / 1e6:10.3f} {row['large_signal'] / 1e6:10.3f}")
+                     f"{row['square_law'] / 1e6:10.3f} {row['small_signal'] / 1e6:10.3f} {row['large_signal'] / 1e6:10.3f}"
+                     + (f"  {row['reason']}" if row["reason"] else ""))
     return "\n".join(lines)
 
 
@@ -902,9 +1118,11 @@ def predict(kit_name, sizes=None, corner_names=None, vctrls=None, wiring=True, r
     if csv_path is None and sizes.resolve() == default.resolve() and not corner_names and vctrls is None and wiring:
         csv_path = design_dir(kit_name, root) / "vco.prediction.csv"
     if csv_path is not None:
+        named = sizes.relative_to(root) if sizes.is_relative_to(root) else sizes
         if vctrls is not None:
-            raise ChainError("a prediction csv holds the ten prediction points; it is not written for --vctrl")
-        write_prediction(csv_path, kit_name, sizes.relative_to(root) if sizes.is_relative_to(root) else sizes, rows)
+            write_points(csv_path, kit_name, named, rows, wiring)
+        else:
+            write_prediction(csv_path, kit_name, named, rows)
     return rows, notes, csv_path, time.monotonic() - started
 
 

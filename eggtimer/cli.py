@@ -1,8 +1,9 @@
 import sys
 
-from eggtimer import chain, confirm, tables
+from eggtimer import chain, confirm, rings, tables
 
-COMMANDS = {"tables": tables.main, "predict": chain.main, "confirm": confirm.main, "wiring": chain.wiring_main}
+COMMANDS = {"tables": tables.main, "predict": chain.main, "confirm": confirm.main, "wiring": chain.wiring_main,
+            "rings": rings.main}
 
 
 def main(argv=None):

@@ -18,7 +18,7 @@ from spicelib import RawRead
 
 from eggtimer import spice
 
-FORMAT = 2
+FORMAT = 3
 DEVICES = ("nmos", "pmos")
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb")
 AXES = ("l", "w", "vgs", "vds", "vsb")
@@ -26,26 +26,10 @@ UNITS = {"id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V", "cgg": "F", "
          "cdd": "F", "cdb": "F", "l": "um", "w": "um", "vgs": "V", "vds": "V", "vsb": "V"}
 VGS_STEP = 0.01
 VSB_STEP = 0.1
-VDS_FIRST = 0.05
-VSB_REACH = 0.75
-VDS_POINTS = 8
+VDS_FIRST = 0.01
+VDS_POINTS = 10
+VDS_DIGITS = 4
 GRID_TOLERANCE = 1e-6
-
-
-def inverse_length(length):
-    return -1.0 / np.asarray(length, dtype=float)
-
-
-def plain_length(length):
-    return np.asarray(length, dtype=float)
-
-
-# Between two lengths of the grid, currents and conductances are interpolated linearly in 1/L and capacitances
-# linearly in L, since they scale so with the length of a long device. A current that goes as 1/L reads 9% high at
-# 4 um when interpolated linearly in log L between 3 and 8 um.
-LENGTH_SCALES = {"id": inverse_length, "gm": inverse_length, "gds": inverse_length, "gmb": inverse_length,
-                 "cgg": plain_length, "cgs": plain_length, "cgd": plain_length, "cdg": plain_length, "cdd": plain_length,
-                 "cdb": plain_length, "vth": np.log}
 CHARGE_VARIABLES = ("cgg", "cgd", "cgs", "cgb", "cdg", "cdd", "cds", "cdb", "csg", "csd", "css", "csb", "cgso", "cgdo",
                     "cgbo", "capbd", "capbs")
 INNER_VARIABLES = ("vgs", "vds", "gm", "gds", "gmbs") + CHARGE_VARIABLES
@@ -91,8 +75,8 @@ KITS = {
         # junction capacitance and the diffusion resistance of a schematic device.
         parameters="w={w:g} l={l:g} nf=1 ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g} "
                    "nrd={squares:g} nrs={squares:g}",
-        lengths=(0.15, 0.3, 0.6, 1.2, 3.0, 8.0),
-        widths=(0.42, 1.0, 5.0),
+        lengths=(0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0),
+        widths=(0.42, 1.0, 2.0, 3.0),
         finger=1.0,
         osdi=(),
         quantities={
@@ -109,8 +93,8 @@ KITS = {
         models={"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"},
         instance="@n.{name}.n{model}[{variable}]",
         parameters="w={w:g}u l={l:g}u ng=1",
-        lengths=(0.13, 0.3, 0.6, 1.2, 3.0, 8.0),
-        widths=(0.3, 1.0, 5.0),
+        lengths=(0.13, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0),
+        widths=(0.3, 1.0, 2.0, 4.0),
         finger=1.0,
         osdi=("ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi", "ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi"),
         quantities={
@@ -166,15 +150,15 @@ def corners(kit, root="."):
 # GRID
 
 def grid(kit, vdd):
-    """VDS steps grow geometrically, so that a tail in triode near 0.1 V sits between close points. VSB reaches
-    three quarters of vdd, where the pair's common source sits at the fast and hot corner's lowest currents."""
+    """VDS starts at 0 V and then grows geometrically from 10 mV, so that a tail in deep triode sits between close
+    points and the lookup reaches zero current."""
     vgs_count = round(vdd / VGS_STEP) + 1
-    vsb_count = math.ceil(VSB_REACH * vdd / VSB_STEP - 1e-9) + 1
+    vsb_count = math.ceil(vdd / VSB_STEP - 1e-9) + 1
     return {
         "l": list(kit.lengths),
         "w": list(kit.widths),
         "vgs": [round(index * VGS_STEP, 6) for index in range(vgs_count)],
-        "vds": [round(value, 3) for value in np.geomspace(VDS_FIRST, vdd, VDS_POINTS)],
+        "vds": [0.0] + [round(float(value), VDS_DIGITS) for value in np.geomspace(VDS_FIRST, vdd, VDS_POINTS)],
         "vsb": [round(index * VSB_STEP, 6) for index in range(vsb_count)],
     }
 
@@ -330,14 +314,13 @@ def resistances(sweep, name, vgs, vds):
     return float(np.median(source)), float(np.median(drain))
 
 
-def through_diffusion(inner, sweep, name, vgs, vds):
+def through_diffusion(inner, sweep, name, source, drain):
     """Terminal values of a BSIM4 device whose source and drain diffusion resistors sit outside its inner nodes.
 
     The device's conductances and capacitances between its inner nodes, and the two resistors, make a network of
     six nodes. Removing the inner drain and source leaves the admittance Y(s) = A + s B of the four terminals, with
     A and B taken exactly at s = 0.
     """
-    source, drain = resistances(sweep, name, vgs, vds)
     value = {variable: sweep[name, variable] for variable in INNER_VARIABLES}
     gm, gds, gmb = value["gm"], value["gds"], value["gmbs"]
     zero = np.zeros_like(gm)
@@ -375,8 +358,9 @@ def through_diffusion(inner, sweep, name, vgs, vds):
     b_oo, b_oi, b_io, b_ii = (capacitance[..., :4, :4], capacitance[..., :4, 4:], capacitance[..., 4:, :4],
                               capacitance[..., 4:, 4:])
     solve = np.linalg.inv(a_ii)
-    terminal_g = a_oo - a_oi @ solve @ a_io
-    terminal_c = b_oo - b_oi @ solve @ a_io - a_oi @ solve @ b_io + a_oi @ solve @ b_ii @ solve @ a_io
+    left, right = a_oi @ solve, solve @ a_io
+    terminal_g = a_oo - a_oi @ right
+    terminal_c = b_oo - b_oi @ right - left @ b_io + left @ b_ii @ right
 
     terminal = dict(inner)
     terminal.update({
@@ -398,11 +382,14 @@ def compose(kit, axes, sweeps):
     arrays = {f"{device}_{quantity}": np.zeros(shape) for device in DEVICES for quantity in QUANTITIES}
     vgs = np.asarray(axes["vgs"], dtype=float)
     for name, device, length_index, width_index in device_names(kit):
+        # No current flows at VDS = 0, so the resistances are read once from the plot of the highest VDS.
+        if kit.internal:
+            source, drain = resistances(sweeps[-1], name, vgs, axes["vds"][-1])
         for vds_index, sweep in enumerate(sweeps):
             values = {quantity: sum((1 if sign == "+" else -1) * sweep[name, term] for sign, term in terms)
                       for quantity, terms in kit.quantities.items()}
             if kit.internal:
-                values = through_diffusion(values, sweep, name, vgs, axes["vds"][vds_index])
+                values = through_diffusion(values, sweep, name, source, drain)
             missing = set(QUANTITIES) - set(values)
             if missing:
                 raise TableError(f"kit {kit.name} yields no {', '.join(sorted(missing))}")
@@ -453,8 +440,9 @@ def build_corner(kit_name, corner, root="."):
 def write(path, header, arrays):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
+    # Written without compression, which saves little on these arrays of doubles and slows the build.
     partial = path.with_suffix(".partial.npz")
-    np.savez_compressed(partial, header=np.array(json.dumps(header)), **arrays)
+    np.savez(partial, header=np.array(json.dumps(header)), **arrays)
     partial.replace(path)
 
 
@@ -540,29 +528,62 @@ class Table:
     def corner(self):
         return self.header["corner"]
 
+    def on_grid(self, l, w):
+        """Whether every length and finger width given is one of the grid's."""
+        return bool(np.all(self.places("l", l) >= 0) and np.all(self.places("w", w) >= 0))
+
+    def places(self, axis, values):
+        """Index of each value on the L or W axis, -1 for a value that is not on it."""
+        values = np.asarray(values, dtype=float)
+        distance = np.abs(values[..., None] - self.axes[axis])
+        found = distance <= GRID_TOLERANCE
+        return np.where(found.any(axis=-1), np.argmax(found, axis=-1), -1)
+
     def __call__(self, device, quantity, l, w, vgs, vds, vsb=0.0):
         if device not in DEVICES:
             raise TableError(f"{self.source}: no device '{device}'; the table holds {', '.join(DEVICES)}")
         if quantity not in QUANTITIES:
             raise TableError(f"{self.source}: no quantity '{quantity}'; the table holds {', '.join(QUANTITIES)}")
         point = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (l, w, vgs, vds, vsb)))
-        for axis, values in zip(AXES, point):
+        shape = point[0].shape
+        point = [values.reshape(-1) for values in point]
+
+        # length and finger width
+        planes = []
+        for axis, values, name in (("l", point[0], "length"), ("w", point[1], "finger width")):
+            places = self.places(axis, values)
+            if np.any(places < 0):
+                bad = values[places < 0][0]
+                listed = ", ".join(f"{value:g}" for value in self.axes[axis])
+                raise TableError(f"{self.source}: {axis} = {bad:g} um is not a {name} of the grid ({listed}); "
+                                 f"lookups do not interpolate in L or W")
+            planes.append(places)
+
+        # bias
+        for axis, values in zip(AXES[2:], point[2:]):
             low, high = self.axes[axis][0], self.axes[axis][-1]
             outside = (values < low - GRID_TOLERANCE) | (values > high + GRID_TOLERANCE) | ~np.isfinite(values)
             if np.any(outside):
-                bad = values[outside].flat[0]
+                bad = values[outside][0]
                 raise TableError(f"{self.source}: {axis} = {bad:g} {UNITS[axis]} lies outside the grid "
                                  f"({low:g} to {high:g} {UNITS[axis]})")
-        key = f"{device}_{quantity}"
-        if key not in self._interpolators:
-            coordinates = [LENGTH_SCALES[quantity](self.axes["l"])] + [self.axes[axis] for axis in AXES[1:]]
-            self._interpolators[key] = RegularGridInterpolator(coordinates, self.arrays[key], method="linear",
-                                                               bounds_error=False, fill_value=None)
-        clipped = [np.clip(values, self.axes[axis][0], self.axes[axis][-1]) for axis, values in zip(AXES, point)]
-        clipped[0] = LENGTH_SCALES[quantity](clipped[0])
-        shape = point[0].shape
-        result = self._interpolators[key](np.stack(clipped, axis=-1).reshape(-1, len(AXES))).reshape(shape)
+        bias = np.stack([np.clip(values, self.axes[axis][0], self.axes[axis][-1])
+                         for axis, values in zip(AXES[2:], point[2:])], axis=-1)
+
+        result = np.empty(bias.shape[0])
+        for length_index, width_index in set(zip(planes[0].tolist(), planes[1].tolist())):
+            chosen = (planes[0] == length_index) & (planes[1] == width_index)
+            result[chosen] = self.interpolator(device, quantity, length_index, width_index)(bias[chosen])
+        result = result.reshape(shape)
         return float(result) if result.ndim == 0 else result
+
+    def interpolator(self, device, quantity, length_index, width_index):
+        key = (device, quantity, length_index, width_index)
+        if key not in self._interpolators:
+            plane = self.arrays[f"{device}_{quantity}"][length_index, width_index]
+            self._interpolators[key] = RegularGridInterpolator([self.axes[axis] for axis in AXES[2:]], plane,
+                                                               method="linear", bounds_error=False, fill_value=None)
+        return self._interpolators[key]
 
 
 def check_header(header, path):
@@ -572,7 +593,8 @@ def check_header(header, path):
     if missing:
         raise TableError(f"{path}: garbled header, no {', '.join(missing)}")
     if header["format"] != FORMAT:
-        raise TableError(f"{path}: table format {header['format']}, this tool reads {FORMAT}")
+        raise TableError(f"{path}: table format {header['format']}, this tool reads {FORMAT}; rebuild it with "
+                         f"'eggtimer tables --kit {header['kit']}'")
     grid_axes = header["grid"]
     if not isinstance(grid_axes, dict) or any(axis not in grid_axes for axis in AXES):
         raise TableError(f"{path}: garbled header, the grid lacks one of {', '.join(AXES)}")

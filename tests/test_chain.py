@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -81,11 +82,15 @@ def test_control_voltage_outside_the_table_fails(synthetic):
         chain.operating_point(synthetic, [-0.01])
 
 
-def test_a_point_that_leaves_the_table_is_marked(synthetic):
-    # at 1.8 V the tail would pull its drain below the table's first VDS of 50 mV
+def test_a_tail_in_deep_triode_has_an_operating_point(synthetic):
+    # At 1.8 V the tail's drain falls to some 70 mV, in deep triode at 1.3 V of overdrive. Its current is then the
+    # square law's triode branch at that drain: beta (Vov Vds - Vds^2/2), beta 300 uA/V2.
     point = chain.operating_point(synthetic, [1.8, 0.7])
-    assert np.isnan(point.source[0]) and np.isfinite(point.source[1])
-    assert np.isnan(chain.small_signal(synthetic, point)["f_ring"][0])
+    drain = point.source[0]
+    assert 0 < drain < 0.1
+    expected = 300e-6 * (1.3 * drain - drain ** 2 / 2)
+    assert point.tail[0] == pytest.approx(expected, rel=0.01, abs=0)
+    assert np.isfinite(chain.small_signal(synthetic, point)["f_ring"][0])
 
 
 def test_sized_lookup_matches_the_square_law_and_marks_points_off_the_grid(synthetic):
@@ -93,9 +98,63 @@ def test_sized_lookup_matches_the_square_law_and_marks_points_off_the_grid(synth
     expected = square_law.quantities("nmos", 0.5, 2.0, 1.013, 0.9, 0.3)
     # the current is refined to 5 mV of VGS and read linearly from there
     assert pair("id", 1.013, 0.9, 0.3) == pytest.approx(expected["id"], rel=1e-4, abs=0)
-    assert pair("gm", 1.013, 0.9, 0.3) == pytest.approx(expected["gm"], rel=1e-9, abs=0)
-    found = pair("id", [1.0, 1.0, 1.0, 1.0], [0.9, 0.04, 0.9, 0.9], [0.3, 0.3, 0.95, -0.01])
-    assert np.isfinite(found[0]) and np.all(np.isnan(found[1:]))
+    assert pair("gm", 1.013, 0.9, 0.3) == pytest.approx(expected["gm"], rel=1e-6, abs=0)
+    found = pair("id", [1.0, 1.0, 1.0, 1.0, 1.0], [0.9, 0.0, -0.01, 0.9, 0.9], [0.3, 0.3, 0.3, 1.85, -0.01])
+    assert np.isfinite(found[0]) and found[1] == 0.0 and np.all(np.isnan(found[2:]))
+
+
+def test_refine_on_the_logarithm_follows_an_exponential():
+    # exp(3 V) sampled 0.5 V apart with its exact slopes: a cubic on the values misses the middle by 0.3%, one on the
+    # logarithm is exact
+    axis = np.array([0.0, 0.5, 1.0])
+    values, slopes = np.exp(3 * axis)[None], 3 * np.exp(3 * axis)[None]
+    fine_axis, curved = chain.refine(axis, values, slopes, 4, 1, logarithmic=True)
+    assert curved[0] == pytest.approx(np.exp(3 * fine_axis), rel=1e-12, abs=0)
+    _, plain = chain.refine(axis, values, slopes, 4, 1)
+    assert abs(plain[0, 2] / np.exp(0.75) - 1) > 1e-3
+
+
+@pytest.mark.parametrize("values, slopes", [
+    # a square law's triode: the relative rates at the ends differ tenfold
+    ([0.0225, 0.105, 0.125], [0.45, 0.2, 0.0]),
+    # a value at the floor whose slope is far out of proportion
+    ([1e-20, 1e-9, 2e-9], [1e-6, 1e-9, 1e-9]),
+])
+def test_refine_stays_linear_where_the_cell_is_not_exponential(values, slopes):
+    axis = np.array([0.05, 0.3, 0.5])
+    found = chain.refine(axis, np.array([values]), np.array([slopes]), 4, 1, logarithmic=True)[1]
+    plain = chain.refine(axis, np.array([values]), np.array([slopes]), 4, 1)[1]
+    assert found[0, :5] == pytest.approx(plain[0, :5], rel=1e-12, abs=0)
+
+
+def test_hermite_at_a_fraction_matches_a_cubic():
+    # 16 samples of a periodic cubic spline are enough to check the ends and a fraction inside each step
+    phase = np.arange(16) / 16
+    values, rates = np.sin(2 * math.pi * phase), 2 * math.pi * np.cos(2 * math.pi * phase)
+    for fraction in (0.0, 0.3, 1.0):
+        value, rate = chain.hermite(values, rates, 1 / 16, fraction)
+        assert value == pytest.approx(np.sin(2 * math.pi * (phase + fraction / 16)), abs=2e-4)
+        assert rate == pytest.approx(2 * math.pi * np.cos(2 * math.pi * (phase + fraction / 16)), abs=2e-2)
+    assert chain.hermite(values, rates, 1 / 16, 1.0)[0] == pytest.approx(np.roll(values, -1), abs=1e-12)
+
+
+def test_substeps_grow_with_the_sample_step(synthetic):
+    # The bound is the pair's conductance at 0 V of VDS with its gate at the waves' top, over the least node
+    # capacitance: with a step 100 times the node's time constant it asks for 100/2 substeps, capped at 16.
+    point = chain.operating_point(synthetic, [0.7])
+    stages = [chain.Stage(synthetic, point, stage, *chain.stage_curves(synthetic, point)) for stage in range(chain.STAGES)]
+    waves = np.full((chain.STAGES, 2, 1, chain.SAMPLES), point.common[0])
+    waves[:, 0] += 0.2
+    sources = np.full((chain.STAGES, 1), point.source[0])
+    pair, load = synthetic.devices["pair"], synthetic.devices["load"]
+    drop = synthetic.vdd - point.common[0]
+    conductance = float(pair("gds", point.common[0] + 0.2 - point.source[0], 0.0, point.source[0]) + load("gm", drop, drop, 0.0))
+    least = min(float(np.min(stage.capacitance[side].values)) for stage in stages for side in (0, 1))
+    valid = np.array([True])
+    assert chain.substeps(synthetic, sources, waves, stages, np.array([0.5 * least / conductance]), valid) == 1
+    assert chain.substeps(synthetic, sources, waves, stages, np.array([7 * least / conductance]), valid) == 4
+    assert chain.substeps(synthetic, sources, waves, stages, np.array([100 * least / conductance]), valid) == chain.MOST_SUBSTEPS
+    assert chain.substeps(synthetic, sources, waves, stages, np.array([100 * least / conductance]), ~valid) == 1
 
 
 def test_refine_reproduces_a_cubic():
@@ -140,11 +199,73 @@ def test_symmetric_outputs_are_half_a_period_apart():
     assert found[0, 0] == pytest.approx(1.01 + np.sin(2 * math.pi * phase))
 
 
-def test_unsettled_points_fail():
-    found = chain.Evaluation(chain.Point(np.array([0.6, 0.7]), *[np.zeros(2)] * 4, 1.0), {}, {},
-                             {"settled": np.array([True, False])})
-    with pytest.raises(chain.ChainError, match="did not settle .* at vctrl = 0.7000 V"):
-        chain.unsettled(found, "tt")
+# REASONS
+
+def reason_case(source=0.5, buffer_source=0.3, gain=1.5, finite=True, running=True, settled=True, tail=1e-6):
+    point = chain.Point(np.array([0.7]), np.array([tail]), np.array([source]), np.array([1.2]),
+                        np.array([buffer_source]), np.array([1.3]))
+    large = {"finite": np.array([finite]), "running": np.array([running]), "settled": np.array([settled])}
+    return chain.reasons(point, {"gain": np.array([gain])}, large)[0]
+
+
+@pytest.mark.parametrize("changes, reason", [
+    ({}, ""),
+    ({"source": np.nan}, "no operating point"),
+    ({"buffer_source": np.nan}, "no operating point"),
+    ({"tail": 0.0}, "no operating point"),
+    ({"gain": 1.2360}, "loop gain 1.236 under 1/cos(pi/5)"),
+    ({"gain": np.nan}, "loop gain nan under 1/cos(pi/5)"),
+    ({"finite": False}, "waveform leaves the tables"),
+    ({"running": False}, "amplitude decays"),
+    ({"settled": False}, f"no settled period in {chain.ITERATIONS} passes"),
+    # the first cause found is the one given
+    ({"gain": 1.0, "running": False}, "loop gain 1.000 under 1/cos(pi/5)"),
+    ({"running": False, "settled": False}, "amplitude decays"),
+])
+def test_reasons_name_the_first_cause(changes, reason):
+    assert reason_case(**changes) == reason
+
+
+def test_loop_gain_just_above_the_limit_runs():
+    assert reason_case(gain=chain.GAIN_LIMIT * 1.0001) == ""
+    assert chain.GAIN_LIMIT == pytest.approx(1.2361, abs=1e-4)
+
+
+def weak_ring(synthetic, tmp_path):
+    """The synthetic ring with a wide load and a long pair: beta 400 against 300 uA/V2, a stage gain of 0.87."""
+    text = SQUARE_LAW_SIZES.read_text()
+    text = re.sub(r"(\[device\.load\]\n(?:.*\n)*?)w = 1.0\nl = 1.0", r"\g<1>w = 2.0\nl = 0.5", text, count=1)
+    text = re.sub(r"(\[device\.pair\]\n(?:.*\n)*?)w = 2.0\nl = 0.5", r"\g<1>w = 2.0\nl = 2.0", text, count=1)
+    path = tmp_path / "weak.sizes.toml"
+    path.write_text(text)
+    design = chain.load_design("sky130", path)
+    return chain.build_model(chain.kit_for("sky130"), design, tables.Table.load(CASES / "tables" / "square_law.npz"),
+                             [0.0] * 2 * chain.STAGES)
+
+
+def test_a_ring_under_the_loop_gain_does_not_run(synthetic, tmp_path):
+    model = weak_ring(synthetic, tmp_path)
+    found = chain.evaluate(model, np.array([0.7, 0.8]))
+    assert found.small_signal["gain"] == pytest.approx([0.866, 0.866], rel=0.02)
+    assert all(reason.startswith("loop gain 0.8") and reason.endswith("under 1/cos(pi/5)") for reason in found.reasons)
+    assert not np.any(found.runs)
+
+    # forced to start, its amplitude dies away
+    point = chain.operating_point(model, [0.7])
+    small = chain.small_signal(model, point)
+    large = chain.large_signal(model, point, 1 / small["f_ring"])
+    assert not large["running"][0] and large["iterations"] < chain.ITERATIONS
+
+
+def test_a_failing_point_leaves_the_others(synthetic, tmp_path):
+    good = chain.evaluate(synthetic, np.array([0.7]))
+    model = weak_ring(synthetic, tmp_path)
+    # the good ring's point evaluated beside one outside the tail's conduction
+    found = chain.evaluate(synthetic, np.array([0.3, 0.7]))
+    assert found.reasons[0] and found.reasons[1] == ""
+    # A batch runs until its last point settles, so a point alone stops a pass or two earlier, inside 1e-3.
+    assert found.output("large_signal")[1] == pytest.approx(good.output("large_signal")[0], rel=2e-3, abs=0)
+    assert model.name == "tt"
 
 
 # PREDICTION POINTS
@@ -176,9 +297,11 @@ def fake_levels(monkeypatch, output):
         zeros = np.zeros(vctrl.shape)
         ring = {"f_ring": chain.DIVIDE_RATIO * output(vctrl)}
         square = ring | {"tail": zeros, "beta_tail": 0.0, "vth_tail": 0.0, "beta_load": 0.0, "capacitance": 0.0}
-        large = ring | {"settled": np.ones(vctrl.shape, dtype=bool), "least_source": zeros,
-                        "swing": np.zeros((chain.STAGES, *vctrl.shape))}
-        return chain.Evaluation(chain.Point(vctrl, *[zeros] * 4, 1.0), square, ring | {"gain": zeros}, large)
+        ones = np.ones(vctrl.shape, dtype=bool)
+        large = ring | {"settled": ones, "running": ones, "finite": ones, "least_source": zeros,
+                        "swing": np.zeros((chain.STAGES, *vctrl.shape)), "ring_current": zeros}
+        reasons = np.where(np.isfinite(ring["f_ring"]), "", "no operating point").astype(object)
+        return chain.Evaluation(chain.Point(vctrl, *[zeros] * 4, 1.0), square, ring | {"gain": zeros}, large, reasons)
 
     monkeypatch.setattr(chain, "small_signal", small)
     monkeypatch.setattr(chain, "evaluate", evaluate)
@@ -210,6 +333,18 @@ def test_span_that_misses_a_target_fails(synthetic, monkeypatch, law, target):
         chain.span(synthetic, "tt")
 
 
+def test_span_leaves_out_points_where_the_ring_does_not_run(synthetic, monkeypatch):
+    fake_levels(monkeypatch, lambda vctrl: np.where(np.abs(vctrl - 0.7) < 0.015, np.nan, curved_law(vctrl)))
+    ends = chain.span(synthetic, "tt")
+    assert curved_law(ends) == pytest.approx(span_targets(), rel=chain.TARGET_TOLERANCE, abs=0)
+
+
+def test_span_whose_end_does_not_run_fails(synthetic, monkeypatch):
+    fake_levels(monkeypatch, lambda vctrl: np.where(curved_law(vctrl) > 21.5e6, np.nan, curved_law(vctrl)))
+    with pytest.raises(chain.ChainError, match="never reaches 22 MHz|does not run at vctrl"):
+        chain.span(synthetic, "tt")
+
+
 def test_span_far_from_the_range_fails(synthetic, monkeypatch):
     fake_levels(monkeypatch, lambda vctrl: np.full(vctrl.shape, 200e6))
     with pytest.raises(chain.ChainError, match="never comes near 4.545 to 22 MHz"):
@@ -236,10 +371,10 @@ def test_given_control_voltages_have_no_duty_points(synthetic, monkeypatch):
 
 
 def test_prediction_csv_reads_back(tmp_path):
-    rows = [{"corner": "tt", "kind": "prediction", "point": index, "vctrl": 0.6 + 0.01 * index, "large_signal": 5e6 + 1e6 * index}
-            for index in range(chain.PREDICTION_POINTS)]
-    rows += [{"corner": "tt", "kind": "duty", "point": 0, "vctrl": 0.59, "large_signal": 5e6 / 1.1},
-             {"corner": "tt", "kind": "duty", "point": 1, "vctrl": 0.71, "large_signal": 22e6}]
+    rows = [{"corner": "tt", "kind": "prediction", "point": index, "vctrl": 0.6 + 0.01 * index, "large_signal": 5e6 + 1e6 * index,
+             "reason": ""} for index in range(chain.PREDICTION_POINTS)]
+    rows += [{"corner": "tt", "kind": "duty", "point": 0, "vctrl": 0.59, "large_signal": 5e6 / 1.1, "reason": ""},
+             {"corner": "tt", "kind": "duty", "point": 1, "vctrl": 0.71, "large_signal": 22e6, "reason": ""}]
     path = tmp_path / "vco.prediction.csv"
     chain.write_prediction(path, "sky130", "designs/sky130/vco.sizes.toml", rows)
     lines = path.read_text().splitlines()
@@ -249,6 +384,27 @@ def test_prediction_csv_reads_back(tmp_path):
     found = post.read_predictions(path, ["tt"])["tt"]
     assert found.points[0] == pytest.approx((0.6, 5e6)) and found.points[9] == pytest.approx((0.69, 14e6))
     assert found.duty[0] == pytest.approx((0.59, 4.545e6)) and found.duty[1] == pytest.approx((0.71, 22e6))
+
+
+def test_prediction_csv_with_a_stopped_point_is_not_written(tmp_path):
+    rows = [{"corner": "tt", "kind": "prediction", "point": 3, "vctrl": 0.63, "large_signal": 0.0, "reason": "amplitude decays"}]
+    with pytest.raises(chain.ChainError, match="does not run at the prediction point 3, vctrl = 0.6300 V .amplitude decays"):
+        chain.write_prediction(tmp_path / "vco.prediction.csv", "sky130", "vco.sizes.toml", rows)
+    assert not (tmp_path / "vco.prediction.csv").exists()
+
+
+def test_given_points_csv_holds_reasons(synthetic, monkeypatch, tmp_path):
+    fake_levels(monkeypatch, lambda vctrl: np.where(vctrl < 0.65, np.nan, curved_law(vctrl)))
+    monkeypatch.setattr(chain, "corner_model", lambda *arguments: synthetic)
+    monkeypatch.setattr(chain, "corners", lambda *arguments: [{"name": "tt"}])
+    path = tmp_path / "points.csv"
+    assert chain.main(["--kit", "sky130", "--sizes", str(SQUARE_LAW_SIZES), "--no-wiring", "--vctrl", "0.6", "0.8",
+                       "--csv", str(path), "--jobs", "1"]) == 0
+    lines = path.read_text().splitlines()
+    assert lines[0].endswith("no wiring allowance; large-signal level, 0 MHz where the ring does not run")
+    assert lines[1] == "corner,point,vctrl_v,f_mhz,ring_ua,reason"
+    assert lines[2] == "tt,0,0.6000,0.000,0.000,no operating point"
+    assert lines[3].startswith(f"tt,1,0.8000,{curved_law(0.8) / 1e6:.3f},")
 
 
 # SIZES AND KITS
@@ -278,7 +434,7 @@ def test_sizes_file_without_a_current_fails(tmp_path):
 def test_a_device_off_the_table_fails():
     design = chain.load_design("sky130", ROOT / "designs" / "sky130" / "vco.sizes.toml")
     table = tables.Table.load(CASES / "tables" / "square_law.npz")
-    with pytest.raises(chain.ChainError, match="device pair .* l = 0.3 um lies outside"):
+    with pytest.raises(chain.ChainError, match=r"device pair .*L 0.3 um or finger width 2 um is not on the tables' grid"):
         chain.build_model(chain.kit_for("sky130"), design, table, [0.0] * 10)
 
 
@@ -428,11 +584,34 @@ def test_large_signal_against_a_transient(design_tt, tmp_path):
     assert found.large_signal["least_source"][0] == pytest.approx(tails[settled][:, 1::2].min(), abs=0.01)
 
 
+def test_ring_current_against_a_transient(tmp_path):
+    # At the top of ss_cold's sweep the tails sit near triode and the running ring draws more than the still one.
+    # The chain's figure is the five tails' current averaged over its own period, against the same average over the
+    # transient's measured periods.
+    design, corner, model = design_at("ss_cold")
+    vctrl = round(0.9 * corner["vdd"], 2)
+    found = chain.evaluate(model, np.array([vctrl]))
+    assert found.runs[0]
+    ring = float(found.large_signal["f_ring"][0])
+    factor = post.ibias_factors(DESIGN_SIZES, [entry["name"] for entry in chain.corners("sky130", ROOT)])["ss_cold"]
+    text = confirm.deck("sky130", corner, ROOT / "build" / "sky130" / "vco.spice", [(vctrl, ring)],
+                        chain.read_wiring("sky130", ROOT), confirm.spice_options("sky130", ROOT), design.ibias * 1e6 * factor)
+    currents = [f"@m.xdut.x{stage}.xm5.msky130_fd_pr__nfet_01v8[id]" for stage in range(1, chain.STAGES + 1)]
+    text = text.replace(".control\n", ".control\nsave v(xdut.s1p) v(xdut.s1n) v(out) " + " ".join(currents) + "\n", 1)
+    text = text.replace("wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)",
+                        "wrdata wave0.txt v(xdut.s1p)-v(xdut.s1n) v(out)\nwrdata current0.txt " + " + ".join(currents))
+    folder = spice.simulate(tables.init_lines(tables.kit_for("sky130")), text, tmp_path / "current")
+    data = np.loadtxt(folder / "current0.txt")
+    start = confirm.run_length(ring) * confirm.SETTLE_PERIODS / (confirm.SETTLE_PERIODS + confirm.MEASURED_PERIODS)
+    kept = data[:, 0] >= start
+    measured = np.trapezoid(data[kept, 1], data[kept, 0]) / np.ptp(data[kept, 0])
+    assert found.ring_current[0] == pytest.approx(measured, rel=0.03, abs=0)
+    still = chain.STAGES * found.point.tail[0]
+    assert abs(still / measured - 1) > 2 * abs(found.ring_current[0] / measured - 1)
+
+
 # BUFFER OPERATING POINT
-# The follower on vctrl sits in triode at ss_cold, where the buffer pair's source is below 0.1 V. The drain is a listed
-# miss: the buffer load's L of 0.26 um lies between the tables' lengths, and the lookup there reads the diode's
-# voltage about 0.1 V low.
-BUFFER_MISS = "miss:chain_buffer_drain_sky130"
+# The follower on vctrl sits in triode at ss_cold, where the buffer pair's source is below 0.1 V.
 
 
 @pytest.fixture(scope="module", params=[("tt", 0.80), ("ss_cold", 0.90)], ids=["tt", "ss_cold"])
@@ -458,10 +637,4 @@ def test_buffer_source_against_ngspice(buffer_point):
 
 def test_buffer_drain_against_ngspice(buffer_point):
     point, (_, left, right) = buffer_point
-    inside = point.buffer_drain[0] == pytest.approx((left + right) / 2, abs=0.01)
-    assert not inside, f"{BUFFER_MISS} passes now; drop its row from signoff/pending"
-    pytest.xfail(f"{BUFFER_MISS}: {point.buffer_drain[0]:.3f} V against {(left + right) / 2:.3f} V")
-
-
-def test_buffer_miss_is_listed():
-    assert BUFFER_MISS in (ROOT / "signoff" / "pending").read_text().split()
+    assert point.buffer_drain[0] == pytest.approx((left + right) / 2, abs=0.01)

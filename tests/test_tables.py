@@ -52,23 +52,17 @@ def test_gm_over_id_in_saturation(synthetic):
         assert ratio == pytest.approx(2 / (vgs - vth), rel=1e-9, abs=0)
 
 
-def test_interpolation_between_grid_points(synthetic):
+def test_interpolation_between_vgs_points(synthetic):
     # gm is linear in VGS in saturation, so the interpolation between grid points is exact there
     gm = synthetic("nmos", "gm", 1.0, 1.0, 1.01, 1.8, 0.0)
     assert gm == pytest.approx(square_law.quantities("nmos", 1.0, 1.0, 1.01, 1.8, 0.0)["gm"], rel=1e-9, abs=0)
 
-    # the width axis scales currents linearly
-    middle = synthetic("nmos", "id", 1.0, 1.5, 1.0, 1.8, 0.0)
-    assert middle == pytest.approx(square_law.quantities("nmos", 1.0, 1.5, 1.0, 1.8, 0.0)["id"], rel=1e-9, abs=0)
 
-
-@pytest.mark.parametrize("quantity", ["id", "gm", "cgg", "cdg"])
-@pytest.mark.parametrize("length", [0.7, 1.4])
-def test_lengths_between_grid_points_scale_as_the_device_does(synthetic, quantity, length):
-    # id and gm go as 1/L and the gate's capacitances as L, so the lookup is exact between lengths of the grid
-    found = synthetic("nmos", quantity, length, 1.0, 1.2, 1.8, 0.3)
-    expected = square_law.quantities("nmos", length, 1.0, 1.2, 1.8, 0.3)[quantity]
-    assert found == pytest.approx(expected, rel=1e-9, abs=0)
+def test_no_current_flows_at_zero_drain_voltage(synthetic):
+    for device in tables.DEVICES:
+        assert synthetic(device, "id", 1.0, 1.0, 1.2, 0.0, 0.3) == 0.0
+        assert synthetic(device, "gm", 1.0, 1.0, 1.2, 0.0, 0.3) == 0.0
+        assert synthetic(device, "gds", 1.0, 1.0, 1.2, 0.0, 0.3) > 0.0
 
 
 def test_arrays_of_points_keep_their_shape(synthetic):
@@ -81,8 +75,8 @@ def test_arrays_of_points_keep_their_shape(synthetic):
 # OUTSIDE THE GRID
 
 @pytest.mark.parametrize("axis, value", [
-    ("l", 0.5 - 1e-3), ("l", 2.0 + 1e-3), ("w", 1.0 - 1e-3), ("w", 2.0 + 1e-3), ("vgs", -1e-3), ("vgs", 1.8 + 1e-3),
-    ("vds", 0.05 - 1e-3), ("vds", 1.8 + 1e-3), ("vsb", -1e-3), ("vsb", 0.9 + 1e-3), ("vgs", math.nan),
+    ("vgs", -1e-3), ("vgs", 1.8 + 1e-3), ("vds", -1e-3), ("vds", 1.8 + 1e-3), ("vsb", -1e-3), ("vsb", 1.8 + 1e-3),
+    ("vgs", math.nan),
 ])
 def test_a_point_just_outside_raises(synthetic, axis, value):
     point = {"l": 1.0, "w": 1.0, "vgs": 1.0, "vds": 0.9, "vsb": 0.3, axis: value}
@@ -90,18 +84,41 @@ def test_a_point_just_outside_raises(synthetic, axis, value):
         synthetic("nmos", "id", **point)
 
 
+@pytest.mark.parametrize("axis, value, name", [
+    ("l", 0.51, "length"), ("l", 0.7, "length"), ("l", 2.0 + 1e-3, "length"), ("l", math.nan, "length"),
+    ("w", 1.5, "finger width"), ("w", 1.0 - 1e-3, "finger width"),
+])
+def test_a_length_or_width_off_the_grid_raises(synthetic, axis, value, name):
+    point = {"l": 1.0, "w": 1.0, "vgs": 1.0, "vds": 0.9, "vsb": 0.3, axis: value}
+    with pytest.raises(tables.TableError, match=rf"{axis} = {value:g} um is not a {name} of the grid \(.*\); "
+                                                 "lookups do not interpolate in L or W"):
+        synthetic("nmos", "id", **point)
+    assert not synthetic.on_grid(point["l"], point["w"])
+
+
 @pytest.mark.parametrize("axis, value", [
-    ("l", 0.5), ("l", 2.0), ("w", 1.0), ("w", 2.0), ("vgs", 0.0), ("vgs", 1.8), ("vds", 0.05), ("vds", 1.8),
-    ("vsb", 0.0), ("vsb", 0.9),
+    ("l", 0.5), ("l", 2.0), ("l", 1.0 + 1e-7), ("w", 1.0), ("w", 2.0), ("vgs", 0.0), ("vgs", 1.8), ("vds", 0.0),
+    ("vds", 1.8), ("vsb", 0.0), ("vsb", 1.8),
 ])
 def test_the_grid_edges_are_inside(synthetic, axis, value):
     point = {"l": 1.0, "w": 1.0, "vgs": 1.0, "vds": 0.9, "vsb": 0.3, axis: value}
     assert math.isfinite(synthetic("nmos", "id", **point))
+    assert synthetic.on_grid(point["l"], point["w"])
 
 
 def test_one_point_outside_among_many_raises(synthetic):
-    with pytest.raises(tables.TableError, match="vsb = 0.95"):
-        synthetic("nmos", "id", 1.0, 1.0, 1.0, 0.9, np.array([0.0, 0.5, 0.95]))
+    with pytest.raises(tables.TableError, match="vsb = 1.85"):
+        synthetic("nmos", "id", 1.0, 1.0, 1.0, 0.9, np.array([0.0, 0.5, 1.85]))
+    with pytest.raises(tables.TableError, match="l = 1.4 um is not a length"):
+        synthetic("nmos", "id", np.array([0.5, 1.0, 1.4]), 1.0, 1.0, 0.9, 0.3)
+
+
+def test_points_on_several_lengths_read_each_plane(synthetic):
+    lengths = np.array([[0.5, 2.0], [1.0, 0.5]])
+    found = synthetic("nmos", "id", lengths, 2.0, 1.2, 1.8, 0.3)
+    for index in np.ndindex(lengths.shape):
+        expected = square_law.quantities("nmos", lengths[index], 2.0, 1.2, 1.8, 0.3)["id"]
+        assert found[index] == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_unknown_quantity_and_device_raise(synthetic):
@@ -163,8 +180,17 @@ def test_a_table_with_nan_fails(tmp_path):
         tables.Table.load(target)
 
 
+def test_a_table_of_the_old_format_fails(tmp_path):
+    with np.load(SQUARE_LAW) as data:
+        header = json.loads(str(data["header"]))
+    header["format"] = 2
+    target = rewrite(SQUARE_LAW, tmp_path / "old.npz", header=json.dumps(header))
+    with pytest.raises(tables.TableError, match="table format 2, this tool reads 3; rebuild it"):
+        tables.Table.load(target)
+
+
 def test_a_garbled_header_fails(tmp_path):
-    target = rewrite(SQUARE_LAW, tmp_path / "garbled.npz", header='{"format": 2, "kit": "synth')
+    target = rewrite(SQUARE_LAW, tmp_path / "garbled.npz", header='{"format": 3, "kit": "synth')
     with pytest.raises(tables.TableError, match="garbled header"):
         tables.Table.load(target)
 
@@ -220,22 +246,30 @@ def test_limits_of_another_kit_fail(tmp_path):
 
 
 @pytest.mark.parametrize("vdd, vgs, vds, vsb", [
-    (1.80, 181, [0.05, 0.083, 0.139, 0.232, 0.388, 0.647, 1.079, 1.8], 1.4),
-    (1.60, 161, None, 1.2),
-    (1.95, 196, None, 1.5),
-    (1.08, 109, None, 0.9),
-    (1.32, 133, None, 1.0),
+    (1.80, 181, [0.0, 0.01, 0.0178, 0.0317, 0.0565, 0.1005, 0.179, 0.3188, 0.5677, 1.0108, 1.8], 1.8),
+    (1.60, 161, None, 1.6),
+    (1.95, 196, None, 2.0),
+    (1.08, 109, None, 1.1),
+    (1.32, 133, None, 1.4),
 ])
-def test_the_grid_reaches_the_supply_and_three_quarters_of_it(vdd, vgs, vds, vsb):
+def test_the_grid_reaches_zero_and_the_supply(vdd, vgs, vds, vsb):
     axes = tables.grid(tables.kit_for("sky130"), vdd)
     assert len(axes["vgs"]) == vgs and axes["vgs"][-1] == pytest.approx(vdd)
-    assert len(axes["vds"]) == 8 and axes["vds"][0] == 0.05 and axes["vds"][-1] == pytest.approx(vdd)
+    assert len(axes["vds"]) == 11 and axes["vds"][:2] == [0.0, 0.01] and axes["vds"][-1] == pytest.approx(vdd)
     if vds:
-        assert axes["vds"] == pytest.approx(vds)
-    assert np.all(np.diff(np.diff(np.log(axes["vds"]))) == pytest.approx(0, abs=3e-2))
-    assert axes["vsb"][-1] == pytest.approx(vsb) and axes["vsb"][-1] >= 0.75 * vdd - 1e-9
+        assert axes["vds"] == vds
+    assert axes["vds"][1:] == pytest.approx(np.geomspace(0.01, vdd, 10), rel=0, abs=0.5e-4 + 1e-12)
+    assert axes["vsb"][-1] == pytest.approx(vsb) and vdd <= axes["vsb"][-1] < vdd + 0.1
     assert np.diff(axes["vsb"]) == pytest.approx(0.1)
-    assert len(axes["l"]) == 6 and axes["l"][-1] == 8.0
+
+
+@pytest.mark.parametrize("kit, lengths, widths", [
+    ("sky130", [0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0], [0.42, 1.0, 2.0, 3.0]),
+    ("sg13g2", [0.13, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0], [0.3, 1.0, 2.0, 4.0]),
+])
+def test_the_grid_holds_the_lengths_and_widths_of_the_search(kit, lengths, widths):
+    axes = tables.grid(tables.kit_for(kit), 1.8)
+    assert axes["l"] == lengths and axes["w"] == widths
 
 
 def test_model_files_follow_the_section():
@@ -270,7 +304,7 @@ def test_a_sweep_off_the_grid_fails(tmp_path):
 ])
 def test_a_sweep_that_is_not_the_table_fails(tmp_path, step, drain, message):
     deck = ["* sweep without devices", "vg g 0 0", f"vd d 0 {drain}", "vb b 0 0", "rg g 0 1k", "rb b 0 1k",
-            "rd d 0 1k", ".control", "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -1.4 -0.1", "write vds0.raw",
+            "rd d 0 1k", ".control", "set filetype=binary", f"dc vg 0 1.8 {step} vb 0 -1.8 -0.1", "write vds0.raw",
             "quit", ".endc", ".end"]
     folder = spice.simulate((), "\n".join(deck) + "\n", tmp_path / "run")
     kit = tables.kit_for("sky130")
@@ -316,11 +350,28 @@ def test_diffusion_resistors_lower_the_conductances_by_hand():
     vgs = np.array([1.0])
     current = np.array([[4e-5]])
     sweep = sweep_of(current, current * 150.0, current * 90.0, vgs, 0.8)
-    found = tables.through_diffusion({"id": current, "vth": current * 0}, sweep, "x", vgs, 0.8)
+    found = tables.through_diffusion({"id": current, "vth": current * 0}, sweep, "x", 150.0, 90.0)
     loss = 1 + (1e-4 + 1e-5 + 2e-5) * 150.0 + 1e-5 * 90.0
     assert found["gm"].item() == pytest.approx(1e-4 / loss, rel=1e-9, abs=0)
     assert found["gds"].item() == pytest.approx(1e-5 / loss, rel=1e-9, abs=0)
     assert found["gmb"].item() == pytest.approx(2e-5 / loss, rel=1e-9, abs=0)
+
+
+def test_diffusion_at_zero_drain_voltage():
+    # A channel at VDS = 0 is a plain conductance in series with both resistors.
+    vgs = np.array([0.0, 1.0])
+    current = np.zeros((2, 1))
+    sweep = sweep_of(current, current, current, vgs, 0.0)
+    sweep["x", "gm"] = np.zeros_like(current)
+    sweep["x", "gmbs"] = np.zeros_like(current)
+    sweep["x", "gds"] = np.array([[0.0], [1e-3]])
+    sweep["x", "cgs"] = sweep["x", "cgd"] = np.full_like(current, -1e-15)
+    sweep["x", "cgg"] = np.full_like(current, 2e-15)
+    found = tables.through_diffusion({"id": current, "vth": current * 0}, sweep, "x", 150.0, 90.0)
+    assert np.all(found["id"] == 0) and np.all(found["gm"] == 0) and np.all(found["gmb"] == 0)
+    assert found["gds"][0, 0] == 0 and found["gds"][1, 0] == pytest.approx(1 / (1e3 + 240.0), rel=1e-9, abs=0)
+    for quantity in ("cgg", "cgs", "cgd", "cdg", "cdd", "cdb"):
+        assert np.all(np.isfinite(found[quantity])), quantity
 
 
 # KIT TABLES AGAINST A SECOND NGSPICE RUN
@@ -328,11 +379,13 @@ def test_diffusion_resistors_lower_the_conductances_by_hand():
 # The points of the checks lie on the grid, so that the table's own values are compared, not its interpolation. The
 # shortest length at a high current is where the diffusion resistors of BSIM4 move the terminal values most.
 POINTS = {
-    "sky130": {"middle": {"l": 1.2, "w": 1.0, "vgs": 1.0, "vds_index": 5, "vsb": 0.3},
-               "shortest": {"l": 0.15, "w": 1.0, "vgs": 1.0, "vds_index": 5, "vsb": 0.3}},
-    "sg13g2": {"middle": {"l": 1.2, "w": 1.0, "vgs": 0.7, "vds_index": 5, "vsb": 0.2},
-               "shortest": {"l": 0.13, "w": 1.0, "vgs": 0.7, "vds_index": 5, "vsb": 0.2}},
+    "sky130": {"middle": {"l": 1.0, "w": 1.0, "vgs": 1.0, "vds_index": 8, "vsb": 0.3},
+               "shortest": {"l": 0.15, "w": 1.0, "vgs": 1.0, "vds_index": 8, "vsb": 0.3}},
+    "sg13g2": {"middle": {"l": 1.0, "w": 1.0, "vgs": 0.7, "vds_index": 8, "vsb": 0.2},
+               "shortest": {"l": 0.13, "w": 1.0, "vgs": 0.7, "vds_index": 8, "vsb": 0.2}},
 }
+# The chain reads the ring's tail in deep triode, between the close VDS points near zero.
+TRIODE = {"l": 4.0, "w": 1.0, "vgs": 0.8, "vds": 0.02, "vsb": 0.0}
 # A failing case stays in and is listed in signoff/pending; it fails the run again once it passes, so that the row
 # is dropped.
 MISSES = {("sg13g2", "shortest", "nmos", "cdd"): "miss:tables_cdd_sg13g2",
@@ -342,6 +395,7 @@ CONDUCTANCE_TOLERANCE = 0.01
 CAPACITANCE_TOLERANCE = 0.01
 CHARGE_TOLERANCE = 0.02
 THRESHOLD_TOLERANCE = 0.1
+THRESHOLD_VDS = 0.05
 STEP = 0.001
 RAMP = 0.01
 AC_HZ = 1e6
@@ -410,7 +464,7 @@ def compared(request, tmp_path_factory):
     table = tables.load(kit.name, "tt", ROOT)
     point = dict(POINTS[kit.name][where], where=where)
     point["vds"] = float(table.axes["vds"][point.pop("vds_index")])
-    point["vds_low"] = float(table.axes["vds"][0])
+    point["vds_low"] = THRESHOLD_VDS
     for axis in ("l", "w", "vgs", "vsb"):
         assert np.min(np.abs(table.axes[axis] - point[axis])) < 1e-9, f"{axis} is off the grid"
     measured = second_run(kit, table.corner, point, tmp_path_factory.mktemp(f"{kit.name}_{where}"))
@@ -437,6 +491,49 @@ def table_value(table, point, device, quantity, **changes):
     coordinates = {axis: point[axis] for axis in tables.AXES}
     coordinates.update(changes)
     return table(device, quantity, **coordinates)
+
+
+@pytest.fixture(scope="module")
+def triode(tmp_path_factory):
+    kit = tables.kit_for("sky130")
+    table = tables.load(kit.name, "tt", ROOT)
+    point = dict(TRIODE, vds_low=THRESHOLD_VDS)
+    measured = second_run(kit, table.corner, point, tmp_path_factory.mktemp("sky130_triode"))
+    report(kit, table, point, measured, "triode")
+    return table, point, measured
+
+
+@pytest.mark.parametrize("quantity", ["id", "gds"])
+def test_deep_triode_against_a_second_run(triode, quantity):
+    table, point, measured = triode
+    found = table_value(table, point, "nmos", quantity)
+    assert found == pytest.approx(measured["nmos", quantity], rel=CURRENT_TOLERANCE, abs=0)
+
+
+@pytest.mark.parametrize("kit", sorted(tables.KITS))
+def test_kit_tables_carry_no_current_at_zero_drain_voltage(kit):
+    # PSP's gm carries the gate's tunnelling current onto the drain, so it is bounded rather than zero.
+    table = tables.load(kit, "tt", ROOT)
+    vgs, vsb = table.axes["vgs"][:, None], table.axes["vsb"][None, :]
+    for device in tables.DEVICES:
+        for length in table.axes["l"]:
+            for width in table.axes["w"]:
+                def read(quantity, vds):
+                    return table(device, quantity, length, width, vgs, vds, vsb)
+
+                assert np.all(np.abs(read("id", 0.0)) <= 1e-9 * read("id", table.axes["vds"][1]).max())
+                assert np.all(np.abs(read("gm", 0.0)) <= 0.1e-6)
+                assert np.all(read("gds", 0.0) >= 0) and read("gds", 0.0)[-1, 0] > 0
+
+
+def test_kit_lookups_off_the_grid_fail():
+    table = tables.load("sky130", "tt", ROOT)
+    assert table.on_grid(4.0, 0.42) and not table.on_grid(0.26, 1.0)
+    with pytest.raises(tables.TableError, match=r"l = 0.26 um is not a length of the grid \(0.15, 0.3, 0.5, 1, 2, 4, "
+                                                r"8\); lookups do not interpolate in L or W"):
+        table("nmos", "id", 0.26, 1.0, 1.0, 0.9, 0.0)
+    with pytest.raises(tables.TableError, match=r"w = 0.875 um is not a finger width of the grid \(0.42, 1, 2, 3\)"):
+        table("nmos", "id", 0.15, 0.875, 1.0, 0.9, 0.0)
 
 
 @pytest.mark.parametrize("device", tables.DEVICES)

@@ -1,4 +1,4 @@
-# Calibration ring for the hand calculation, not a design of the project; only the stage devices differ from the design.
+# Case ring for the sizing chain's tests, not a design of the project; the stage devices are chosen to span the search grid.
 kit = "sky130"
 cell = "vco"
 vdd = 1.8
@@ -16,7 +16,7 @@ ff_hot = 1.6
 [device.pair]
 cell = "vco_stage"
 model = "nfet_01v8"
-w = 6.0
+w = 4.0
 l = 0.3
 nf = 2
 
@@ -24,7 +24,7 @@ nf = 2
 cell = "vco_stage"
 model = "pfet_01v8"
 w = 2.0
-l = 0.15
+l = 0.3
 nf = 1
 
 [device.tail]
@@ -45,30 +45,30 @@ nf = 1
 [device.buffer_tail]
 cell = "vco_buffer"
 model = "nfet_01v8"
-w = 8.0
-l = 1.0
-nf = 4
+w = 0.42
+l = 2.0
+nf = 1
 
 [device.buffer_follow]
 cell = "vco_buffer"
 model = "nfet_01v8"
-w = 1.0
+w = 2.0
 l = 4.0
-nf = 1
+nf = 2
 
 [device.buffer_pair]
 cell = "vco_buffer"
 model = "nfet_01v8"
 w = 6.0
 l = 0.5
-nf = 2
+nf = 3
 
 [device.buffer_load]
 cell = "vco_buffer"
 model = "pfet_01v8"
-w = 8.0
-l = 0.26
-nf = 4
+w = 4.0
+l = 0.3
+nf = 2
 
 [device.buffer_mirror]
 cell = "vco_buffer"
@@ -94,9 +94,9 @@ nf = 1
 [device.buffer_starve]
 cell = "vco_buffer"
 model = "nfet_01v8"
-w = 8.0
-l = 1.0
-nf = 4
+w = 0.42
+l = 2.0
+nf = 1
 
 [device.starve_follow]
 cell = "vco_buffer"
@@ -115,7 +115,7 @@ nf = 1
 [device.clock_p]
 cell = "vco_buffer"
 model = "pfet_01v8"
-w = 0.84
+w = 0.42
 l = 0.15
 nf = 1
 

@@ -17,8 +17,8 @@ GRID = {
     "l": [0.5, 1.0, 2.0],
     "w": [1.0, 2.0],
     "vgs": [round(index * 0.02, 6) for index in range(91)],
-    "vds": [0.05, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8],
-    "vsb": [0.0, 0.3, 0.6, 0.9],
+    "vds": [0.0, 0.05, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8],
+    "vsb": [0.0, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8],
 }
 QUANTITIES = ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdg", "cdd", "cdb")
 AXES = ("l", "w", "vgs", "vds", "vsb")
@@ -66,7 +66,7 @@ def arrays():
 
 def write(path):
     header = {
-        "format": 2,
+        "format": 3,
         "kit": "synthetic",
         "corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 27},
         "generated": "by tests/cases/tables/square_law.py; rerun it instead of editing the table",

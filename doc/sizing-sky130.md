@@ -13,14 +13,14 @@ first inverter follow the ring's own tail current, so out divides the ring up to
 
 | device | cell | model | W (um) | L (um) | nf | role |
 |---|---|---|---|---|---|---|
-| pair | vco_stage | nfet_01v8 | 8 | 0.3 | 2 | input pair, weak inversion |
+| pair | vco_stage | nfet_01v8 | 8 | 0.3 | 4 | input pair, weak inversion |
 | load | vco_stage | pfet_01v8 | 3 | 0.15 | 1 | diode load, R_L = 1/g_m |
 | tail | vco_stage | nfet_01v8 | 1 | 4 | 1 | control current |
 | bias | vco_buffer | nfet_01v8 | 2 | 1 | 1 | takes ibias (1 uA nominal) |
 | buffer_tail | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the buffer's tail, 0.105 of ibias |
-| buffer_follow | vco_buffer | nfet_01v8 | 1.75 | 4 | 2 | on vctrl, 1.75 times a ring tail |
+| buffer_follow | vco_buffer | nfet_01v8 | 2 | 4 | 2 | on vctrl, two ring tails |
 | buffer_pair | vco_buffer | nfet_01v8 | 6 | 0.5 | 2 | input pair on s5p and s5n |
-| buffer_load | vco_buffer | pfet_01v8 | 4 | 0.26 | 2 | two diodes and their two mirror outputs |
+| buffer_load | vco_buffer | pfet_01v8 | 4 | 0.3 | 2 | two diodes and their two mirror outputs |
 | buffer_mirror | vco_buffer | nfet_01v8 | 1 | 1 | 1 | turns the second mirror output round onto amp |
 | first_n, first_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | first inverter on amp |
 | buffer_starve | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the first inverter's pull-down, 0.105 of ibias |
@@ -35,18 +35,19 @@ first inverter follow the ring's own tail current, so out divides the ring up to
   slews towards the side whose pair current is larger. Its offset only shifts the clock's duty, which the divider does
   not see. What it must do is reach the first inverter's threshold once in every ring period.
 - The buffer's tail is buffer_follow on vctrl, at the L of the ring's tails, beside a floor mirrored from ibias. Its
-  current is 1.75 times a ring tail wherever both are in saturation, so the buffer's slew rate keeps pace with the
-  ring from the bottom of the sweep to the top. At ss_cold the buffer pair's source sits near 0.08 V and the follower is
-  in triode, as the ring's tails are.
+  current is two ring tails wherever both are in saturation, so the buffer's slew rate keeps pace with the ring from
+  the bottom of the sweep to the top. At ss_cold's 20 MHz point the chain's operating point puts the buffer pair's
+  source at 0.08 V, so the follower is in triode, as the ring's tails are.
 - The first inverter's pull-down runs through starve_follow and buffer_starve, one ring tail and a floor. This caps
-  the crossover current while amp slews through the threshold. A weaker pull-down (half a ring tail) cost 1.1 uA more
-  at ff_hot's 20 MHz point, and a stronger one (two tails) saved 0.1 uA (Duty under mismatch).
+  the crossover current while amp slews through the threshold. On the earlier buffer with 4/0.26 um loads, a weaker
+  pull-down (half a ring tail) cost 1.1 uA more at ff_hot's 20 MHz point, and a stronger one (two tails) saved 0.1 uA
+  (Duty under mismatch).
 - The divider is the classic positive-edge flip-flop of six NAND gates with D on qb. It needs a single clock, so no
   clock skew can make both of its latches transparent at once, and every node is driven at all times. In each NMOS
   stack the latch's own feedback input is on top and the input that releases the latch at the bottom, which keeps the
   stack's inner charge off the latch nodes.
 - out rises on every second rising edge of clk, so its high time is one ring period plus the difference between the
-  flip-flop's rise and fall delays. The nominal duty reads 49.59 to 49.98% over the corners (Results).
+  flip-flop's rise and fall delays. The nominal duty reads 49.58 to 49.98% over the corners (Results).
 
 ### Bias current
 
@@ -58,7 +59,7 @@ ibias at each corner with the share of the nominal 1 uA that a plain beta multip
 |---|---|---|---|---|---|
 | ibias (uA) | 1.00 | 0.65 | 1.05 | 1.05 | 1.60 |
 
-The floors carry 0.105 of ibias each, against 1.75 and 1 ring tails on vctrl. By that arithmetic, not by a run, a uA
+The floors carry 0.105 of ibias each, against two ring tails and one on vctrl. By that arithmetic, not by a run, a uA
 of ibias adds about 1.2 uA to the supply current (ibias itself, and the buffer's floor twice through its mirrors), and
 the buffer's current moves with ibias by a few percent.
 
@@ -79,21 +80,41 @@ constant is fitted. Beside the ten prediction points of each corner the file hol
 voltages for 5/1.1 and 20 x 1.1 MHz, so that a chain a few percent fast still puts the duty runs outside the 5 to 20
 MHz span (E2).
 
-1. The still ring's operating point. The tail's current is read at vctrl and at its own drain voltage, so a tail in
-   triode is covered (D1). Each load carries half of it, and the pair's common source sits where each side of the
-   pair carries half (bisection on the tables). The buffer pair's source sits where each side carries half of the
-   floor and the follower's current, the follower read at vctrl and at that source as its drain.
+1. The still ring's operating point. The tail's current is read at vctrl and at its own drain voltage, down to a
+   drain at 0 V, so a tail in deep triode is covered (D1). Each load carries half of it, and the pair's common source
+   sits where each side of the pair carries half (bisection on the tables). The buffer pair's source sits where each
+   side carries half of the floor's and the follower's current. Both are read at that source as their drain, the
+   floor at the gate voltage that the bias device takes at ibias, so a buffer tail that starves on a low common level
+   is covered as well.
 2. Square law (study only). Eqs. 3 and 4 with beta and Vth of the tail and the load read from the tables at
    VGS = Vth + 0.2 V, and C_s = Cox W L of the next pair's gate.
-3. Small signal. R_L = 1/g_m of the load at I_tail/2. C_s of each ring node holds the load (cgg + cdd - 2 cgd, since
-   its gate and drain are one node), the own pair's cdd, the next pair's cgg, the buffer's pair on the fifth stage
-   and the wiring allowance. t_d = R_L C_s ln 2 for each stage, and f = 1/(2 sum t_d).
+3. Small signal. R_L = 1/g_m of the load at I_tail/2. C_s of each ring node holds the load, the own pair's cdd, the
+   next pair's cgg, the buffer's pair on the fifth stage and the wiring allowance. The load's gate and drain are one
+   node, whose charge moves by cgg - cgd + cdd - cdg. t_d = R_L C_s ln 2 for each stage, and f = 1/(2 sum t_d). The
+   stage's gain is the pair's gm over the load's gm and both devices' gds.
 4. Large signal. Each output is one node, C(V) dV/dt = I_load(V) - I_pair, with C(V) from the same parts as above
    as a function of the node's own voltage. The pair's common source sits where both sides carry the tail's current,
    and the pair's cdg and the next pair's cgd carry the input's and the next drain's slopes onto the node. The five
    stages are integrated in turn over one period, each driven by the waveform of the one before and the first by
    the fifth, crossed. The period is then set to twice the sum of the stage delays, and the loop repeats until the
-   period moves by less than 1e-4 (60 passes at most, 64 samples a period).
+   period, the amplitude and each stage's common level move by less than 1e-4 (60 passes at most, 32 samples a
+   period). The tails' current is averaged over that period, which is the ring's supply current.
+
+A control voltage where the ring does not run gives a reason instead of a frequency, and the other points of the call
+go on. The reasons are no operating point (a load that cannot carry the tail's current, or no tail current), a loop
+gain under 1/cos(pi/5), an amplitude that decays, a waveform that leaves the tables, and no settled period in 60
+passes. `eggtimer predict --vctrl V ... --csv FILE` writes the given points with their reasons.
+
+Three parts of the large-signal level keep it answering on rings far from the design (Case rings).
+
+- Each step of 1/32 of the period is cut into RK4 substeps, enough that the fastest node stays stable. A pair in
+  triode pulls a small node with a conductance far above its load's, and a ring with a 0.42/2 um load at the top of
+  the sweep needed up to 16 substeps.
+- A stage's common level moves by half of its change each pass. Where the tail sits in deep triode the stage's common
+  mode sees its whole gain of 1.3, and a loop of five inverting stages taken whole swung it further round each pass
+  until the pairs left their operating region. A case ring that ran at 15.1 MHz in ngspice then read as still. Half a
+  step converges for common-mode gains from -3 to 1.
+- A point that has settled or died keeps its verdict while the batch runs on for the others.
 
 The wiring allowance of each ring net comes from the extracted netlist of the drawn layout (R4):
 designs/sky130/vco.wiring.toml, written by `make wiring` from `signoff extract`, names the command and the layout's
@@ -104,60 +125,72 @@ opposite sides of neighbouring stages (s1p to s2n, s4p to s5n, s1n to s5n and so
 prediction 5.8 to 8.5% fast of the extracted ring. The allowance of the drawn layout holds 8.1 to 8.8 fF on s1 to s4
 and 14.3 and 15.9 fF on the feedback pair.
 
-The large-signal level needs two things of the tables that the first build lacked (doc/device-tables.md), both
-found in scratch runs at one control voltage against a transient of the schematic with the allowance (not kept).
+The large-signal level needs four things of the tables and of the node's charge that earlier builds lacked
+(doc/device-tables.md), found in scratch runs against transients (not kept) and on the case rings.
 
 - The pair's cdg is 4.3 fF where its cgd is 1.9 fF. With cgd in its place the ring ran 12% fast at tt (25.1
   against 22.4 MHz of ring at 0.7375 V); with cdg it ran 1.5% slow.
 - The drain current between grid points. A linear lookup between VDS points 0.43 V apart put the slope of the
   3/0.15 um load's current 12.3 uS at ff_cold, 0.745 V, and the stage's gain to 1.12, under the 1.24 that five stages
-  need, so the chain's ring died where the transient ran at 30.1 MHz of ring. The chain now refines id by cubic
-  Hermite interpolation on gmb, gds and gm before it reads it: 11.1 uS, a gain of 1.36, and 15.5 against 15.0 MHz
-  of output.
+  need. The chain refines id, gm and gds by cubic Hermite interpolation before it reads them, with the slopes from
+  the table's own derivatives. gm's slope along VDS is the slope of gds along VGS, which the 10 mV steps of VGS give
+  well. A cell whose two ends grow at like relative rates is taken on the logarithm, which follows a weak-inversion
+  current that grows exponentially with VDS or VSB. Without the cross slope the load's gm read 23% high at ff_cold,
+  0.70 V, in weak inversion, and the chain's ring stopped there.
+- Lengths and widths off the grid. Lookups between table lengths were measured up to 169% off near threshold
+  (H2). The tables now hold every length and finger width that the search may pick, and the chain refuses any
+  other. The drawn design moved onto the grid for it (Design).
+- The load's charge. With cgg + cdd - 2 cgd the load's node read 10 to 20% heavy wherever the load is long, since
+  cdg exceeds cgd in saturation, and the case ring with a 0.42/2 um load ran 15 to 25% slow. With cgg - cgd + cdd
+  - cdg it is within 7.5%.
 
 ### The three levels at tt
 
-Output frequency in MHz at the ten prediction points, from `eggtimer predict --kit sky130` and the signoff run
-(tune bench on the extracted layout, Results). The ring current is the sum of the five tails.
+Output frequency in MHz at the ten prediction points, from `eggtimer predict --kit sky130 --corner tt` and the signoff
+run (tune bench on the extracted layout, Results). The ring current is the sum of the five tails.
 
 | point | vctrl (V) | ring current (uA) | square law | small signal | large signal | extracted | error (%) |
 |---|---|---|---|---|---|---|---|
-| 0 | 0.6708 | 2.13 | 75.5 | 7.38 | 5.00 | 4.82 | 3.60 |
-| 1 | 0.6860 | 2.62 | 85.1 | 9.03 | 6.12 | 5.90 | 3.61 |
-| 2 | 0.7012 | 3.17 | 94.8 | 10.90 | 7.39 | 7.12 | 3.62 |
-| 3 | 0.7164 | 3.79 | 104.5 | 12.97 | 8.80 | 8.48 | 3.62 |
-| 4 | 0.7316 | 4.47 | 114.2 | 15.22 | 10.36 | 9.98 | 3.60 |
-| 5 | 0.7468 | 5.22 | 123.9 | 17.64 | 12.04 | 11.62 | 3.53 |
-| 6 | 0.7620 | 6.02 | 133.6 | 20.21 | 13.86 | 13.38 | 3.47 |
-| 7 | 0.7771 | 6.88 | 143.3 | 22.99 | 15.80 | 15.25 | 3.48 |
-| 8 | 0.7923 | 7.80 | 153.0 | 25.91 | 17.85 | 17.25 | 3.39 |
-| 9 | 0.8075 | 8.78 | 162.6 | 28.90 | 20.00 | 19.35 | 3.27 |
+| 0 | 0.6719 | 2.17 | 84.4 | 7.16 | 5.00 | 4.97 | 0.68 |
+| 1 | 0.6868 | 2.66 | 94.6 | 8.78 | 6.11 | 6.05 | 1.07 |
+| 2 | 0.7016 | 3.21 | 104.7 | 10.62 | 7.37 | 7.26 | 1.56 |
+| 3 | 0.7165 | 3.82 | 114.8 | 12.66 | 8.78 | 8.61 | 1.85 |
+| 4 | 0.7314 | 4.50 | 124.9 | 14.90 | 10.33 | 10.11 | 2.17 |
+| 5 | 0.7463 | 5.23 | 135.0 | 17.34 | 12.02 | 11.73 | 2.42 |
+| 6 | 0.7612 | 6.03 | 145.2 | 19.95 | 13.84 | 13.48 | 2.62 |
+| 7 | 0.7761 | 6.88 | 155.3 | 22.73 | 15.79 | 15.34 | 2.81 |
+| 8 | 0.7909 | 7.79 | 165.4 | 25.66 | 17.84 | 17.31 | 3.00 |
+| 9 | 0.8058 | 8.75 | 175.5 | 28.73 | 20.00 | 19.39 | 3.07 |
 
-- The square law runs 8 to 15 times fast. Its tail current is close (1.96 against 2.13 uA at point 0, 9.10 against
-  8.78 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
-  0.2 V of overdrive is 999 uA/V2, and sqrt(2 beta I) gives 20.7 uS at 0.21 uA, where the table gives 3.2 uS: the
-  load sits in weak inversion, at a gm/ID of 15 per V. Its C_s, the next pair's gate area alone at 18.9 fF, leaves
-  out the load, the own drain, the wiring and the buffer, 27 to 51 fF a node in all.
-- The small signal runs 44 to 48% fast of the large signal. The outputs swing 174 to 198 mV differentially, several
+- The square law runs 9 to 17 times fast. Its tail current is close (2.07 against 2.17 uA at point 0, 8.96 against
+  8.75 uA at point 9), so eq. 4 holds for the tail at L = 4 um. It fails at the load. Beta of the 3/0.15 um load at
+  0.2 V of overdrive is 1184 uA/V2, and sqrt(2 beta I) gives 22.7 uS at 0.22 uA, where the table gives 3.1 uS. The
+  load sits in weak inversion, at a gm/ID of 14 to 15 per V. Its C_s, the next pair's gate area alone at 18.9 fF,
+  leaves out the load, the own drain, the wiring and the buffer, 27 to 50 fF a node in all. The load's table gm and
+  the node capacitances are the chain's small-signal figures at tt, read from eggtimer.chain in a scratch script.
+- The small signal runs 43 to 44% fast of the large signal. The outputs swing 172 to 203 mV differentially, several
   times n kT/q, so the stage does not work as a linear load, and ln 2 of the letter's step into a resistor is too
   short a delay.
-- The large signal runs 3.3 to 3.6% fast of the extracted ring. Against schematic transients that carry the same
-  wiring allowance as capacitors to ground it is within 0.5 to 0.9% at tt (Confirmation). The rest lies between
-  the extracted wiring and its allowance, which weighs each coupling by the first harmonic of equal swings and counts
-  the 3 fF from each ring net to its stage's moving common source once. That part was not measured apart.
+- The large signal runs 0.7 to 3.1% fast of the extracted ring, more at the higher points. Against schematic
+  transients that carry the same wiring allowance as capacitors to ground it is within 0.4 to 2.4% at tt
+  (Confirmation). The rest, 0.3 to 0.7 points, lies between the extracted wiring and its allowance, which weighs each
+  coupling by the first harmonic of equal swings and counts the 1.4 to 1.5 fF from each ring net to its stage's
+  moving common source once (the extracted netlist of the signoff run). That part was not measured apart.
 
 ### Prediction at every corner
 
 | corner | 5/1.1 MHz (V) | 5 MHz (V) | 20 MHz (V) | 20 x 1.1 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6640 | 0.6708 | 0.8075 | 0.8211 | 8.78 | 0.507 | 3.62 |
-| ss_cold | 0.7139 | 0.7197 | 0.8711 | 0.8983 | 6.97 | 0.105 | 3.52 |
-| ss_hot | 0.6576 | 0.6668 | 0.8586 | 0.8787 | 11.47 | 0.504 | 5.10 |
-| ff_cold | 0.6640 | 0.6693 | 0.7701 | 0.7797 | 6.50 | 0.545 | 4.72 |
-| ff_hot | 0.6050 | 0.6136 | 0.7856 | 0.8031 | 10.73 | 0.965 | 5.23 |
+| tt | 0.6652 | 0.6719 | 0.8058 | 0.8190 | 8.75 | 0.505 | 3.07 |
+| ss_cold | 0.7126 | 0.7183 | 0.8649 | 0.8907 | 7.01 | 0.104 | 5.14 |
+| ss_hot | 0.6600 | 0.6691 | 0.8564 | 0.8759 | 11.35 | 0.498 | 2.96 |
+| ff_cold | 0.6645 | 0.6697 | 0.7694 | 0.7786 | 6.58 | 0.545 | 3.46 |
+| ff_hot | 0.6087 | 0.6173 | 0.7892 | 0.8066 | 10.93 | 0.959 | 1.66 |
 
-The error column is the signoff run's prediction row at tt and its stretch row prediction_corners at the others, all
-met. At ss_cold the tail's drain falls to 0.11 V at the 20 MHz point, in triode, and the chain follows it there.
+The control voltages are those of designs/sky130/vco.prediction.csv, the ring current and the least tail drain those
+that `eggtimer predict --kit sky130` prints. That run reproduced the csv value for value. The error column is the signoff run's prediction row at
+tt and its stretch row prediction_corners at the others, all met. At ss_cold the tail's drain falls to 0.10 V at the
+20 MHz point, in triode, and the chain follows it there.
 
 ### Confirmation
 
@@ -167,35 +200,141 @@ out. The transients never feed the prediction.
 
 | corner | point 0 | point 4 | point 9 |
 |---|---|---|---|
-| tt | +0.93% | +0.85% | +0.49% |
-| ss_cold | -1.61% | -0.72% | -1.16% |
-| ss_hot | +1.68% | +0.83% | -0.08% |
-| ff_cold | +1.07% | +2.06% | +2.33% |
-| ff_hot | +3.15% | +3.31% | +2.91% |
+| tt | +0.35% | +1.60% | +2.38% |
+| ss_cold | +1.53% | +2.86% | +2.32% |
+| ss_hot | +0.37% | +1.22% | +1.88% |
+| ff_cold | +1.15% | +2.47% | +2.58% |
+| ff_hot | -0.09% | +0.86% | +1.52% |
 
 The figures are the prediction's error against half the transient's ring frequency; out ran at half the ring in
-every run. `make confirm` ran 15 transients with 12.04 us simulated in 9.4 s on 8 cores, each corner at its ibias
-factor.
+every run. `eggtimer confirm --kit sky130` ran 15 transients with 12.05 us simulated in 11.5 s on 8 cores shared
+with other runs, each corner at its ibias factor.
 
-The six rings of tests/cases/rings, with pairs of 5 to 10 um at 0.3 and 0.5 um, loads of 2 to 5 um and tails of 4
-and 8 um, ran the same way without wiring (`eggtimer predict --sizes RING --no-wiring --csv`, then `eggtimer
-confirm` on that csv). These figures are from commit 9f7a7e2, with the buffer of that commit and ibias at its nominal
-value, and were not rerun since:
+### Case rings
 
-| ring | pair (um) | load (um) | tail (um) | error at tt (%) | error at every corner (%) |
-|---|---|---|---|---|---|
-| long_pair | 8/0.5 | 3/0.15 | 1/4 | +3.94 to +7.45 | +3.24 to +10.28 |
-| long_tail | 6/0.3 | 2/0.15 | 1/8 | +4.63 to +6.29 | +2.54 to +12.13 |
-| narrow_short | 10/0.3 | 2/0.15 | 1/4 | +4.71 to +5.26 | +3.49 to +6.87 |
-| short_pair | 5/0.3 | 3/0.15 | 1/4 | +0.22 to +0.61 | -3.05 to +3.48 |
-| wide_load | 8/0.3 | 5/0.15 | 1/4 | +0.89 to +2.07 | -1.27 to +4.31 |
-| wide_short | 6/0.3 | 4/0.15 | 1/4 | +2.45 to +3.01 | +0.60 to +4.54 |
+Fourteen case rings in tests/cases/rings span the search grid. Their pairs, loads and tails run from the minimum
+length to 1 um and over (8 um on the tail), their loads from weak inversion (8/0.15 um) to strong (0.42/2 um), and
+their pairs from 0.42/0.15 um to 16/0.5 um. Each carries one buffer common to all rings and no wiring. Their ngspice
+frequencies at every corner are in tests/cases/rings/frequencies.csv, written by make_frequencies.py in the same
+folder (note there). At each corner the generator finds the start-up edge by a scan and a bisection to 0.01 V and
+measures four points at 0.1, 0.35, 0.65 and 1.0 of the way from the edge to the top of the sweep. The run took
+2903 s on 8 workers shared with a signoff run (1782 ngspice runs, 15125 transients).
 
-Without wiring the ring's own devices make all of C_s. The chain then runs up to 12.1% fast, most on long_pair,
-long_tail and narrow_short. The one-node model holds the pair's common source at its quasi-static level and so
-leaves that node's capacitance out, a likely part of the error that has not been tested apart. No constant is
-fitted: the rings spread from -3.1% to +12.1%, so a constant would move some rings out as far as it moved others in,
-and the prediction row holds with the unfitted figure.
+`eggtimer rings` (`make rings`) evaluates the chain at the four points of every ring and corner and judges each point.
+Where both run, the chain's ring frequency must lie within 10% of ngspice's. Where only one of them runs, the point
+must lie within one sweep step, 0.01 V, of ngspice's start-up edge. The unit tests hold points 0 and 3 of every ring
+and corner (tests/test_rings.py). Each ring and corner with a point past the limit stands as a miss row in
+signoff/pending with its figures.
+
+The table below is from `eggtimer rings --points all --jobs 8` on the tree of this note, in 208 s on 8 cores shared
+with other runs. Each cell gives the control voltage, ngspice's ring frequency and the chain's error. A bold error is
+past 10%.
+
+| ring | corner | ngspice edge (V) | point 0 | point 1 | point 2 | point 3 |
+|---|---|---|---|---|---|---|
+| design_stage | tt | 0.38 | 0.50 V, 0.63 MHz: -0.5% | 0.81 V, 51.76 MHz: +6.2% | 1.19 V, 205.60 MHz: +6.8% | 1.62 V, 306.60 MHz: +7.2% |
+| design_stage | ss_cold | 0.49 | 0.59 V, 0.84 MHz: +0.2% | 0.82 V, 39.26 MHz: +7.0% | 1.11 V, 84.44 MHz: +3.7% | 1.44 V, 107.57 MHz: +2.9% |
+| design_stage | ss_hot | 0.44 | 0.54 V, 2.87 MHz: +1.2% | 0.79 V, 35.00 MHz: +4.9% | 1.09 V, 107.94 MHz: +6.5% | 1.44 V, 163.63 MHz: +7.5% |
+| design_stage | ff_cold | 0.45 | 0.58 V, 2.03 MHz: +0.0% | 0.91 V, 143.20 MHz: +4.6% | 1.30 V, 383.27 MHz: +5.9% | 1.75 V, 527.63 MHz: +6.2% |
+| design_stage | ff_hot | 0.46 | 0.59 V, 10.04 MHz: +1.2% | 0.91 V, 88.57 MHz: +4.8% | 1.30 V, 225.83 MHz: +4.0% | 1.75 V, 350.40 MHz: +4.2% |
+| large_pair_small_load | tt | 0.37 | 0.50 V, 0.89 MHz: -2.2% | 0.81 V, 54.89 MHz: **-10.1%** | 1.18 V, 93.21 MHz: **-12.2%** | 1.62 V, 100.55 MHz: **-13.4%** |
+| large_pair_small_load | ss_cold | 0.48 | 0.58 V, 0.88 MHz: -0.2% | 0.82 V, 20.19 MHz: +1.5% | 1.10 V, 23.21 MHz: -2.9% | 1.44 V, 23.96 MHz: chain stops (23.96 MHz) |
+| large_pair_small_load | ss_hot | 0.24 | 0.36 V, 0.28 MHz: -2.3% | 0.66 V, 17.34 MHz: -0.5% | 1.02 V, 56.67 MHz: -6.8% | 1.44 V, 64.78 MHz: -8.0% |
+| large_pair_small_load | ff_cold | 0.44 | 0.57 V, 1.92 MHz: -0.3% | 0.90 V, 100.26 MHz: **-17.3%** | 1.29 V, 141.11 MHz: **-18.3%** | 1.75 V, 147.12 MHz: **-19.2%** |
+| large_pair_small_load | ff_hot | 0.31 | 0.45 V, 2.17 MHz: -0.6% | 0.81 V, 62.12 MHz: **-12.2%** | 1.25 V, 137.25 MHz: **-19.4%** | 1.75 V, 155.68 MHz: **-18.1%** |
+| long_load | tt | 0.4 | 0.52 V, 2.17 MHz: +0.6% | 0.83 V, 72.98 MHz: -0.0% | 1.19 V, 97.48 MHz: +0.4% | 1.62 V, 105.35 MHz: +0.5% |
+| long_load | ss_cold | 0.47 | 0.57 V, 0.97 MHz: +0.8% | 0.81 V, 5.98 MHz: +0.5% | 1.10 V, 6.25 MHz: +0.2% | 1.44 V, 6.30 MHz: +0.1% |
+| long_load | ss_hot | 0.44 | 0.54 V, 7.62 MHz: +1.3% | 0.79 V, 52.21 MHz: +0.4% | 1.09 V, 68.59 MHz: +0.6% | 1.44 V, 75.27 MHz: +0.7% |
+| long_load | ff_cold | 0.42 | 0.55 V, 1.89 MHz: +0.6% | 0.89 V, 111.78 MHz: -0.6% | 1.28 V, 141.47 MHz: +0.1% | 1.75 V, 149.41 MHz: +0.1% |
+| long_load | ff_hot | 0.38 | 0.52 V, 11.35 MHz: +0.9% | 0.86 V, 125.07 MHz: -4.9% | 1.27 V, 186.81 MHz: -5.1% | 1.75 V, 209.56 MHz: -4.7% |
+| long_pair | tt | 0.43 | 0.55 V, 1.00 MHz: +0.4% | 0.85 V, 26.62 MHz: **+13.9%** | 1.20 V, 61.80 MHz: **+13.7%** | 1.62 V, 83.03 MHz: **+12.1%** |
+| long_pair | ss_cold | 0.5 | 0.59 V, 0.47 MHz: -1.7% | 0.83 V, 10.06 MHz: +6.3% | 1.11 V, 14.28 MHz: +3.1% | 1.44 V, 16.09 MHz: +2.0% |
+| long_pair | ss_hot | 0.48 | 0.58 V, 2.78 MHz: +4.7% | 0.82 V, 18.76 MHz: **+11.1%** | 1.10 V, 38.01 MHz: **+12.4%** | 1.44 V, 51.04 MHz: **+11.7%** |
+| long_pair | ff_cold | 0.46 | 0.59 V, 1.29 MHz: -0.6% | 0.91 V, 49.50 MHz: chain stops (49.50 MHz) | 1.30 V, 102.59 MHz: **+12.9%** | 1.75 V, 130.19 MHz: **+11.9%** |
+| long_pair | ff_hot | 0.42 | 0.55 V, 3.46 MHz: +3.9% | 0.89 V, 34.35 MHz: **+11.2%** | 1.28 V, 78.95 MHz: **+13.4%** | 1.75 V, 110.26 MHz: **+13.6%** |
+| long_tail | tt | 0.46 | 0.58 V, 3.39 MHz: +0.9% | 0.87 V, 62.20 MHz: +7.1% | 1.21 V, 123.28 MHz: **+12.8%** | 1.62 V, 162.94 MHz: **+12.7%** |
+| long_tail | ss_cold | 0.47 | 0.57 V, 0.63 MHz: +0.7% | 0.81 V, 16.75 MHz: +4.6% | 1.10 V, 23.54 MHz: +2.0% | 1.44 V, 26.12 MHz: +1.4% |
+| long_tail | ss_hot | 0.55 | 0.64 V, 10.35 MHz: +2.4% | 0.86 V, 44.71 MHz: +5.5% | 1.13 V, 76.43 MHz: **+10.1%** | 1.44 V, 98.23 MHz: **+11.1%** |
+| long_tail | ff_cold | 0.43 | 0.56 V, 1.43 MHz: +0.1% | 0.89 V, 99.12 MHz: +6.7% | 1.29 V, 207.03 MHz: **+12.2%** | 1.75 V, 265.43 MHz: **+12.4%** |
+| long_tail | ff_hot | 0.48 | 0.61 V, 12.60 MHz: +1.7% | 0.92 V, 77.74 MHz: +3.0% | 1.31 V, 167.40 MHz: +8.0% | 1.75 V, 215.53 MHz: **+16.1%** |
+| long_tail_and_pair | tt | 0.41 | 0.53 V, 0.81 MHz: +0.4% | 0.83 V, 21.49 MHz: **+12.0%** | 1.20 V, 40.18 MHz: **+13.6%** | 1.62 V, 49.94 MHz: **+10.7%** |
+| long_tail_and_pair | ss_cold | 0.49 | 0.59 V, 0.60 MHz: -0.3% | 0.82 V, 6.50 MHz: +5.0% | 1.11 V, 8.07 MHz: +2.4% | 1.44 V, 8.60 MHz: +1.5% |
+| long_tail_and_pair | ss_hot | 0.44 | 0.54 V, 1.75 MHz: +4.0% | 0.79 V, 14.46 MHz: **+10.2%** | 1.09 V, 25.78 MHz: **+14.1%** | 1.44 V, 32.37 MHz: **+12.5%** |
+| long_tail_and_pair | ff_cold | 0.45 | 0.58 V, 1.29 MHz: +0.7% | 0.91 V, 37.64 MHz: **+14.0%** | 1.30 V, 61.69 MHz: **+12.0%** | 1.75 V, 74.16 MHz: +9.0% |
+| long_tail_and_pair | ff_hot | 0.39 | 0.53 V, 2.80 MHz: +4.0% | 0.87 V, 28.51 MHz: +6.3% | 1.27 V, 56.24 MHz: **+10.4%** | 1.75 V, 70.65 MHz: **+12.7%** |
+| mid_lengths | tt | 0.41 | 0.53 V, 5.78 MHz: -0.6% | 0.83 V, 142.72 MHz: -0.6% | 1.20 V, 174.33 MHz: -0.4% | 1.62 V, 181.32 MHz: -0.7% |
+| mid_lengths | ss_cold | 0.44 | 0.54 V, 0.92 MHz: -1.9% | 0.79 V, 14.26 MHz: +0.4% | 1.09 V, 15.02 MHz: +0.2% | 1.44 V, 15.13 MHz: +0.2% |
+| mid_lengths | ss_hot | 0.45 | 0.55 V, 18.24 MHz: -0.7% | 0.80 V, 103.61 MHz: -0.3% | 1.09 V, 125.10 MHz: +0.0% | 1.44 V, 132.25 MHz: -0.1% |
+| mid_lengths | ff_cold | 0.39 | 0.53 V, 2.55 MHz: -0.8% | 0.87 V, 207.04 MHz: -1.0% | 1.27 V, 245.15 MHz: -0.9% | 1.75 V, 252.62 MHz: -1.6% |
+| mid_lengths | ff_hot | 0.39 | 0.53 V, 27.89 MHz: -0.5% | 0.87 V, 257.23 MHz: -4.8% | 1.27 V, 331.75 MHz: -3.5% | 1.75 V, 354.88 MHz: -3.2% |
+| minimum_pair | tt | 0.46 | 0.58 V, 0.00 MHz: chain runs alone (17.22 MHz) | 0.87 V, 0.00 MHz: both still | 1.21 V, 303.39 MHz: -4.7% | 1.62 V, 338.44 MHz: -5.2% |
+| minimum_pair | ss_cold | 0.44 | 0.54 V, 0.93 MHz: -5.7% | 0.79 V, 0.00 MHz: both still | 1.09 V, 0.00 MHz: both still | 1.44 V, 0.00 MHz: both still |
+| minimum_pair | ss_hot | 0.47 | 0.57 V, 21.32 MHz: -5.3% | 0.81 V, 0.00 MHz: chain runs alone (120.47 MHz) | 1.10 V, 171.36 MHz: -4.0% | 1.44 V, 194.62 MHz: -4.4% |
+| minimum_pair | ff_cold | 0.45 | 0.58 V, 0.00 MHz: both still | 0.91 V, 378.06 MHz: -4.1% | 1.30 V, 511.91 MHz: -6.2% | 1.75 V, 559.96 MHz: -6.2% |
+| minimum_pair | ff_hot | 0.85 | 0.94 V, 376.96 MHz: -5.9% | 1.17 V, 513.16 MHz: -8.0% | 1.44 V, 590.30 MHz: -7.1% | 1.75 V, 643.00 MHz: -6.2% |
+| short_tail | tt | 0.39 | 0.51 V, 0.98 MHz: +0.1% | 0.82 V, 189.87 MHz: +3.6% | 1.19 V, 822.61 MHz: +1.1% | 1.62 V, 967.90 MHz: +1.4% |
+| short_tail | ss_cold | 0.58 | 0.67 V, 0.86 MHz: +0.5% | 0.88 V, 62.44 MHz: +4.0% | 1.14 V, 192.51 MHz: +1.0% | 1.44 V, 208.37 MHz: +1.1% |
+| short_tail | ss_hot | 0.47 | 0.57 V, 4.58 MHz: +1.2% | 0.81 V, 107.86 MHz: +4.1% | 1.10 V, 460.00 MHz: +1.6% | 1.44 V, 599.46 MHz: +1.6% |
+| short_tail | ff_cold | 0.43 | 0.56 V, 2.48 MHz: +0.9% | 0.89 V, 512.91 MHz: +2.0% | 1.29 V, 1281.73 MHz: +0.2% | 1.75 V, 1406.79 MHz: +0.6% |
+| short_tail | ff_hot | 0.36 | 0.50 V, 19.89 MHz: +1.4% | 0.85 V, 500.84 MHz: -0.1% | 1.26 V, 1160.22 MHz: -2.5% | 1.75 V, 1366.08 MHz: -1.8% |
+| strong_load | tt | 0.38 | 0.50 V, 1.37 MHz: +1.0% | 0.81 V, 52.63 MHz: -0.3% | 1.19 V, 66.66 MHz: -0.9% | 1.62 V, 69.76 MHz: -2.0% |
+| strong_load | ss_cold | 0.47 | 0.57 V, 0.91 MHz: +1.4% | 0.81 V, 5.85 MHz: +0.8% | 1.10 V, 6.12 MHz: +0.3% | 1.44 V, 6.18 MHz: +0.2% |
+| strong_load | ss_hot | 0.39 | 0.50 V, 3.84 MHz: +2.6% | 0.76 V, 36.84 MHz: +0.5% | 1.07 V, 47.02 MHz: +0.1% | 1.44 V, 50.10 MHz: -0.6% |
+| strong_load | ff_cold | 0.42 | 0.55 V, 1.77 MHz: +1.4% | 0.89 V, 81.08 MHz: -1.2% | 1.28 V, 94.90 MHz: -2.2% | 1.75 V, 97.91 MHz: -3.9% |
+| strong_load | ff_hot | 0.33 | 0.47 V, 5.04 MHz: +2.2% | 0.83 V, 87.95 MHz: -9.0% | 1.25 V, 120.67 MHz: -7.8% | 1.75 V, 129.94 MHz: -7.0% |
+| very_strong_load | tt | 0.36 | 0.49 V, 1.18 MHz: -1.2% | 0.80 V, 36.27 MHz: -6.2% | 1.18 V, 38.60 MHz: -5.1% | 1.62 V, 38.60 MHz: -4.4% |
+| very_strong_load | ss_cold | 0.46 | 0.56 V, 0.91 MHz: -1.3% | 0.80 V, 6.16 MHz: +0.5% | 1.10 V, 6.37 MHz: +0.2% | 1.44 V, 0.00 MHz: chain runs alone (6.43 MHz) |
+| very_strong_load | ss_hot | 0.39 | 0.50 V, 3.45 MHz: -1.9% | 0.76 V, 22.97 MHz: -4.8% | 1.07 V, 24.83 MHz: -3.8% | 1.44 V, 25.19 MHz: -3.0% |
+| very_strong_load | ff_cold | 0.42 | 0.55 V, 2.26 MHz: -1.0% | 0.89 V, 57.02 MHz: -7.3% | 1.28 V, 57.75 MHz: -6.5% | 1.75 V, 57.33 MHz: -6.1% |
+| very_strong_load | ff_hot | 0.31 | 0.45 V, 3.39 MHz: -1.3% | 0.81 V, 63.16 MHz: **-15.0%** | 1.25 V, 74.84 MHz: -9.7% | 1.75 V, 78.22 MHz: chain stops (78.22 MHz) |
+| weak_load | tt | 0.42 | 0.54 V, 1.28 MHz: +1.0% | 0.84 V, 55.60 MHz: +6.2% | 1.20 V, 224.43 MHz: +6.7% | 1.62 V, 367.58 MHz: +6.4% |
+| weak_load | ss_cold | 0.49 | 0.59 V, 0.74 MHz: +0.6% | 0.82 V, 37.76 MHz: +6.7% | 1.11 V, 102.15 MHz: chain stops (102.15 MHz) | 1.44 V, 142.60 MHz: chain stops (142.60 MHz) |
+| weak_load | ss_hot | 0.5 | 0.59 V, 5.23 MHz: +3.0% | 0.83 V, 39.79 MHz: +5.1% | 1.11 V, 110.46 MHz: +6.7% | 1.44 V, 177.90 MHz: +7.2% |
+| weak_load | ff_cold | 0.45 | 0.58 V, 1.77 MHz: +0.5% | 0.91 V, 0.00 MHz: both still | 1.30 V, 0.00 MHz: both still | 1.75 V, 0.00 MHz: both still |
+| weak_load | ff_hot | 0.53 | 0.65 V, 16.95 MHz: +2.7% | 0.96 V, 95.94 MHz: +5.9% | 1.32 V, 232.52 MHz: +6.6% | 1.75 V, 384.35 MHz: +6.2% |
+| wide_pair | tt | 0.43 | 0.55 V, 1.04 MHz: +0.7% | 0.85 V, 35.08 MHz: +4.6% | 1.20 V, 75.54 MHz: +3.8% | 1.62 V, 98.85 MHz: +2.8% |
+| wide_pair | ss_cold | 0.51 | 0.60 V, 0.63 MHz: +1.0% | 0.84 V, 10.89 MHz: +2.2% | 1.11 V, 14.15 MHz: +1.0% | 1.44 V, 15.56 MHz: +0.3% |
+| wide_pair | ss_hot | 0.49 | 0.59 V, 3.44 MHz: +2.6% | 0.82 V, 23.58 MHz: +4.8% | 1.11 V, 47.14 MHz: +4.4% | 1.44 V, 61.29 MHz: +3.8% |
+| wide_pair | ff_cold | 0.46 | 0.59 V, 1.47 MHz: +0.4% | 0.91 V, 61.98 MHz: +4.1% | 1.30 V, 122.08 MHz: +2.7% | 1.75 V, 153.41 MHz: +1.7% |
+| wide_pair | ff_hot | 0.43 | 0.56 V, 4.34 MHz: +1.7% | 0.89 V, 44.43 MHz: +2.4% | 1.29 V, 103.46 MHz: +0.5% | 1.75 V, 141.91 MHz: -0.2% |
+| wide_tail | tt | 0.31 | 0.44 V, 1.00 MHz: +0.7% | 0.77 V, 250.39 MHz: +5.9% | 1.16 V, 728.11 MHz: +8.6% | 1.62 V, 912.22 MHz: +7.5% |
+| wide_tail | ss_cold | 0.44 | 0.54 V, 1.25 MHz: -1.6% | 0.79 V, 146.08 MHz: chain stops (146.08 MHz) | 1.09 V, 208.85 MHz: +0.7% | 1.44 V, 226.61 MHz: +0.5% |
+| wide_tail | ss_hot | 0.34 | 0.45 V, 5.04 MHz: +0.6% | 0.73 V, 162.96 MHz: +5.6% | 1.06 V, 436.10 MHz: +8.6% | 1.44 V, 554.67 MHz: +8.1% |
+| wide_tail | ff_cold | 0.4 | 0.54 V, 3.58 MHz: +4.6% | 0.87 V, 559.97 MHz: +4.9% | 1.28 V, 1169.43 MHz: +7.7% | 1.75 V, 1384.01 MHz: +6.5% |
+| wide_tail | ff_hot | 0.37 | 0.51 V, 22.50 MHz: +5.0% | 0.85 V, 403.28 MHz: +3.9% | 1.27 V, 919.48 MHz: +2.9% | 1.75 V, 1128.54 MHz: +6.8% |
+
+- 280 points: 225 within 10%, 8 where both agree that the ring does not run or the point lies at the edge, and 47 that
+  fail, on 22 of the 70 rings and corners. One of the 47 is the fixture's own fault (below). Where both run the error spreads from -19.4 to +16.1%, and its magnitude has
+  a median of 3.1%.
+- The design's own stage (design_stage) is within 7.5% at every point and corner, and the rings with short tails,
+  mid lengths and weak loads mostly within 5%.
+- The long devices read fast. long_pair (8/1 um pair), long_tail (1/8 um tail) and long_tail_and_pair read 10 to 16%
+  fast at the upper points, where the tail nears triode and its drain carries half of a large channel. The one-node
+  model holds the pair's common source at its quasi-static level and leaves that node's charge out. A scratch build
+  that gave the node its charge, through the last pass's source wave, made those rings stop or read slower still
+  and was not kept.
+- The large pair on a small load (16/0.5 um on 0.42/0.15 um) reads 10 to 19% slow above the edge. Its gate charge
+  dominates each node, and the same quasi-static source is a likely cause, since the on side's source follows its gate.
+- Disagreements on whether the ring runs: the chain finds a loop gain of 1.205 to 1.235, just under 1/cos(pi/5), on
+  long_pair at ff_cold, weak_load at ss_cold and wide_tail at ss_cold, where ngspice runs. minimum_pair does not run in
+  ngspice in a band above its edge (0.58 to 1.1 V at tt), where the chain runs. very_strong_load at ff_hot's top leaves
+  the tables.
+- The fixture itself is wrong at very_strong_load's top at ss_cold. Its rule calls an estimate run still under 1 mV,
+  and there the ring starts from about a millivolt once the kick's fast modes die. A transient of 120 periods runs at
+  6.42 MHz, where the chain reads 6.43 MHz and the fixture 0. The same rule puts large_pair_small_load's edge at ff_hot
+  one step high. Both stand as miss:rings_fixture_still_rule until the fixture is made again with a finer rule.
+- No constant is fitted. The errors have both signs, so a constant would move some rings out as far as it moved
+  others in.
+
+Before the load's charge was counted as cgg - cgd + cdd - cdg and before the common level was damped, mid_lengths,
+minimum_pair and very_strong_load, whose sizes have not changed since the first fixture, read -24.9 to -4.1% at their
+four points (median magnitude 10.3%) with 34 of 60 points failing, in `eggtimer rings` on that first fixture. The
+table above has the same rings after both changes.
+
+The chain's ring current is the tails' current averaged over its own period. At ss_cold's top, 1.44 V, it reads
+15.28 uA against 15.64 uA averaged over a transient of the drawn design's schematic with the wiring allowance, where
+the still ring's current is 14.52 uA (tests/test_chain.py, test_ring_current_against_a_transient, run once by hand to
+print the figures).
 
 ### Benchmark
 
@@ -219,15 +358,16 @@ prediction points and the two duty points.
   stopped at ff_cold from 0.89 V of vctrl up, where the pair leaves weak inversion while the wide loads stay in it and
   the stage gain falls. At 3/0.15 um the ring runs over the whole sweep at every corner. (Scratch mismatch runs of
   the schematic ring with 40 samples, not kept.)
-- The fifth stage swings 115 to 135 mV differentially at the cold corners' high duty point, so the buffer's own
-  offset must stay well under that. The buffer pair of 6/0.5 um kept its size: a pair of 12/0.3 um in four fingers
-  lowered its source's headroom loss at ss_cold by 16 mV but lost samples at both cold corners (Duty under mismatch,
-  attempt 2). The loads are short because at ff_hot the ring's common mode sits 0.3 V under vdd, and a longer load
-  would push the pair's drains below its gates. Half their former width (4/0.26 um in two fingers) halves amp's drain
-  capacitance and toggled 8 more samples at ss_cold (attempt 4 against 1).
-- The buffer's current follows vctrl at 1.75 ring tails, with floors of 0.105 of ibias, and the clock inverter's PMOS
-  is 0.42 um. idd_20mhz at ff_hot then reads 28.8 uA, with 1.2 uA to spare. Each further ring tail on the follower
-  costs about 4 uA there (attempts 4 and 6, 7 and 8).
+- The fifth stage swings 104 to 113 mV differentially at the cold corners' high duty point (`eggtimer predict --kit
+  sky130`), so the buffer's own offset must stay well under that. The buffer pair of 6/0.5 um kept its size. A pair of
+  12/0.3 um in four fingers lowered its source's headroom loss at ss_cold by 16 mV but lost samples at both cold
+  corners (Duty under mismatch, attempt 2). The loads are short because at ff_hot the ring's common mode sits 0.3 V
+  under vdd, and a longer load would push the pair's drains below its gates. Half their former width (4/0.26 um in two
+  fingers) halved amp's drain capacitance and toggled 8 more samples at ss_cold (attempt 4 against 1). The drawn loads
+  are 4/0.3 um, on one of the device tables' lengths.
+- The buffer's current follows vctrl at two ring tails, with floors of 0.105 of ibias, and the clock inverter's PMOS
+  is 0.42 um. idd_20mhz at ff_hot then reads 29.28 uA in the signoff run, with 0.72 uA to spare (Results). On the
+  earlier buffer each further ring tail on the follower cost about 4 uA there (attempts 4 and 6, 7 and 8).
 
 ## Output-path study: divider or duty loop
 
@@ -387,17 +527,17 @@ the extracted layout took ten attempts (Duty under mismatch). The drawn sizes ar
 ## The divider at the ends of the sweep
 
 - Bottom of the sweep. The flip-flop is static, so a slow clock costs it nothing. The lowest counted points run the ring
-  at 1.4 MHz at ss_hot, 2.2 MHz at tt and 3.0 MHz at ss_cold (f_low of 0.72, 1.08 and 1.52 MHz). Below them the ring
-  runs too slowly to give the counted periods in a run timed for 2 MHz, and lower still it stops. With a charge
-  tolerance of 1e-15 C the tt point at 0.58 V read 0 Hz; at 1e-16 C it counts (Simulator settings).
+  at 1.5 MHz at ss_hot, 2.2 MHz at tt and 3.1 MHz at ss_cold (f_low of 0.73, 1.09 and 1.55 MHz in the signoff run).
+  Below them the ring runs too slowly to give the counted periods in a run timed for 2 MHz, and lower still it stops.
+  With a charge tolerance of 1e-15 C the tt point at 0.58 V read 0 Hz; at 1e-16 C it counts (Simulator settings).
 - Top of the sweep. The ring runs over the whole sweep, and out divides it at every sweep point from the 5 MHz point
-  to the top at every corner of the signoff run: 41.0 MHz of output at ss_cold's top and 216.7 MHz at ff_cold's, where
+  to the top at every corner of the signoff run: 40.7 MHz of output at ss_cold's top and 216.5 MHz at ff_cold's, where
   the ring runs at 433 MHz and the flip-flop toggles on a clock of 2.3 ns. f_high is read at the top sweep point.
 - Initial state. At the operating point that starts every bench, the ring is balanced, clk is low and the output
   latch q, qb sits at its metastable point (0.79 V on both at tt). The first rising edge of clk sets it, well inside
   the four settling periods. In silicon it powers up in either state, and both are valid.
 - Leakage at 125 C. Every node of the flip-flop is driven through a conducting device in both clock phases, so
-  nothing is held on a capacitor. The 1.44 MHz point at ss_hot runs with half-periods of 350 ns at 125 C and counts.
+  nothing is held on a capacitor. The 1.46 MHz point at ss_hot runs with half-periods of 340 ns at 125 C and counts.
 
 ## Simulator settings
 
@@ -411,54 +551,63 @@ plan's budget for it (review table, timed run).
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (1073 um2) of the tree that carries this note, with the
+`signoff run signoff/vco_sky130.toml` on the extracted layout (1079 um2) of the tree that carries this note, with the
 prediction and duty points of the sizing chain and ibias at each corner's factor, figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| f_low (MHz) | at most 5 | 1.08 | 1.52 | 0.72 | 2.20 | 2.02 |
-| f_high (MHz) | at least 20 | 122.9 | 41.0 | 64.3 | 216.7 | 139.5 |
-| idd_20mhz (uA) | at most 30 | 21.33 | 16.45 | 25.03 | 18.78 | 28.76 |
-| linearity (MHz) | at most 2 | 0.90 | 0.44 | 0.81 | 1.03 | 0.74 |
-| duty at the low / high duty point (%) | 45 to 55 | 49.96 / 49.75 | 49.94 / 49.59 | 49.94 / 49.59 | 49.98 / 49.85 | 49.98 / 49.84 |
-| out at the low / high duty point (MHz) | below 5 / above 20 | 4.38 / 21.31 | 4.46 / 21.37 | 4.31 / 21.30 | 4.41 / 21.05 | 4.32 / 20.98 |
-| prediction (%) | at most 20 | 3.62 | 3.52 | 5.10 | 4.72 | 5.23 |
+| f_low (MHz) | at most 5 | 1.09 | 1.55 | 0.73 | 2.23 | 2.04 |
+| f_high (MHz) | at least 20 | 123.2 | 40.7 | 64.5 | 216.5 | 140.3 |
+| idd_20mhz (uA) | at most 30 | 21.81 | 16.63 | 25.71 | 19.08 | 29.28 |
+| linearity (MHz) | at most 2 | 0.93 | 0.46 | 0.84 | 1.08 | 0.72 |
+| duty at the low / high duty point (%) | 45 to 55 | 49.96 / 49.74 | 49.94 / 49.58 | 49.93 / 49.58 | 49.98 / 49.84 | 49.98 / 49.83 |
+| out at the low / high duty point (MHz) | below 5 / above 20 | 4.53 / 21.31 | 4.43 / 20.92 | 4.49 / 21.34 | 4.50 / 21.31 | 4.56 / 21.63 |
+| prediction (%) | at most 20 | 3.07 | 5.14 | 2.96 | 3.46 | 1.66 |
 
 DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
-are the stretch row prediction_corners, met at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 301 of
-320 (Duty under mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. It took 10 min on 8
-cores shared with scratch runs.
+are the stretch row prediction_corners, met at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 303 of
+320 (Duty under mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. It took 29 min, 1697 s
+of it in the spec check, on 8 cores shared with other runs.
+
+- idd_20mhz at ff_hot reads 29.28 uA, 0.72 uA under its limit. The earlier design (follower of 1.75 ring tails,
+  4/0.26 um buffer loads, pair in two fingers) read 28.76 uA there.
+- ss_cold's high duty point runs out at 20.92 MHz, 0.92 MHz above the 20 MHz that the nominal run must pass.
 
 The stretch rows pushing, startup and jitter have no bench yet.
 
 The supply-current test (tests/test_post.py, tails, buffer legs with the follower, and C V f of the switched nodes
-against a schematic transient at tt's 20 MHz point) holds its 10% on this design.
+against a schematic transient at tt's 20 MHz point) holds its 10% on this design (`pytest tests/test_post.py -k
+test_supply_current_against_tails_legs_and_switched_nodes` on the tree of this note).
 
 ## Duty under mismatch
 
 | run | low duty point | high duty point | outside 45 to 55% |
 |---|---|---|---|
-| duty_mc, tt, 40 samples | 49.92 to 50.02% | 49.65 to 49.89% | 0 of 80 |
-| duty_mc_corners, ss_cold | 49.87 to 50.02% | 49.39 to 49.94%, and 0% in 13 samples | 13 of 80 |
-| duty_mc_corners, ss_hot | 49.88 to 50.00% | 49.46 to 49.77% | 0 of 80 |
-| duty_mc_corners, ff_cold | 49.93 to 50.03% | 49.75 to 50.12%, and 0% in 6 samples | 6 of 80 |
-| duty_mc_corners, ff_hot | 49.93 to 50.03% | 49.76 to 49.95% | 0 of 80 |
+| duty_mc, tt, 40 samples | 49.91 to 50.00% | 49.63 to 49.86% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.85 to 50.02% | 49.45 to 49.86%, and 0% in samples 1, 6, 10, 12, 13, 14, 15, 20, 22, 31, 38 and 39 | 12 of 80 |
+| duty_mc_corners, ss_hot | 49.87 to 49.98% | 49.44 to 49.75% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.92 to 50.01% | 49.74 to 49.94%, and 0% in samples 2, 10, 12, 15 and 39 | 5 of 80 |
+| duty_mc_corners, ff_hot | 49.92 to 50.01% | 49.74 to 49.91% | 0 of 80 |
 
-Every sample whose buffer toggles reads within 0.7 points of 50%, so the divider has done its part. The 19 misses are
-samples in which the buffer does not toggle at the cold corners' high duty point, which runs the ring at 41 to 43 MHz
-with 115 to 135 mV of differential swing at the fifth stage. In the missing samples of attempt 1 below, amp slewed 0.5
-to 0.95 V each half period and rested at whichever rail the ring's and the buffer's offsets favoured, so from that
-rail it fell short of the first inverter's threshold. More buffer current widens that excursion. ff_hot's idd_20mhz
-caps the current, and the cold corners, where the ring needs the least, are where it is short.
+The table is the signoff run of Results. Every sample whose buffer toggles reads within 0.6 points of 50%, so the
+divider has done its part. The 17 misses are samples in which the buffer does not toggle at the cold corners' high duty
+point, which runs the ring at 42 to 43 MHz in the nominal run with 104 to 113 mV of differential swing at the fifth
+stage (`eggtimer predict --kit sky130`). In the missing samples of attempt 1 below, amp slewed 0.5 to 0.95 V each
+half period and rested at whichever rail the ring's and the buffer's offsets favoured, so from that rail it fell short
+of the first inverter's threshold. More buffer current widens that excursion. ff_hot's idd_20mhz caps the current, and
+the cold corners, where the ring needs the least, are where it is short.
 
 As a score, not a gate, `signoff sim signoff/vco_sky130.toml duty --corner ss_cold,ff_cold --samples 120` ran samples
-1 to 120 in 3 min 46 s on 8 cores. Samples 1 to 40 repeat the signoff run. Of samples 41 to 120, 16 read 0% at
-ss_cold and 19 at ff_cold, each at the high duty point, and each stands as a miss row in signoff/pending.
+1 to 120 in 7 min 31 s on 8 cores shared with other runs. Samples 1 to 40 repeat the signoff run value for value. Of
+samples 41 to 120, 22 read 0% at ss_cold and 19 at ff_cold, each at the high duty point, and each stands as a miss row
+in signoff/pending. The others read 49.36 to 50.11% at ss_cold and 49.72 to 50.04% at ff_cold.
 
-Attempts on the extracted layout, each a change of the sizes with the views and layout rebuilt and extracted, then 40
-samples at the high duty points of ss_cold (0.8984 V) and ff_cold (0.7798 V) in scratch ngspice runs of the extracted
-netlist with the kit's mismatch sections, and the supply current at ff_hot's 20 MHz point interpolated between 0.78
-and 0.80 V (samples toggling; all runs at the corner's ibias factor):
+The attempts below ran on the earlier design, with the pair in two fingers and the earlier chain's duty points. They
+ended at attempt 8, the earlier drawn buffer with a follower of 1.75 ring tails and 4/0.26 um loads, and none was
+rerun on the present design. Each attempt was a change of the sizes with the views and layout rebuilt and extracted,
+then 40 samples at the high duty points of ss_cold (0.8984 V) and ff_cold (0.7798 V) in scratch ngspice runs of the
+extracted netlist with the kit's mismatch sections, and the supply current at ff_hot's 20 MHz point interpolated
+between 0.78 and 0.80 V (samples toggling; all runs at the corner's ibias factor):
 
 | attempt | change from the study's F1 | ss_cold | ff_cold | idd at ff_hot (uA) |
 |---|---|---|---|---|
@@ -469,12 +618,12 @@ and 0.80 V (samples toggling; all runs at the corner's ibias factor):
 | 5 | as 4, NMOS mirror 0.5/1 um | 27 of 40 | 39 of 40 | 31.5 |
 | 6 | as 4, follower 3 tails | 38 of 40 | 40 of 40 | 35.7 |
 | 7 | as 4, floors 0.105, clock_p 0.42 um | 29 of 40 | 39 of 40 | 29.8 |
-| 8 | as 7, follower 1.75 tails (drawn) | 32 of 40 | 33 of 40 | 28.8 |
+| 8 | as 7, follower 1.75 tails (the earlier drawn buffer) | 32 of 40 | 33 of 40 | 28.8 |
 | 9 | as 8, starving follower 2 tails | 28 of 40 | 32 of 40 | 28.7 |
 | 10 | as 8, the NMOS mirror's output device at 0.8, 1.2 or 1.5 times its input's width | 22, 27 and 17 of 40 | 35, 24 and 9 of 40 | not run |
 
 Attempt 10 edited the extracted netlist of attempt 8 in place, to see whether a systematic offset held amp at one
-rail; both ways lose samples, so the drawn mirror is near its balance. The signoff run of attempt 8 reads 27 and 34 of
+rail; both ways lose samples, so the mirror is near its balance. The signoff run of attempt 8 reads 27 and 34 of
 40 with the same seeds; our scratch runs load the kit's mismatch through its own library sections, not through
 signoff's deck, and do not match sample for sample. A starving follower of half a tail on attempt 7 cost 1.1 uA more
 at ff_hot, and a follower of 1.25 tails with the pair of attempt 2 stopped dividing at ff_cold's 20 MHz point in the
@@ -482,10 +631,10 @@ nominal run (amp reached 1.16 V, under the first inverter's threshold).
 
 On the schematic with the ring's wiring allowance the study's sizings held 40 of 40 at the 22 MHz points. The
 extracted layout adds the buffer's own wiring to amp, mid and clk, which the allowance leaves out, and it costs 4 to 5
-uA at ff_hot's 20 MHz point on top. Attempt 6 shows that a buffer with 1.7 times the drawn follower nearly holds the
-cold corners, at 5 uA over ff_hot's budget. A buffer that holds all 320 samples needs a way to keep amp's excursion
-centred on the first inverter's threshold whatever the offsets, or current that grows at the cold corners and not at
-the hot ones. Neither was drawn in this release.
+uA at ff_hot's 20 MHz point on top. Attempt 6 shows that a buffer with a follower of three ring tails, 1.5 times the
+drawn one, nearly holds the cold corners, at 5 uA over ff_hot's budget. A buffer that holds all 320 samples needs a
+way to keep amp's excursion centred on the first inverter's threshold whatever the offsets, or current that grows at
+the cold corners and not at the hot ones. Neither was drawn in this release.
 
 The buffer of 5aeb2fe, with a fixed tail of four times ibias and the duty points at the predicted 5 and 20 MHz, had
 missed 3 of 320 at the nominal ibias (four recorded attempts, in that commit's version of this note). The high duty
@@ -496,29 +645,33 @@ the top of the sweep.
 
 - ibias sets only the two floors, about 5% of the buffer's current at the 20 MHz points, and the benches run each corner
   at its factor (Design, Bias current). The rows above hold at those currents.
-- With the tail width halved, f_high reads 28.0 to 145.1 MHz over the corners, 28.0 MHz at ss_cold (`signoff sim
-  signoff/vco_sky130.toml tune` in a copy with the tail at 0.5 um, extracted). Half the tail current still takes the
-  ring past 40 MHz at the top of the sweep, so spec:f_high can't catch that fault. It stands as miss:half_tail_sky130.
-  The same run reads idd_20mhz of 35.2 uA at ff_hot and 33.1 uA at ss_hot, since the ring then sits at a higher vctrl
-  for 20 MHz and the followers carry more, and f_low of 0.65 to 1.35 MHz.
+- With the tail width halved, f_high reads 28.0 to 146.1 MHz over the corners, 28.0 MHz at ss_cold (`signoff sim
+  signoff/vco_sky130.toml tune` in a copy of the present design with the tail at 0.5 um, extracted, 5 min 52 s). Half
+  the tail current still takes the ring past 40 MHz at the top of the sweep, so spec:f_high can't catch that fault. It
+  stands as miss:half_tail_sky130. The same run reads idd_20mhz of 36.5 uA at ff_hot and 34.9 uA at ss_hot, since the
+  ring then sits at a higher vctrl for 20 MHz and the followers carry more, and f_low of 0.66 to 1.37 MHz. idd_20mhz
+  therefore misses at both hot corners, and the prediction row misses at every corner (48.0 to 53.8%), since the
+  prediction belongs to the full tail.
 
 ## Crossings outside CI
 
-The shortest benches ran once at two supply crossings on the extracted layout, with `signoff sim
-signoff/vco_sky130.toml tune duty --corner C --at vdd=V --samples 0`. The decks find their points by supply and
-temperature, so each crossing ran at the points and ibias of the specified corner that shares them, ss_hot's for ff at
-1.60 V and ff_cold's for ss at 1.95 V. Its prediction figure and its duty points therefore belong to another process.
+The shortest benches ran once at two supply crossings on the extracted layout of the present design, with
+`signoff sim signoff/vco_sky130.toml tune duty --corner ff_hot --at vdd=1.60 --samples 0` (4 min 41 s) and the same
+with `--corner ss_cold --at vdd=1.95` (4 min 55 s), on 8 cores shared with other runs. The decks find their points by
+supply and temperature, so each crossing ran at the points and ibias of the specified corner that shares them, ss_hot's
+for ff at 1.60 V and ff_cold's for ss at 1.95 V. Its prediction figure (62.8 and 58.1%) and its duty points therefore
+belong to another process.
 
 | crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty at the low / high point |
 |---|---|---|---|---|---|
-| ff, 125 C, 1.60 V | 1.42 | 88.7 | 25.28 | 1.21 | 0% (out at 7.24 MHz, duty 49.92%) / 49.61% at 29.38 MHz |
-| ss, -40 C, 1.95 V | 0.82 | 145.9 | 18.55 | 1.00 | 0% / 0% |
+| ff, 125 C, 1.60 V | 1.43 | 89.3 | 25.86 | 1.22 | 0% (out at 7.49 MHz, duty 49.92%) / 49.60% at 29.37 MHz |
+| ss, -40 C, 1.95 V | 0.83 | 145.4 | 18.90 | 1.03 | 0% / 0% |
 
-- At ff and 1.60 V the low point runs out at 7.24 MHz, above 5 MHz, so the nominal run reads 0% by the duty rule; its
+- At ff and 1.60 V the low point runs out at 7.49 MHz, above 5 MHz, so the nominal run reads 0% by the duty rule. Its
   duty is 49.92%. The duty row on the crossing is a reading of ss_hot's points on a fast ring, not of the output path.
-- At ss and 1.95 V, ff_cold's points run the slow ring at 1.80 and 11.46 MHz of output, in runs timed for 4.55 and 22
-  MHz, so neither holds the counted periods and both read 0%. The tune bench's sweep at that crossing divides at every
-  point from 0.63 V to the top.
+- At ss and 1.95 V, ff_cold's points run the slow ring at 1.85 and 11.49 MHz of output (half the ring), in runs timed
+  for 4.55 and 22 MHz, so neither holds the counted periods and both read 0%. The tune bench's sweep at that crossing
+  divides at every point from 0.63 V to the top.
 
 Every tune row holds at both crossings, and out divides the ring up to the top of the sweep at both. Passives against
 transistors changes nothing here, since the cell holds no resistor or capacitor device.

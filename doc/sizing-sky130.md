@@ -333,8 +333,8 @@ table above has the same rings after both changes.
 
 The chain's ring current is the tails' current averaged over its own period. At ss_cold's top, 1.44 V, it reads
 15.28 uA against 15.64 uA averaged over a transient of the drawn design's schematic with the wiring allowance, where
-the still ring's current is 14.52 uA (tests/test_chain.py, test_ring_current_against_a_transient, run once by hand to
-print the figures).
+the still ring's current is 14.52 uA. The figures are from the deck of tests/test_chain.py,
+test_ring_current_against_a_transient, run once more from a scratch script that prints them.
 
 ### Benchmark
 

@@ -243,3 +243,8 @@ Timed run
        and four expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2 and miss:chain_buffer_drain_sky130
        at two corners) in 91 s; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners open) taking 1160 s, within the plan's
        20 minutes for one VCO run, and the faults 7 s
+   * - the same, after the chain came to answer over the whole search grid
+     - exit 0 after 2354 s, commit 6a8345d; tables of SKY130 in 132 s and of SG13G2 in 61 s on the new grid; 539 unit
+       tests passed and two expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2) in 745 s, most of it
+       the case rings, past the plan's 10 minutes for setup and tests (miss:unit_budget_case_rings); SIGNOFF OPEN
+       with spec 9 of 10 (duty_mc_corners open) taking 1364 s, and the faults 7 s

@@ -136,7 +136,6 @@ def load_design(kit_name, path):
 
 # SIZED DEVICES
 
-QUANTITIES = ("id", "gm", "gds", "vth", "cgg", "cgd", "cdg", "cdd", "cdb")
 SCALED = ("id", "gm", "gds", "cgg", "cgd", "cdg", "cdd")
 
 
@@ -256,7 +255,7 @@ class Sized:
         _, gds_fine = refine(gate, gds_fine, np.gradient(gds_fine, gate, axis=0), GATE_REFINE, 0, True)
         # A cubic through a kink, such as a square law at its threshold, can dip under zero there.
         for quantity, values in (("id", current), ("gm", gm_fine), ("gds", gds_fine)):
-            self.grids[quantity] = ([gate_axis, drain_axis, body_axis], np.maximum(values, 0.0))
+            self.grids[quantity] = Grid.of([gate_axis, drain_axis, body_axis], np.maximum(values, 0.0))
 
     def grid(self, quantity):
         """Axes, their even steps, and the values flattened, of one quantity."""
@@ -264,11 +263,7 @@ class Sized:
             if quantity in ("id", "gm", "gds"):
                 self.refined()
             else:
-                self.grids[quantity] = (self.axes, self.plane(quantity))
-        if not isinstance(self.grids[quantity], Grid):
-            axes, array = self.grids[quantity]
-            self.grids[quantity] = Grid(axes, [even_step(axis) for axis in axes], np.ascontiguousarray(array).reshape(-1),
-                                        array.shape)
+                self.grids[quantity] = Grid.of(self.axes, self.plane(quantity))
         return self.grids[quantity]
 
     def __call__(self, quantity, vgs, vds, vsb):
@@ -281,12 +276,13 @@ class Sized:
         base = i * rows + j * columns + k
         flat = grid.values
 
-        def plane(offset):
+        def along_body(offset):
             low = flat[base + offset]
             return low + fk * (flat[base + offset + 1] - low)
 
-        near = plane(0) + fj * (plane(columns) - plane(0))
-        far = plane(rows) + fj * (plane(rows + columns) - plane(rows))
+        near_low, far_low = along_body(0), along_body(rows)
+        near = near_low + fj * (along_body(columns) - near_low)
+        far = far_low + fj * (along_body(rows + columns) - far_low)
         return np.where(oi | oj | ok, np.nan, near + fi * (far - near))
 
 
@@ -296,6 +292,10 @@ class Grid:
     steps: list
     values: np.ndarray
     shape: tuple
+
+    @classmethod
+    def of(cls, axes, array):
+        return cls(axes, [even_step(axis) for axis in axes], np.ascontiguousarray(array).reshape(-1), array.shape)
 
 
 class Curve:
@@ -555,9 +555,8 @@ class Stage:
         self.load = load_curve
         grid = np.broadcast_to(voltages, (point.vctrl.size, voltages.size))
         capacitance = node_capacitance(model, point, grid, stage)
-        self.capacitance = [Curve(voltages[0], NODE_STEP, capacitance + wiring_of(model, stage, side))
-                            for side in (0, 1)]
-        self.sides = Curve(voltages[0], NODE_STEP, np.concatenate([curve.values for curve in self.capacitance]))
+        self.sides = Curve(voltages[0], NODE_STEP, np.concatenate([capacitance + wiring_of(model, stage, side)
+                                                                   for side in (0, 1)]))
         pair = model.devices["pair"]
         overdrive = point.common - point.source
         self.own_coupling = pair("cdg", overdrive, overdrive, point.source)
@@ -627,7 +626,7 @@ def substeps(model, sources, waves, stages, step, valid):
     drop = model.vdd - np.where(valid, np.min(np.where(finite, waves, np.inf), axis=(0, 1, 3)), model.vdd)
     conductance = (pair("gds", np.clip(highest - source, 0.0, model.vdd), 0.0, source)
                    + load("gm", np.clip(drop, 0.0, model.vdd), np.clip(drop, 0.0, model.vdd), 0.0))
-    least = np.min([np.nanmin(stage.capacitance[side].values, axis=-1) for stage in stages for side in (0, 1)], axis=0)
+    least = np.min([np.nanmin(stage.sides.values, axis=-1).reshape(2, -1) for stage in stages], axis=(0, 1))
     rate = np.where(valid, step * conductance / least, 0.0)
     return int(min(max(np.ceil(np.nanmax(rate, initial=0.0) / STABLE_STEP), 1), MOST_SUBSTEPS))
 

@@ -364,19 +364,26 @@ def interpolate(points, vctrl):
     return y0 + (vctrl - x0) * (y1 - y0) / (x1 - x0)
 
 
-def read_predictions(path, corners):
-    """{corner: Prediction} from a prediction csv, for each of the given corners."""
+def csv_rows(path, columns, error=None):
+    """(row number, row) of a csv with comment lines, after its header, which must be columns."""
+    error = error or Unreadable
     try:
         lines = [line for line in Path(path).read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise Unreadable(f"{path}: {error.strerror or error}") from None
+    except OSError as failure:
+        raise error(f"{path}: {failure.strerror or failure}") from None
     rows = list(csv.reader(lines))
-    if not rows or rows[0] != PREDICTION_COLUMNS:
-        raise Unreadable(f"{path}: the header is not {','.join(PREDICTION_COLUMNS)}")
+    if not rows or rows[0] != columns:
+        raise error(f"{path}: the header is not {','.join(columns)}")
+    return list(enumerate(rows[1:], 2))
+
+
+def read_predictions(path, corners):
+    """{corner: Prediction} from a prediction csv, for each of the given corners."""
+    rows = csv_rows(path, PREDICTION_COLUMNS)
 
     # Rows
     table = {}
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in rows:
         try:
             corner, kind, point, vctrl, frequency = row[0], row[1], int(row[2]), float(row[3]), float(row[4]) * 1e6
         except (ValueError, IndexError):

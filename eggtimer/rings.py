@@ -1,5 +1,4 @@
 import argparse
-import csv
 import math
 import os
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eggtimer import chain, tables
+from eggtimer import chain, post, tables
 
 LIMIT = 0.10
 STEP_V = chain.CONTROL_STEP
@@ -44,15 +43,8 @@ class Measured:
 def read_frequencies(path, corners):
     """{(ring, corner): {kind: Measured}} from the case rings' ngspice fixture, every listed corner for each ring."""
     path = Path(path)
-    try:
-        lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    except OSError as error:
-        raise RingsError(f"{path}: {error.strerror or error}") from None
-    rows = list(csv.reader(lines))
-    if not rows or rows[0] != COLUMNS:
-        raise RingsError(f"{path}: the header is not {','.join(COLUMNS)}")
     found = {}
-    for number, row in enumerate(rows[1:], 2):
+    for number, row in post.csv_rows(path, COLUMNS, RingsError):
         if len(row) != len(COLUMNS):
             raise RingsError(f"{path}: row {number} has {len(row)} columns, not {len(COLUMNS)}")
         ring, corner, kind = row[:3]

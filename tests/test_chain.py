@@ -149,7 +149,7 @@ def test_substeps_grow_with_the_sample_step(synthetic):
     pair, load = synthetic.devices["pair"], synthetic.devices["load"]
     drop = synthetic.vdd - point.common[0]
     conductance = float(pair("gds", point.common[0] + 0.2 - point.source[0], 0.0, point.source[0]) + load("gm", drop, drop, 0.0))
-    least = min(float(np.min(stage.capacitance[side].values)) for stage in stages for side in (0, 1))
+    least = min(float(np.min(stage.sides.values)) for stage in stages)
     valid = np.array([True])
     assert chain.substeps(synthetic, sources, waves, stages, np.array([0.5 * least / conductance]), valid) == 1
     assert chain.substeps(synthetic, sources, waves, stages, np.array([7 * least / conductance]), valid) == 4

@@ -55,13 +55,14 @@ the SKY130 sizing note, section Results.
      - high
      - A sweep with no running point prints f_high_mhz = 0 and exits 0. The ring is started on s1p and s1n,
        labelled in the top cell.
-     - tests/test_post.py (tune_no_oscillation, tune_latched, tune_undivided); tests/test_layout.py (labels). The
-       fault itself is brief:fault:crossed_stage_sky130.
+     - tests/test_post.py (tune_no_oscillation, tune_latched, tune_undivided); tests/test_layout.py (labels); the
+       faults check of the signoff run, where tests/faults/crossed_stage.patch fails lvs and spec:f_high
    * - R7
      - With the letter's slope a halved tail might keep the range.
      - medium
      - Withdrawn by S4: a constraint that exists to catch a fault narrows the design.
-     - miss:half_tail_sky130 in signoff/pending, with the measured figure
+     - the faults check of the signoff run, where tests/faults/half_tail.patch fails spec:f_high (19.78 MHz at
+       ss_cold on the sized design)
    * - R8
      - xschem under an empty HOME wrote its netlist into HOME and marked every kit device missing.
      - high
@@ -72,7 +73,7 @@ the SKY130 sizing note, section Results.
      - Duty under mismatch was held at tt only.
      - high
      - The binding row duty_mc_corners runs 40 samples at each extreme corner.
-     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 301 of 320, open in signoff/pending
+     - the signoff run: duty_mc 80 of 80 inside; duty_mc_corners 298 of 320, open in signoff/pending
    * - R10
      - The budget left out the fault passes, jitter and everything around signoff.
      - medium
@@ -85,8 +86,11 @@ the SKY130 sizing note, section Results.
    * - R11
      - A 3-sigma duty margin does not hold 40 of 40 samples.
      - medium
-     - The 3.5 sigma toggling rule belongs to the sizer, which is not built yet.
-     - brief:tool:size_vco in signoff/pending; the buffer's offsets are in the sizing note
+     - ``eggtimer size`` holds the buffer's toggling at every running point from the 5 MHz point up with the
+       buffer's and the fifth stage's offset at 3.5 sigma, from Pelgrom coefficients measured on the kit's mismatch
+       models. No candidate meets it; the search takes the one nearest to it.
+     - tests/test_size.py (toggle_margin, steering, the choice); tests/test_mismatch.py; the sizing note, section
+       Toggle figure against the duty Monte Carlo; miss:size_toggle_model and duty_mc_corners in signoff/pending
    * - S1
      - A ring with too little gain, started large, still drives the output after 12 periods.
      - high
@@ -96,8 +100,9 @@ the SKY130 sizing note, section Results.
    * - S2
      - A VCO benched at the nominal ibias can miss its rows with the reference's current at hot or cold.
      - medium
-     - Until the reference is sized, every bench and the chain feed ibias at each corner's factor from the sizes
-       file (B1). ibias sets only floors of 0.105 of itself in the buffer.
+     - Until the reference is sized, every bench, the chain and the search feed ibias at each corner's factor
+       (B1), which the search reads from designs/sky130/vco.fixed.toml and writes into the sizes file. ibias sets
+       only floors of 0.105 of itself in the buffer.
      - the signoff run at those currents; tests/test_post.py (test_bench_feeds_its_corner_bias_at_every_run);
        release2:bias_beside_vco_sky130 in signoff/pending
    * - S3
@@ -109,30 +114,31 @@ the SKY130 sizing note, section Results.
      - The R7 constraint would drop rings with more range.
      - medium
      - The search holds no halved-tail constraint and prefers no narrow tail.
-     - miss:half_tail_sky130 in signoff/pending
+     - eggtimer/size.py (the constraints, listed with their margins in the sizing note); the half_tail fault
    * - D1
      - No saturated tail reaches 40 MHz of ring at ss_cold, and the old ring's linearity over the new span was
        2.9 MHz.
      - high
      - The chain's operating point and large-signal level read the tail at its own drain voltage, triode
-       included; the tail's drain falls to 0.105 V at ss_cold's 20 MHz point (``eggtimer predict``). The grid
-       search that holds the linearity row with the chain is not built yet (brief:tool:size_vco).
-     - tests/test_chain.py (operating point against ngspice); the
-       signoff run: linearity 0.44 MHz at ss_cold and at most 1.03 MHz at any corner, prediction at ss_cold 3.5%
+       included. ``eggtimer size`` holds the linearity row through that level, with a 25% margin.
+     - tests/test_chain.py (operating point against ngspice); tests/test_size.py (linearity just past its margin);
+       the signoff run of the sized design: linearity at most 1.35 MHz (ss_cold), prediction at ss_cold 3.9%
    * - D2
      - The divider needs the buffer to toggle every period, and the old buffer's offset reached 0.9 of the
        ring's amplitude.
      - high
      - A low-offset push-pull buffer with a starved first inverter, chosen over a duty-correction loop by the
        study in the sizing note; its currents follow the ring since H1.
-     - the signoff run: duty_mc 80 of 80, duty_mc_corners 301 of 320; the misses stand open in signoff/pending with
+     - the signoff run: duty_mc 80 of 80, duty_mc_corners 298 of 320; the misses stand open in signoff/pending with
        ten attempts in the sizing note
    * - D3
      - A ring at 40 MHz would draw about 31 uA at tt and 43 uA at ff_hot with buffer and divider.
      - high
      - Smaller ring devices, a divider of six NAND gates and a placement that keeps the logic nets short.
-     - the signoff run: idd_20mhz at most 28.8 uA (ff_hot, at 1.6 times ibias); tests/test_post.py
-       (test_supply_current_against_tails_legs_and_switched_nodes)
+       ``eggtimer size`` counts the ring, the buffer, the divider's switched charge and the corner's ibias at the
+       20 MHz point, and keeps an 18% margin for that model.
+     - the signoff run of the sized design: idd_20mhz 29.41 uA at ff_hot (the search predicted 24.31 uA);
+       tests/test_post.py (test_supply_current_against_tails_legs_and_switched_nodes); tests/test_size.py
    * - D4
      - Behind a divider every output edge is full swing, so a missed or extra buffer edge or a dying ring would
        still read as a frequency.
@@ -189,19 +195,21 @@ the SKY130 sizing note, section Results.
    * - E3
      - A least-current search could keep rings that fail the new f_high reading.
      - medium
-     - Not built in this release: the grid search is not built yet.
-     - brief:tool:size_vco in signoff/pending
+     - The search requires, at every corner, that every sweep point from the 5 MHz point to the top runs, holds
+       the loop gain with a margin and toggles the buffer.
+     - tests/test_size.py (f_high and gain just past their margins, a corner without a figure)
    * - E4
      - The large-signal level is too slow for a one-minute search over the whole grid.
      - medium
-     - Not built in this release: the grid search is not built yet.
-     - brief:tool:size_vco in signoff/pending
+     - A small-signal screen of all 59,904 rings at five corners, then the large-signal level on a short list of
+       eight rings in one batch of 29 points a corner.
+     - the sizing note, section Sizing search, Benchmark; the timed run below
    * - E5
      - The reference's currents break idd_20mhz at ff_hot and starve the buffer at ss_cold.
      - high
      - The output-path study and the benches run at B1's currents. The buffer's current follows vctrl, so idd at
        ff_hot moves little with ibias; the cold corners' duty samples still miss.
-     - the signoff run: idd_20mhz 28.8 uA at ff_hot; duty_mc_corners open in signoff/pending with the attempts
+     - the signoff run: idd_20mhz 29.41 uA at ff_hot; duty_mc_corners open in signoff/pending with the attempts
    * - B1
      - A plain beta multiplier moves 0.64 to 1.71 times its nominal current over the corners.
      - high

@@ -1,9 +1,9 @@
 import sys
 
-from eggtimer import chain, confirm, rings, tables
+from eggtimer import chain, confirm, rings, size, tables
 
 COMMANDS = {"tables": tables.main, "predict": chain.main, "confirm": confirm.main, "wiring": chain.wiring_main,
-            "rings": rings.main}
+            "rings": rings.main, "size": size.main}
 
 
 def main(argv=None):

@@ -552,15 +552,22 @@ def render_views(kit, sizes):
     return files
 
 
-def write_views(kit, root="."):
+def write_views(kit, root=".", sizes_file=None, out=None):
+    """Write the views into designs/KIT, or into out under their own file names.
+
+    The text is the same in both places, header and symbol paths included, so that the views in out can be compared
+    byte for byte with the committed ones.
+    """
     root = Path(root)
-    sizes = load_sizes(root / sizes_path(kit), kit)
+    sizes = load_sizes(root / (sizes_file or sizes_path(kit)), kit)
     files = render_views(kit, sizes)
+    written = []
     for path, text in files.items():
-        target = root / path
+        written.append(path if out is None else Path(out) / path.name)
+        target = root / written[-1]
         target.parent.mkdir(parents=True, exist_ok=True)
         target.write_text(text)
-    return sorted(files), sizes
+    return sorted(written), sizes
 
 
 # NETLIST
@@ -725,9 +732,12 @@ def check_size(where, name, parameters, size):
 
 # COMMAND LINE
 
-def build(kit_name, root="."):
+def build(kit_name, root=".", sizes_file=None, out=None):
     kit = kit_for(kit_name)
-    written, sizes = write_views(kit, root)
+    written, sizes = write_views(kit, root, sizes_file, out)
+    if out is not None:
+        return written, None
+
     netlist = write_netlist(kit, root)
     problems = check_netlist(Path(root) / build_dir(kit) / "vco.spice", kit, sizes)
     if problems:
@@ -741,15 +751,20 @@ def main(argv=None):
         description="Write the xschem schematics of the VCO and netlist them.")
     parser.add_argument("--kit", required=True, help="kit name, such as sky130")
     parser.add_argument("--root", default=".", help="project root (default: current folder)")
+    parser.add_argument("--sizes", metavar="PATH",
+                        help="sizes file, relative to the root (default: designs/KIT/vco.sizes.toml)")
+    parser.add_argument("--out", metavar="DIR",
+                        help="write the schematics and symbols into DIR, relative to the root, and make no netlist")
     args = parser.parse_args(argv)
     try:
-        written, netlist = build(args.kit, args.root)
+        written, netlist = build(args.kit, args.root, args.sizes, args.out)
     except ViewsError as error:
         print(f"views: {error}", file=sys.stderr)
         return 1
     for path in written:
         print(f"wrote {path.as_posix()}")
-    print(f"wrote {netlist.as_posix()}")
+    if netlist is not None:
+        print(f"wrote {netlist.as_posix()}")
     return 0
 
 

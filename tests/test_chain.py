@@ -434,7 +434,7 @@ def test_sizes_file_without_a_current_fails(tmp_path):
 def test_a_device_off_the_table_fails():
     design = chain.load_design("sky130", ROOT / "designs" / "sky130" / "vco.sizes.toml")
     table = tables.Table.load(CASES / "tables" / "square_law.npz")
-    with pytest.raises(chain.ChainError, match=r"device pair .*L 0.3 um or finger width 2 um is not on the tables' grid"):
+    with pytest.raises(chain.ChainError, match=r"device pair .*L 0.3 um or finger width 3 um is not on the tables' grid"):
         chain.build_model(chain.kit_for("sky130"), design, table, [0.0] * 10)
 
 

@@ -223,6 +223,51 @@ def test_missing_sizes_file_fails(tmp_path, capsys):
     assert "sizes file not found" in capsys.readouterr().err
 
 
+# VIEWS IN ANOTHER FOLDER
+
+def committed_views(folder):
+    return {path.name: path.read_bytes() for pattern in ("*.sch", "*.sym") for path in folder.glob(pattern)}
+
+
+def test_out_folder_holds_the_committed_views(tmp_path):
+    arguments = ["--kit", "sky130", "--root", str(tmp_path), "--sizes", str(ROOT / SIZES), "--out", "views"]
+    assert views.main(arguments) == 0
+    assert committed_views(tmp_path / "views") == committed_views(ROOT / "designs/sky130")
+    assert not (tmp_path / "designs").exists()
+    assert not (tmp_path / NETLIST).exists()
+
+
+def test_out_folder_follows_a_changed_size(tmp_path):
+    sizes = tmp_path / "build/sky130/sized/vco.sizes.toml"
+    sizes.parent.mkdir(parents=True)
+    sizes.write_text(device_value((ROOT / SIZES).read_text(), "tail", "w", "2.37"))
+    arguments = ["--kit", "sky130", "--root", str(tmp_path), "--sizes", "build/sky130/sized/vco.sizes.toml",
+                 "--out", "views"]
+    assert views.main(arguments) == 0
+
+    text = (tmp_path / "views/vco_stage.sch").read_text()
+    assert "{name=m5 W=2.37 " in text
+    assert text != (ROOT / "designs/sky130/vco_stage.sch").read_text()
+
+
+def test_sizes_path_without_out_writes_the_design_and_its_netlist(tmp_path):
+    sizes = tmp_path / "sized.toml"
+    sizes.write_text(device_value((ROOT / SIZES).read_text(), "tail", "w", "2.37"))
+    assert views.main(["--kit", "sky130", "--root", str(tmp_path), "--sizes", str(sizes)]) == 0
+
+    assert "{name=m5 W=2.37 " in (tmp_path / "designs/sky130/vco_stage.sch").read_text()
+    cells = subcircuits((tmp_path / NETLIST).read_text())
+    assert cells["vco_stage"]["elements"]["xm5"][2]["w"] == "2.37"
+
+
+def test_missing_sizes_path_fails_with_a_clear_message(tmp_path, capsys):
+    arguments = ["--kit", "sky130", "--root", str(tmp_path), "--sizes", "build/sky130/sized/vco.sizes.toml",
+                 "--out", "views"]
+    assert views.main(arguments) == 1
+    assert "build/sky130/sized/vco.sizes.toml: sizes file not found" in capsys.readouterr().err
+    assert not (tmp_path / "views").exists()
+
+
 # KITS
 
 def test_nokit_fails_with_a_clear_message(capsys):

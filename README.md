@@ -24,18 +24,20 @@ by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the sam
 
 | command | does |
 |---|---|
-| `make` | sets up the Python environment, writes the schematics and the netlist, draws the layout and signs off the VCO on SKY130 |
+| `make` | sets up the Python environment, writes the schematics and the netlist, draws the layout, sizes the VCO into build/sky130/sized and signs off the VCO on SKY130 |
+| `eggtimer size --kit sky130 [--out DIR]` | the grid search on the chain: sizes the ring and the buffer's followers at all five corners and writes the sizes file and the prediction csv (see doc/sizing-sky130.md, Sizing search) |
+| `make design` | the search, then its sizes, prediction and schematics copied into designs/sky130 |
 | `make test` | the device tables of both kits, the unit tests, then all of `make` on SKY130, then prints signoff/pending |
 | `eggtimer tables --kit KIT` | sweeps the kit's NMOS and PMOS in ngspice at every corner into build/tables/KIT (see doc/device-tables.md) |
 | `eggtimer tables --kit KIT --show` | prints gm/ID, vth and cgg against VGS from a built table and plots them |
-| `eggtimer predict --kit sky130` | the letter's chain on the tables at three levels, side by side, at every corner; writes the ten prediction points and the two duty points of each corner to designs/sky130/vco.prediction.csv (see doc/sizing-sky130.md) |
+| `eggtimer predict --kit sky130 [--csv FILE]` | the letter's chain on the tables at three levels, side by side, at the ten prediction points and the two duty points of every corner (see doc/sizing-sky130.md); `eggtimer size` writes the committed csv |
 | `eggtimer predict --kit sky130 --vctrl V ... --csv FILE` | the chain at the given control voltages of every corner, each with its frequency or the reason why the ring does not run |
 | `eggtimer confirm --kit sky130` | schematic transients at three prediction points of every corner, beside the prediction |
 | `eggtimer rings` | the chain against the ngspice frequencies of the case rings in tests/cases/rings, at all four points of every ring and corner (`--points tested` for the two that the unit tests hold) |
 | `eggtimer wiring --kit sky130` | the wiring allowance of each ring net from `signoff extract`, into designs/sky130/vco.wiring.toml |
 
 `.ci/run` installs what it uses and calls `make test`. `make wiring`, `make prediction` and `make confirm` rerun the
-allowance, the prediction and its confirmation, and `make rings` compares the chain with the case rings outside CI.
+allowance, print the prediction and confirm it, and `make rings` compares the chain with the case rings outside CI.
 
 ## Tools
 
@@ -53,8 +55,8 @@ The project needs these tools on the path, as the `chip` machines have them:
 
 | path | contents |
 |---|---|
-| eggtimer/ | tables (device tables and their lookup), chain (the letter's chain, prediction and wiring allowance), confirm (transients at the prediction points), rings (the chain against the case rings), spice (ngspice runs and plain netlists), views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures) |
-| designs/sky130/ | sizes, prediction and wiring allowance, and the generated schematics |
+| eggtimer/ | tables (device tables and their lookup), chain (the letter's chain, prediction and wiring allowance), size (the grid search), mismatch (Pelgrom coefficients from the kit's mismatch models), confirm (transients at the prediction points), rings (the chain against the case rings), spice (ngspice runs and plain netlists), views (xschem schematics), layout (Magic devices, klayout.db placer), post (bench figures) |
+| designs/sky130/ | the parts that the search keeps fixed (vco.fixed.toml, not generated), the generated sizes, prediction and schematics, and the wiring allowance |
 | benches/ | ngspice decks of the tune and duty benches |
 | layout/sky130/ | the Magic script that draws each device |
 | signoff/ | configuration, the locked limits files and the pending list |

@@ -1,8 +1,8 @@
 # SKY130 VCO: sizing
 
-This note gives the design of the SKY130 VCO, the sizes in designs/sky130/vco.sizes.toml (hand-written), the sizing
-chain's prediction, the two studies that chose the output path, and the results of the signoff run. The grid search of
-a later release writes the sizes file itself.
+This note gives the design of the SKY130 VCO, the sizes in designs/sky130/vco.sizes.toml, which `eggtimer size` writes,
+the sizing chain's prediction, the search, the studies that chose the output path, and the results of the signoff
+run.
 
 ## Design
 
@@ -13,18 +13,18 @@ first inverter follow the ring's own tail current, so out divides the ring up to
 
 | device | cell | model | W (um) | L (um) | nf | role |
 |---|---|---|---|---|---|---|
-| pair | vco_stage | nfet_01v8 | 8 | 0.3 | 4 | input pair, weak inversion |
-| load | vco_stage | pfet_01v8 | 3 | 0.15 | 1 | diode load, R_L = 1/g_m |
-| tail | vco_stage | nfet_01v8 | 1 | 4 | 1 | control current |
+| pair | vco_stage | nfet_01v8 | 6 | 0.3 | 2 | input pair, weak inversion |
+| load | vco_stage | pfet_01v8 | 1 | 0.15 | 1 | diode load, R_L = 1/g_m |
+| tail | vco_stage | nfet_01v8 | 1 | 8 | 1 | control current |
 | bias | vco_buffer | nfet_01v8 | 2 | 1 | 1 | takes ibias (1 uA nominal) |
 | buffer_tail | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the buffer's tail, 0.105 of ibias |
-| buffer_follow | vco_buffer | nfet_01v8 | 2 | 4 | 2 | on vctrl, two ring tails |
+| buffer_follow | vco_buffer | nfet_01v8 | 3 | 8 | 3 | on vctrl, three ring tails |
 | buffer_pair | vco_buffer | nfet_01v8 | 6 | 0.5 | 2 | input pair on s5p and s5n |
 | buffer_load | vco_buffer | pfet_01v8 | 4 | 0.3 | 2 | two diodes and their two mirror outputs |
 | buffer_mirror | vco_buffer | nfet_01v8 | 1 | 1 | 1 | turns the second mirror output round onto amp |
 | first_n, first_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | first inverter on amp |
 | buffer_starve | vco_buffer | nfet_01v8 | 0.42 | 2 | 1 | floor of the first inverter's pull-down, 0.105 of ibias |
-| starve_follow | vco_buffer | nfet_01v8 | 1 | 4 | 1 | on vctrl, one ring tail beside buffer_starve |
+| starve_follow | vco_buffer | nfet_01v8 | 1 | 8 | 1 | on vctrl, one ring tail beside buffer_starve |
 | clock_n, clock_p | vco_buffer | nfet_01v8, pfet_01v8 | 0.42 | 0.15 | 1 | clock inverter, drives clk |
 | nand_n, nand_p | vco_divider | nfet_01v8, pfet_01v8 | 0.84, 0.42 | 0.15 | 1 | six NAND gates of the flip-flop |
 | out_n, out_p | vco_divider | nfet_01v8, pfet_01v8 | 0.42, 0.84 | 0.15 | 1 | output inverter |
@@ -34,10 +34,9 @@ first inverter follow the ring's own tail current, so out divides the ring up to
 - The buffer's pair currents are mirrored onto the node amp, one directly and one through the NMOS mirror, so amp
   slews towards the side whose pair current is larger. Its offset only shifts the clock's duty, which the divider does
   not see. What it must do is reach the first inverter's threshold once in every ring period.
-- The buffer's tail is buffer_follow on vctrl, at the L of the ring's tails, beside a floor mirrored from ibias. Its
-  current is two ring tails wherever both are in saturation, so the buffer's slew rate keeps pace with the ring from
-  the bottom of the sweep to the top. At ss_cold's 20 MHz point the chain's operating point puts the buffer pair's
-  source at 0.08 V, so the follower is in triode, as the ring's tails are.
+- The buffer's tail is buffer_follow on vctrl, at the L and finger width of the ring's tails, beside a floor mirrored
+  from ibias. Its current is a whole count of ring tails (three in this design, picked by the search) wherever both
+  are in saturation, so the buffer's slew rate keeps pace with the ring from the bottom of the sweep to the top.
 - The first inverter's pull-down runs through starve_follow and buffer_starve, one ring tail and a floor. This caps
   the crossover current while amp slews through the threshold. On the earlier buffer with 4/0.26 um loads, a weaker
   pull-down (half a ring tail) cost 1.1 uA more at ff_hot's 20 MHz point, and a stronger one (two tails) saved 0.1 uA
@@ -47,7 +46,7 @@ first inverter follow the ring's own tail current, so out divides the ring up to
   stack the latch's own feedback input is on top and the input that releases the latch at the bottom, which keeps the
   stack's inner charge off the latch nodes.
 - out rises on every second rising edge of clk, so its high time is one ring period plus the difference between the
-  flip-flop's rise and fall delays. The nominal duty reads 49.58 to 49.98% over the corners (Results).
+  flip-flop's rise and fall delays. The nominal duty reads 49.55 to 49.99% over the corners (Results).
 
 ### Bias current
 
@@ -181,16 +180,16 @@ run (tune bench on the extracted layout, Results). The ring current is the sum o
 
 | corner | 5/1.1 MHz (V) | 5 MHz (V) | 20 MHz (V) | 20 x 1.1 MHz (V) | ring current at 20 MHz (uA) | least tail drain (V) | largest error on the extracted layout (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.6652 | 0.6719 | 0.8058 | 0.8190 | 8.75 | 0.505 | 3.07 |
-| ss_cold | 0.7126 | 0.7183 | 0.8649 | 0.8907 | 7.01 | 0.104 | 5.14 |
-| ss_hot | 0.6600 | 0.6691 | 0.8564 | 0.8759 | 11.35 | 0.498 | 2.96 |
-| ff_cold | 0.6645 | 0.6697 | 0.7694 | 0.7786 | 6.58 | 0.545 | 3.46 |
-| ff_hot | 0.6087 | 0.6173 | 0.7892 | 0.8066 | 10.93 | 0.959 | 1.66 |
+| tt | 0.6892 | 0.6973 | 0.8778 | 0.8977 | 7.28 | 0.482 | 0.88 |
+| ss_cold | 0.7287 | 0.7354 | 0.9963 | 1.0615 | 6.16 | 0.090 | 3.86 |
+| ss_hot | 0.7030 | 0.7140 | 0.9823 | 1.0164 | 9.72 | 0.460 | 0.44 |
+| ff_cold | 0.6794 | 0.6856 | 0.8162 | 0.8302 | 5.52 | 0.530 | 1.02 |
+| ff_hot | 0.6472 | 0.6575 | 0.8966 | 0.9239 | 9.16 | 0.917 | 2.46 |
 
-The control voltages are those of designs/sky130/vco.prediction.csv, the ring current and the least tail drain those
-that `eggtimer predict --kit sky130` prints. That run reproduced the csv value for value. The error column is the signoff run's prediction row at
-tt and its stretch row prediction_corners at the others, all met. At ss_cold the tail's drain falls to 0.10 V at the
-20 MHz point, in triode, and the chain follows it there.
+The control voltages are those of designs/sky130/vco.prediction.csv, which `eggtimer size` wrote, and the ring
+current and the least tail drain those that `eggtimer predict --kit sky130` prints at the 20 MHz point. The error
+column is the signoff run's prediction row at tt and its stretch row prediction_corners at the others, all met. At
+ss_cold the tail's drain falls to 0.09 V at the 20 MHz point, in triode, and the chain follows it there.
 
 ### Confirmation
 
@@ -200,15 +199,15 @@ out. The transients never feed the prediction.
 
 | corner | point 0 | point 4 | point 9 |
 |---|---|---|---|
-| tt | +0.35% | +1.60% | +2.38% |
-| ss_cold | +1.53% | +2.86% | +2.32% |
-| ss_hot | +0.37% | +1.22% | +1.88% |
-| ff_cold | +1.15% | +2.47% | +2.58% |
-| ff_hot | -0.09% | +0.86% | +1.52% |
+| tt | +0.79% | +1.29% | +1.10% |
+| ss_cold | +2.08% | +3.28% | +2.96% |
+| ss_hot | +0.53% | +0.80% | +0.61% |
+| ff_cold | +1.27% | +1.96% | +1.49% |
+| ff_hot | +0.31% | +0.67% | +0.32% |
 
 The figures are the prediction's error against half the transient's ring frequency; out ran at half the ring in
-every run. `eggtimer confirm --kit sky130` ran 15 transients with 12.05 us simulated in 11.5 s on 8 cores shared
-with other runs, each corner at its ibias factor.
+every run. `eggtimer confirm --kit sky130` ran 15 transients with 11.85 us simulated in 26.3 s on 2 cores shared
+with other runs, each corner at its ibias factor, on the sized design.
 
 ### Case rings
 
@@ -342,13 +341,124 @@ test_ring_current_against_a_transient, run once more from a scratch script that 
 |---|---|
 | `taskset -c 4,5 eggtimer predict --kit sky130 --csv FILE` on commit 54898ac, five corners, tables built | 70.1 s, the same csv as the committed one |
 | `eggtimer predict --kit sky130` on the tree of this note, five corners, 8 cores shared with scratch runs | 92.5 s |
-| `eggtimer confirm --kit sky130` | 15 transients, 12.04 us simulated |
+| `eggtimer confirm --kit sky130` on the sized design | 15 transients, 11.85 us simulated |
 
 The prediction runs one process a corner. Each corner runs the large-signal level on every second control voltage
 that the small-signal level puts around 5/1.1 to 20 x 1.1 MHz, refines the four ends, and then evaluates the ten
 prediction points and the two duty points.
 
-## Sizing decisions
+## Sizing search
+
+`eggtimer size --kit sky130` (eggtimer/size.py, `make size`, `make design`) writes the sizes file and the prediction
+csv. It reads the binding rows from the locked limits file, the parts it does not size from
+designs/sky130/vco.fixed.toml (ibias and its factors, the buffer's pair, loads and mirror, the logic and the divider,
+not generated, with the values of the studies below), the device tables, the wiring allowance of the earlier drawn VCO and the
+Pelgrom coefficients that eggtimer/mismatch.py measures from the kit's mismatch models (4.41 mV um for nfet_01v8 and
+6.10 mV um for pfet_01v8, 200 devices of 1/1 um at 1 uA, section tt_mm, seed 1).
+
+### Grid and screen
+
+| device | L (um) | finger W (um) | fingers |
+|---|---|---|---|
+| load | 0.15, 0.3, 0.5, 1 | 0.42, 1, 2, 3 | 1 to 4 |
+| pair | 0.15, 0.3, 0.5, 1 | 1, 2, 3 | 1, 2, 4, 6, 8 |
+| tail | 1, 2, 4, 8 | 0.42, 1, 2 | 1, 2 |
+| buffer_follow | the tail's | the tail's | 1, 2 or 3 ring tails |
+
+A device of several fingers is offered only from L = 0.26 um up, which the layout generator needs for its gate
+contacts, and starve_follow is always one ring tail. That leaves 59,904 rings.
+
+- The small-signal level screens every ring at all five corners at once. Each load and pair is solved on a grid of
+  72 tail currents, each tail on a grid of drain voltages, and each pairing at the 19 sweep points.
+- ngspice's ring frequency over the small-signal level reads 0.473 to 1.605 on the case rings (median 0.663). A
+  ring is kept when it could reach f_high at the high end of that ratio, holds the loop gain at every point that
+  lies above 5 MHz at the low end, and, at the median, keeps its small-signal linearity and its supply current (ring,
+  two followers and the starving tail) within the rows' bounds.
+- The toggle rule is the hardest, so the short list holds the eight kept rings whose fifth stage's offset at 3.5
+  sigma is least against its swing I/g_m, one a stage with its best tail.
+
+### Large signal and the constraints
+
+Each short-listed ring runs the large-signal level at the 19 sweep points and ten points across the span at every
+corner, in one batch a corner. Each of the three followers is then judged on the same waveforms.
+
+| constraint | margin | how it is read |
+|---|---|---|
+| f_high | 10% | output frequency at the top sweep point, 0 where any point from the 5 MHz point up does not run |
+| f_low | 10% | lowest running sweep point |
+| linearity | 25% | least-squares deviation over the 5 and 20 MHz ends and every point between |
+| loop gain | 2% over 1/cos(pi/5) | small-signal gain at every point from the 5 MHz point to the top |
+| idd_20mhz | 18% | the chain's ring current and the output path's model at the 20 MHz point |
+| toggle | none | offset at 3.5 sigma, the buffer's and the fifth stage's own |
+| area | 20% | the drawn layout of each candidate |
+
+- The output path's supply current is ibias, the buffer pair's tail, its copy into the NMOS mirror, the branch
+  through amp (the lesser side), the starving current while amp lies between the first inverter's thresholds, and
+  C V f of mid, clk and the divider with their extracted wiring. On the earlier hand-sized design this read 19.29,
+  14.51, 23.35, 16.17 and 24.28 uA at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 21.81, 16.63, 25.71, 19.08
+  and 29.28 uA in its signoff run, 12 to 17% low. The 18% margin covers that.
+- The toggle rule integrates the mirrored current difference into amp over each lobe of the fifth stage's
+  differential waveform with the offset added. From the rail where the other lobe left it, each lobe must carry amp
+  across the level at which the starved first inverter switches. The figure is the offset in units of 3.5 sigma up
+  to which that holds, less one.
+- The gain's margin is small because the chain's small-signal gain errs low. On three case-ring points under the
+  limit ngspice still runs.
+
+The pick is the least supply current among the candidates that meet every constraint. Where none meets the toggle
+rule, it is the one nearest to it among those that meet the rest.
+
+### The pick
+
+No candidate met the toggle rule. The pick, loads of 1/0.15 um, a pair of 6/0.3 um in two fingers, a tail of 1/8 um
+and a follower of three ring tails, reaches 1.13 sigma at its worst point, at ff_cold. The earlier hand-sized design
+reads -0.79 at ss_cold and -0.88 at ff_cold on the same model, its worst point being ff_cold's ring at 51 MHz, where
+the fifth stage swings only 74 mV.
+
+| ring | follower | idd (uA) | f_high | linearity | gain | idd | toggle | area |
+|---|---|---|---|---|---|---|---|---|
+| load 1/0.15, pair 6/0.3 nf 2, tail 1/8 | 3 tails | 24.31 | 0.323 | 0.221 | 0.083 | 0.012 | -0.676 | 0.688 |
+| load 1/0.15, pair 8/0.3 nf 4, tail 2/8 | 2 tails | 24.24 | 0.528 | 0.410 | 0.088 | 0.015 | -0.688 | 0.710 |
+| load 2/0.15, pair 6/0.3 nf 2, tail 0.42/4 | 3 tails | 24.24 | 0.269 | 0.448 | 0.018 | 0.015 | -0.729 | 0.782 |
+| load 2/0.15, pair 8/0.3 nf 4, tail 1/8 | 2 tails | 23.93 | 0.352 | 0.356 | 0.019 | 0.027 | -0.744 | 0.710 |
+
+The table holds the four candidates nearest to the toggle rule among the 24 that meet the others. Each margin is the
+share of the row's limit, after the search's margin, that the worst corner leaves. The run's output lists all 24.
+The committed sizes file holds the pick's margins and its predicted figures.
+
+### Toggle figure against the duty Monte Carlo
+
+The toggle figure was compared once with signoff's duty Monte Carlo at the cold corners' duty points, on both
+designs. The model's offset at which amp just toggles gives an expected share of samples outside it, 2(1 - Phi(k)),
+against the samples that read 0% (Duty under mismatch, and the signoff run of the hand-sized design at 173f111).
+
+| design | corner | point | toggles up to (sigma) | expected of 40 | read 0% |
+|---|---|---|---|---|---|
+| hand-sized | ss_cold | 5/1.1 MHz | 2.66 | 0.3 | 0 |
+| hand-sized | ss_cold | 22 MHz | 1.29 | 7.9 | 12 |
+| hand-sized | ff_cold | 5/1.1 MHz | 2.45 | 0.6 | 0 |
+| hand-sized | ff_cold | 22 MHz | 1.08 | 11.2 | 5 |
+| sized | ss_cold | 5/1.1 MHz | 1.66 | 3.9 | 5 |
+| sized | ss_cold | 22 MHz | 1.63 | 4.1 | 9 |
+| sized | ff_cold | 5/1.1 MHz | 1.49 | 5.4 | 4 |
+| sized | ff_cold | 22 MHz | 1.22 | 8.9 | 13 |
+
+The model finds the low duty point's misses that the smaller loads bring, and it reads within a factor of about 2
+at the high point, where 40 samples hold a count of about 10 to within 3 or so. It does not hold the ranking of the
+two designs: it puts the sized design ahead at the cold high points, and the samples put it behind at ff_cold. That
+stands as miss:size_toggle_model.
+
+### Benchmark
+
+| run | figure |
+|---|---|
+| `eggtimer size --kit sky130`, 8 cores shared with a signoff run | 154.4 s: screen 15.8 s, large signal 107.3 s, prediction 31.3 s |
+| candidates | 59,904 screened, 111 kept, 8 rings and 24 candidates at the large-signal level, 1,160 points |
+| transients that confirm the pick | the 15 of `eggtimer confirm --kit sky130` (Confirmation), +0.31 to +3.28% |
+
+## Decisions of the hand-sized design
+
+These chose the hand-written sizes that the search replaced. They still hold for the parts that it keeps fixed.
+
 
 - The ring must reach 40 MHz at ss_cold within 1.44 V of vctrl. The pair was halved in gate area against the first
   drawn ring (8/0.3 um against 10/0.5 um) at a higher W/L, which halves its share of C_s, so the ring current at
@@ -551,27 +661,30 @@ plan's budget for it (review table, timed run).
 
 ## Results
 
-`signoff run signoff/vco_sky130.toml` on the extracted layout (1079 um2) of the tree that carries this note, with the
-prediction and duty points of the sizing chain and ibias at each corner's factor, figure per corner:
+`signoff run signoff/vco_sky130.toml` on the extracted layout (1496 um2) of the sized design, with the prediction and
+duty points that `eggtimer size` wrote and ibias at each corner's factor, in a scratch copy of the tree that carries
+this note, figure per corner:
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| f_low (MHz) | at most 5 | 1.09 | 1.55 | 0.73 | 2.23 | 2.04 |
-| f_high (MHz) | at least 20 | 123.2 | 40.7 | 64.5 | 216.5 | 140.3 |
-| idd_20mhz (uA) | at most 30 | 21.81 | 16.63 | 25.71 | 19.08 | 29.28 |
-| linearity (MHz) | at most 2 | 0.93 | 0.46 | 0.84 | 1.08 | 0.72 |
-| duty at the low / high duty point (%) | 45 to 55 | 49.96 / 49.74 | 49.94 / 49.58 | 49.93 / 49.58 | 49.98 / 49.84 | 49.98 / 49.83 |
-| out at the low / high duty point (MHz) | below 5 / above 20 | 4.53 / 21.31 | 4.43 / 20.92 | 4.49 / 21.34 | 4.50 / 21.31 | 4.56 / 21.63 |
-| prediction (%) | at most 20 | 3.07 | 5.14 | 2.96 | 3.46 | 1.66 |
+| f_low (MHz) | at most 5 | 0.86 | 1.30 | 1.31 | 1.85 | 1.44 |
+| f_high (MHz) | at least 20 | 72.0 | 28.2 | 38.1 | 123.5 | 82.7 |
+| idd_20mhz (uA) | at most 30 | 21.30 | 16.52 | 25.46 | 18.99 | 29.41 |
+| linearity (MHz) | at most 2 | 0.61 | 1.35 | 0.37 | 0.63 | 0.54 |
+| duty at the low / high duty point (%) | 45 to 55 | 49.97 / 49.72 | 49.93 / 49.57 | 49.93 / 49.55 | 49.99 / 49.84 | 49.98 / 49.83 |
+| out at the low / high duty point (MHz) | below 5 / above 20 | 4.58 / 22.10 | 4.47 / 21.23 | 4.57 / 22.06 | 4.58 / 22.23 | 4.65 / 22.55 |
+| prediction (%) | at most 20 | 0.88 | 3.86 | 0.44 | 1.02 | 2.46 |
 
-DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt; the other corners
-are the stretch row prediction_corners, met at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 303 of
-320 (Duty under mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. It took 29 min, 1697 s
-of it in the spec check, on 8 cores shared with other runs.
+DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt, and the stretch
+row prediction_corners at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 298 of 320 (Duty under
+mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. The out frequencies were read from
+the rising edges of out in the nominal duty runs' waveforms.
 
-- idd_20mhz at ff_hot reads 29.28 uA, 0.72 uA under its limit. The earlier design (follower of 1.75 ring tails,
-  4/0.26 um buffer loads, pair in two fingers) read 28.76 uA there.
-- ss_cold's high duty point runs out at 20.92 MHz, 0.92 MHz above the 20 MHz that the nominal run must pass.
+- idd_20mhz at ff_hot reads 29.41 uA, 0.59 uA under its limit. The search predicted 24.31 uA there, 17.3% low, inside
+  its 18% margin. At the other corners it read 12 to 16% low.
+- ss_cold's f_high reads 28.2 MHz against the search's 29.1 MHz.
+- The hand-sized design of 173f111 read 29.28 uA at ff_hot and 40.7 MHz of f_high at ss_cold, with duty_mc_corners at
+  303 of 320.
 
 The stretch rows pushing, startup and jitter have no bench yet.
 
@@ -583,24 +696,20 @@ test_supply_current_against_tails_legs_and_switched_nodes` on the tree of this n
 
 | run | low duty point | high duty point | outside 45 to 55% |
 |---|---|---|---|
-| duty_mc, tt, 40 samples | 49.91 to 50.00% | 49.63 to 49.86% | 0 of 80 |
-| duty_mc_corners, ss_cold | 49.85 to 50.02% | 49.45 to 49.86%, and 0% in samples 1, 6, 10, 12, 13, 14, 15, 20, 22, 31, 38 and 39 | 12 of 80 |
-| duty_mc_corners, ss_hot | 49.87 to 49.98% | 49.44 to 49.75% | 0 of 80 |
-| duty_mc_corners, ff_cold | 49.92 to 50.01% | 49.74 to 49.94%, and 0% in samples 2, 10, 12, 15 and 39 | 5 of 80 |
-| duty_mc_corners, ff_hot | 49.92 to 50.01% | 49.74 to 49.91% | 0 of 80 |
+| duty_mc, tt, 40 samples | 49.89 to 50.04% | 49.58 to 49.87% | 0 of 80 |
+| duty_mc_corners, ss_cold | 49.84 to 50.03%, and 0% in samples 8, 10, 16, 27 and 35 | 49.29 to 49.99%, and 0% in samples 6, 8, 10, 11, 16, 22, 27, 28 and 35 | 14 of 80 |
+| duty_mc_corners, ss_hot | 49.85 to 50.01% | 49.36 to 49.73% | 0 of 80 |
+| duty_mc_corners, ff_cold | 49.91 to 50.07%, and 0% in samples 10, 16, 27 and 29 | 49.68 to 49.99%, and 0% in samples 8, 10, 11, 12, 16, 20, 21, 25, 27, 28, 29, 35 and 38 | 17 of 80 |
+| duty_mc_corners, ff_hot | 49.91 to 50.06% | 49.68 to 49.97% | 0 of 80 |
 
-The table is the signoff run of Results. Every sample whose buffer toggles reads within 0.6 points of 50%, so the
-divider has done its part. The 17 misses are samples in which the buffer does not toggle at the cold corners' high duty
-point, which runs the ring at 42 to 43 MHz in the nominal run with 104 to 113 mV of differential swing at the fifth
-stage (`eggtimer predict --kit sky130`). In the missing samples of attempt 1 below, amp slewed 0.5 to 0.95 V each
-half period and rested at whichever rail the ring's and the buffer's offsets favoured, so from that rail it fell short
-of the first inverter's threshold. More buffer current widens that excursion. ff_hot's idd_20mhz caps the current, and
-the cold corners, where the ring needs the least, are where it is short.
+The table is the signoff run of Results. Every value that is not 0% reads 49.29 to 50.07%, so the divider has done
+its part. The misses are samples in which the buffer does not toggle at the cold corners. Against the hand-sized
+design (12 and 5 samples, all at the high duty point), the sized design's smaller loads (1/0.15 um against 3/0.15 um)
+carry a larger offset, and nine samples now miss at the low duty point too. The search's toggle rule, which no
+candidate met, saw the low point's loss but not the ranking at ff_cold (Sizing search).
 
-As a score, not a gate, `signoff sim signoff/vco_sky130.toml duty --corner ss_cold,ff_cold --samples 120` ran samples
-1 to 120 in 7 min 31 s on 8 cores shared with other runs. Samples 1 to 40 repeat the signoff run value for value. Of
-samples 41 to 120, 22 read 0% at ss_cold and 19 at ff_cold, each at the high duty point, and each stands as a miss row
-in signoff/pending. The others read 49.36 to 50.11% at ss_cold and 49.72 to 50.04% at ff_cold.
+The score run of samples 41 to 120 on the hand-sized design (22 misses at ss_cold and 19 at ff_cold, each at the high
+duty point) was not repeated on the sized design, and its miss rows were dropped with that design.
 
 The attempts below ran on the earlier design, with the pair in two fingers and the earlier chain's duty points. They
 ended at attempt 8, the earlier drawn buffer with a follower of 1.75 ring tails and 4/0.26 um loads, and none was
@@ -645,36 +754,37 @@ the top of the sweep.
 
 - ibias sets only the two floors, about 5% of the buffer's current at the 20 MHz points, and the benches run each corner
   at its factor (Design, Bias current). The rows above hold at those currents.
-- With the tail width halved, f_high reads 28.0 to 146.1 MHz over the corners, 28.0 MHz at ss_cold (`signoff sim
-  signoff/vco_sky130.toml tune` in a copy of the present design with the tail at 0.5 um, extracted, 5 min 52 s). Half
-  the tail current still takes the ring past 40 MHz at the top of the sweep, so spec:f_high can't catch that fault. It
-  stands as miss:half_tail_sky130. The same run reads idd_20mhz of 36.5 uA at ff_hot and 34.9 uA at ss_hot, since the
-  ring then sits at a higher vctrl for 20 MHz and the followers carry more, and f_low of 0.66 to 1.37 MHz. idd_20mhz
-  therefore misses at both hot corners, and the prediction row misses at every corner (48.0 to 53.8%), since the
-  prediction belongs to the full tail.
+- With the tail width halved, f_high reads 19.78 MHz at ss_cold and 23.2 to 87.3 MHz at the other corners (`signoff
+  sim signoff/vco_sky130.toml tune` in a copy of the sized design with the tail at 0.5 um, extracted). spec:f_high
+  catches that fault, and tests/faults/half_tail.patch is a [[fault]] entry. The catch rests on 0.22 MHz at one
+  corner. The same run reads idd_20mhz of 37.7 uA at ff_hot and 35.5 uA at ss_hot, and the prediction row misses at
+  every corner (45.4 to 55.0%), since the prediction belongs to the full tail.
+- On the hand-sized design of 173f111 the halved tail still reached 28.0 MHz at ss_cold, where the full tail reached
+  40.7 MHz. The sized design reaches 28.2 MHz there with its full tail, so it has less range to spare.
 
 ## Crossings outside CI
 
-The shortest benches ran once at two supply crossings on the extracted layout of the present design, with
-`signoff sim signoff/vco_sky130.toml tune duty --corner ff_hot --at vdd=1.60 --samples 0` (4 min 41 s) and the same
-with `--corner ss_cold --at vdd=1.95` (4 min 55 s), on 8 cores shared with other runs. The decks find their points by
-supply and temperature, so each crossing ran at the points and ibias of the specified corner that shares them, ss_hot's
-for ff at 1.60 V and ff_cold's for ss at 1.95 V. Its prediction figure (62.8 and 58.1%) and its duty points therefore
-belong to another process.
+The shortest benches ran once at two supply crossings on the extracted layout of the sized design, with
+`signoff sim signoff/vco_sky130.toml tune duty --corner ff_hot --at vdd=1.60 --samples 0` (2 min 27 s) and the same
+with `--corner ss_cold --at vdd=1.95` (2 min 53 s), each on 2 cores shared with other runs, in a scratch copy of the
+tree that carries this note. The decks find their points by supply and temperature, so each crossing ran at the
+points and ibias of the specified corner that shares them, ss_hot's for ff at 1.60 V and ff_cold's for ss at 1.95 V.
+Its prediction figure (58.0 and 53.5%) and its duty points therefore belong to another process.
 
 | crossing | f_low (MHz) | f_high (MHz) | idd_20mhz (uA) | linearity (MHz) | duty at the low / high point |
 |---|---|---|---|---|---|
-| ff, 125 C, 1.60 V | 1.43 | 89.3 | 25.86 | 1.22 | 0% (out at 7.49 MHz, duty 49.92%) / 49.60% at 29.37 MHz |
-| ss, -40 C, 1.95 V | 0.83 | 145.4 | 18.90 | 1.03 | 0% / 0% |
+| ff, 125 C, 1.60 V | 1.02 | 52.9 | 25.28 | 0.52 | 0% (out at 7.28 MHz) / 49.59% at 29.21 MHz |
+| ss, -40 C, 1.95 V | 0.72 | 85.1 | 18.86 | 0.73 | 0% / 0% |
 
-- At ff and 1.60 V the low point runs out at 7.49 MHz, above 5 MHz, so the nominal run reads 0% by the duty rule. Its
-  duty is 49.92%. The duty row on the crossing is a reading of ss_hot's points on a fast ring, not of the output path.
-- At ss and 1.95 V, ff_cold's points run the slow ring at 1.85 and 11.49 MHz of output (half the ring), in runs timed
-  for 4.55 and 22 MHz, so neither holds the counted periods and both read 0%. The tune bench's sweep at that crossing
-  divides at every point from 0.63 V to the top.
+- At ff and 1.60 V the low point runs out at 7.28 MHz, above 5 MHz, so the nominal run reads 0% by the duty rule. The
+  duty row on the crossing is a reading of ss_hot's points on a fast ring, not of the output path.
+- At ss and 1.95 V, ff_cold's points run the slow ring at about 2.1 and 14.1 MHz of output, in runs timed for 4.55
+  and 22 MHz, so neither holds the counted periods and both read 0%. The out frequencies were read from the rising
+  edges in the runs' waveforms.
 
-Every tune row holds at both crossings, and out divides the ring up to the top of the sweep at both. Passives against
-transistors changes nothing here, since the cell holds no resistor or capacitor device.
+Every tune row holds at both crossings. Passives against transistors changes nothing here, since the cell holds no
+resistor or capacitor device. The crossings of the hand-sized design (commit 173f111) read f_high of 89.3 and
+145.4 MHz and idd_20mhz of 25.86 and 18.90 uA.
 
 ## First drawn ring
 

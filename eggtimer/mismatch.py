@@ -57,7 +57,7 @@ KITS = {
         library="sky130A/libs.tech/ngspice/sky130.lib.spice",
         mismatch="tt_mm",
         nominal="tt",
-        models={"nmos": "sky130_fd_pr__nfet_01v8", "pmos": "sky130_fd_pr__pfet_01v8"},
+        models=tables.KITS["sky130"].models,
         prefix="x",
         parameters="w={w:g} l={l:g} nf=1",
         vdd=1.8,

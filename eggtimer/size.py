@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from eggtimer import chain, mismatch, post, tables, views
+from eggtimer import chain, layout, mismatch, post, tables, views
 
 STAGES = chain.STAGES
 LOG2 = math.log(2)
@@ -67,6 +67,7 @@ TOGGLE_STEPS = 10
 SCREEN_RATIOS = (0.47, 0.66, 1.61)
 SCREEN_CURRENTS = np.geomspace(20e-9, 60e-6, 72)
 SHORT_LIST = 8
+SOLVE_STEPS = 40
 SWEEP_STEPS = post.SWEEP_STEPS
 SPAN_POINTS = chain.PREDICTION_POINTS
 
@@ -107,8 +108,6 @@ def read_targets(kit_name, root="."):
 # UNIT DEVICES
 
 def drawable_length(kit_name):
-    from eggtimer import layout
-
     return layout.KITS[kit_name]["rules"]["l_min_fingers"]
 
 
@@ -125,19 +124,6 @@ def capacitance(unit, strips, quantity, count, vgs, vds, vsb):
 
 
 # SCREEN
-
-def bisect_rising(function, target, low, high, steps=40):
-    """x in [low, high] where a rising function reaches target, elementwise; NaN where it is not bracketed."""
-    low, high, target = np.broadcast_arrays(np.asarray(low, dtype=float), np.asarray(high, dtype=float),
-                                            np.asarray(target, dtype=float))
-    low, high = low.copy(), high.copy()
-    bracketed = (function(low) <= target) & (function(high) >= target)
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        above = function(middle) >= target
-        high, low = np.where(above, middle, high), np.where(above, low, middle)
-    return np.where(bracketed, 0.5 * (low + high), np.nan)
-
 
 def screen_corner(kit_name, corner, wiring, buffer_size, coefficients, root="."):
     """Small-signal figures of every stage and tail of the grid at one corner.
@@ -187,11 +173,11 @@ def screen_corner(kit_name, corner, wiring, buffer_size, coefficients, root=".")
         level = np.broadcast_to(common[:, None, :], (len(loads), len(members), currents.size))
         wanted = np.broadcast_to(currents[None, None, :] / 2 / counts, level.shape)
 
-        def carried(trial):
+        def excess(trial):
             overdrive = np.maximum(level - trial, 0.0)
-            return -np.nan_to_num(unit("id", overdrive, overdrive, trial), nan=np.inf)
+            return np.nan_to_num(unit("id", overdrive, overdrive, trial), nan=np.inf) - wanted
 
-        found = bisect_rising(carried, -wanted, np.zeros(level.shape), np.minimum(level, top))
+        found = chain.bisect(excess, np.zeros(level.shape), np.minimum(level, top), SOLVE_STEPS)
         overdrive = level - found
         places = [index for index, _ in members]
         source[:, places] = found
@@ -405,13 +391,13 @@ def steering(model, point, difference, level, total):
     drain = point.buffer_drain[:, None]
     high_gate, low_gate = level[:, None] + difference / 2, level[:, None] - difference / 2
 
-    def carried(trial):
+    def excess(trial):
         first = pair("id", np.maximum(high_gate - trial, 0.0), np.maximum(drain - trial, 0.0), trial)
         second = pair("id", np.maximum(low_gate - trial, 0.0), np.maximum(drain - trial, 0.0), trial)
-        return -np.nan_to_num(first + second, nan=np.inf)
+        return np.nan_to_num(first + second, nan=np.inf) - total[:, None]
 
     top = np.minimum(np.maximum(high_gate, low_gate), pair.axes[2][-1])
-    source = bisect_rising(carried, -np.broadcast_to(total[:, None], difference.shape), np.zeros(difference.shape), top)
+    source = chain.bisect(excess, np.zeros(difference.shape), top, SOLVE_STEPS)
     first = pair("id", np.maximum(high_gate - source, 0.0), np.maximum(drain - source, 0.0), source)
     second = pair("id", np.maximum(low_gate - source, 0.0), np.maximum(drain - source, 0.0), source)
     return first, second
@@ -438,10 +424,10 @@ def inverter_threshold(model, point):
     starve = (devices["buffer_starve"]("id", gate, half, 0.0) + devices["starve_follow"]("id", point.vctrl, half, 0.0))
     first_n, first_p = devices["first_n"], devices["first_p"]
 
-    def balance(amp):
-        return np.minimum(first_n("id", amp, half, 0.0), starve) - first_p("id", vdd - amp, half, 0.0)
+    def pull_up_excess(amp):
+        return first_p("id", vdd - amp, half, 0.0) - np.minimum(first_n("id", amp, half, 0.0), starve)
 
-    threshold = bisect_rising(balance, 0.0, np.zeros(starve.shape), np.full(starve.shape, vdd))
+    threshold = chain.bisect(pull_up_excess, np.zeros(starve.shape), np.full(starve.shape, vdd), SOLVE_STEPS)
     return threshold, starve
 
 
@@ -647,10 +633,16 @@ def corner_figures(kit_name, ring, fixed, corner, wiring, output_wiring, coeffic
     kit = chain.kit_for(kit_name)
     table = tables.load(kit_name, corner["name"], root)
     factor = fixed.factors[corner["name"]]
-    models = {tails: with_output_path(kit, chain.build_model(kit, chain.Design(fixed.path, ring.sizes(fixed, tails), fixed.ibias),
-                                                            table, wiring, factor), ring.sizes(fixed, tails), table)
+    middle = FOLLOWER_TAILS[len(FOLLOWER_TAILS) // 2]
+    sizes = ring.sizes(fixed, middle)
+    model = with_output_path(kit, chain.build_model(kit, chain.Design(fixed.path, sizes, fixed.ibias), table, wiring, factor),
+                             sizes, table)
+
+    # The followers differ in buffer_follow alone, so the other devices and their refined tables are shared.
+    models = {tails: model if tails == middle else
+              replace(model, devices={**model.devices, "buffer_follow": chain.Sized(
+                  table, "nmos", ring.size("buffer_follow", tails), kit.drain_strips, True)})
               for tails in FOLLOWER_TAILS}
-    model = models[FOLLOWER_TAILS[len(FOLLOWER_TAILS) // 2]]
     vdd = model.vdd
     sweep = sweep_points(vdd)
 
@@ -755,8 +747,6 @@ def choose(candidates):
 
 def drawn_area(kit_name, sizes_text, folder, root="."):
     """Area in um2 of the layout that the generator draws from a sizes file."""
-    from eggtimer import layout
-
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "vco.sizes.toml"

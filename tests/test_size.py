@@ -149,6 +149,22 @@ def test_steering_against_the_square_law_pair(synthetic):
     assert second[0, 3] == pytest.approx(0.0, abs=6e-8)
 
 
+@pytest.mark.parametrize("coefficients, expected", [
+    # NMOS only: the buffer pair's 2 A^2 (2/0.5 um), the NMOS mirror's 2 A^2 (1/1 um) times (gm_m/gm_bp)^2 = 1/4 at
+    # equal currents, and the ring pair's 2 A^2 (2/0.5 um) times the stage gain squared, 12: A sqrt(26.5).
+    ({"nmos": 5e-3, "pmos": 0.0}, 5e-3 * math.sqrt(26.5)),
+    # PMOS only: the four buffer loads' 4 B^2 (2/0.5 um) times (gm_l/gm_bp)^2 = 1/3, and the ring loads' 2 B^2
+    # (1/1 um) one for one: B sqrt(10/3).
+    ({"nmos": 0.0, "pmos": 5e-3}, 5e-3 * math.sqrt(10 / 3)),
+])
+def test_offset_sigma_against_a_hand_calculation(synthetic, coefficients, expected):
+    mirror = synthetic.devices["buffer_pair"].size.__class__("buffer_mirror", "vco_buffer", "nfet_01v8", 1.0, 1.0, 1)
+    table = tables.Table.load(CASES / "tables" / "square_law.npz")
+    synthetic.devices["buffer_mirror"] = chain.Sized(table, "nmos", mirror, chain.kit_for("sky130").drain_strips, True)
+    point = chain.operating_point(synthetic, [0.7])
+    assert size.offset_sigma(synthetic, coefficients, point)[0] == pytest.approx(expected, rel=0.03)
+
+
 def test_toggle_margin_by_hand():
     # A square wave of +-2 uA over a 100 ns period gives 100 fC a lobe; 50 fF and a threshold of 1.2 V of 1.8 V need
     # 60 fC to rise and 30 fC to fall, so the rising lobe leaves 100/60 - 1 of margin.

@@ -26,7 +26,8 @@ by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the sam
 |---|---|
 | `make` | sets up the Python environment, writes the schematics and the netlist, draws the layout, sizes the VCO into build/sky130/sized and signs off the VCO on SKY130 |
 | `eggtimer size --kit sky130 [--out DIR]` | the grid search on the chain: sizes the ring and the buffer's followers at all five corners and writes the sizes file and the prediction csv (see doc/sizing-sky130.md, Sizing search) |
-| `make design` | the search, then its sizes, prediction and schematics copied into designs/sky130 |
+| `make size` | the search into build/sky130/sized, with the schematics of its pick, for signoff's rebuilt check |
+| `make design` | `make size`, then its sizes, prediction and schematics copied into designs/sky130 |
 | `make test` | the device tables of both kits, the unit tests, then all of `make` on SKY130, then prints signoff/pending |
 | `eggtimer tables --kit KIT` | sweeps the kit's NMOS and PMOS in ngspice at every corner into build/tables/KIT (see doc/device-tables.md) |
 | `eggtimer tables --kit KIT --show` | prints gm/ID, vth and cgg against VGS from a built table and plots them |

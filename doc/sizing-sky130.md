@@ -427,25 +427,28 @@ The committed sizes file holds the pick's margins and its predicted figures.
 
 ### Toggle figure against the duty Monte Carlo
 
-The toggle figure was compared once with signoff's duty Monte Carlo at the cold corners' duty points, on both
-designs. The model's offset at which amp just toggles gives an expected share of samples outside it, 2(1 - Phi(k)),
-against the samples that read 0% (Duty under mismatch, and the signoff run of the hand-sized design at 173f111).
+The toggle figure was compared once with the duty Monte Carlo at the cold corners' duty points, on both designs. The
+offset at which the model's amp just toggles, k sigma, gives an expected count of samples outside it, 2(1 - Phi(k))
+of them, against the samples that read 0% in 120 of `signoff sim signoff/vco_sky130.toml duty --corner
+ss_cold,ff_cold --samples 120` (Duty under mismatch for the sized design; for the hand-sized design, that note's
+version at 173f111).
 
-| design | corner | point | toggles up to (sigma) | expected of 40 | read 0% |
+| design | corner | point | toggles up to (sigma) | expected of 120 | read 0% |
 |---|---|---|---|---|---|
-| hand-sized | ss_cold | 5/1.1 MHz | 2.66 | 0.3 | 0 |
-| hand-sized | ss_cold | 22 MHz | 1.29 | 7.9 | 12 |
-| hand-sized | ff_cold | 5/1.1 MHz | 2.45 | 0.6 | 0 |
-| hand-sized | ff_cold | 22 MHz | 1.08 | 11.2 | 5 |
-| sized | ss_cold | 5/1.1 MHz | 1.66 | 3.9 | 5 |
-| sized | ss_cold | 22 MHz | 1.63 | 4.1 | 9 |
-| sized | ff_cold | 5/1.1 MHz | 1.49 | 5.4 | 4 |
-| sized | ff_cold | 22 MHz | 1.22 | 8.9 | 13 |
+| hand-sized | ss_cold | 5/1.1 MHz | 2.66 | 0.9 | 0 |
+| hand-sized | ss_cold | 22 MHz | 1.29 | 23.7 | 34 |
+| hand-sized | ff_cold | 5/1.1 MHz | 2.45 | 1.7 | 0 |
+| hand-sized | ff_cold | 22 MHz | 1.08 | 33.6 | 24 |
+| sized | ss_cold | 5/1.1 MHz | 1.66 | 11.6 | 8 |
+| sized | ss_cold | 22 MHz | 1.63 | 12.4 | 22 |
+| sized | ff_cold | 5/1.1 MHz | 1.49 | 16.3 | 12 |
+| sized | ff_cold | 22 MHz | 1.22 | 26.7 | 31 |
 
-The model finds the low duty point's misses that the smaller loads bring, and it reads within a factor of about 2
-at the high point, where 40 samples hold a count of about 10 to within 3 or so. It does not hold the ranking of the
-two designs: it puts the sized design ahead at the cold high points, and the samples put it behind at ff_cold. That
-stands as miss:size_toggle_model.
+Over the four points the model expects 59.9 misses on the hand-sized design and 67.0 on the sized one, where the
+samples read 58 and 73. It finds the low duty point's misses that the smaller loads bring, and it ranks the two
+designs as the samples do at three of the four points. At ff_cold's 22 MHz point it puts the sized design ahead and
+the samples put it behind, which stands as miss:size_toggle_model. Counted by sample, either point missing, 58 of
+240 cold samples miss on the hand-sized design and 53 on the sized one.
 
 ### Benchmark
 
@@ -708,8 +711,12 @@ design (12 and 5 samples, all at the high duty point), the sized design's smalle
 carry a larger offset, and nine samples now miss at the low duty point too. The search's toggle rule, which no
 candidate met, saw the low point's loss but not the ranking at ff_cold (Sizing search).
 
-The score run of samples 41 to 120 on the hand-sized design (22 misses at ss_cold and 19 at ff_cold, each at the high
-duty point) was not repeated on the sized design, and its miss rows were dropped with that design.
+As a score, not a gate, `signoff sim signoff/vco_sky130.toml duty --corner ss_cold,ff_cold --samples 120` ran samples
+1 to 120 of the sized design in 4 min 39 s on 6 cores shared with a CI run, in a scratch copy of the tree that
+carries this note. Samples 1 to 40 repeat the signoff run value for value. Of samples 41 to 120, 13 read 0% at
+ss_cold (3 of them at both points) and 18 at ff_cold (8 at both), and each stands as a miss row in signoff/pending.
+The same run on the hand-sized design had 22 and 19 there, all at the high point, and those rows went with that
+design.
 
 The attempts below ran on the earlier design, with the pair in two fingers and the earlier chain's duty points. They
 ended at attempt 8, the earlier drawn buffer with a follower of 1.75 ring tails and 4/0.26 um loads, and none was

@@ -256,3 +256,8 @@ Timed run
        tests passed and two expected failures (miss:tables_cdd_sg13g2, miss:tables_cdg_sg13g2) in 745 s, most of it
        the case rings, past the plan's 10 minutes for setup and tests (miss:unit_budget_case_rings); SIGNOFF OPEN
        with spec 9 of 10 (duty_mc_corners open) taking 1364 s, and the faults 7 s
+   * - the same, after the grid search sized the VCO
+     - exit 0 after 2920 s, commit cbf7698; tables of SKY130 in 137 s and of SG13G2 in 63 s; 585 unit tests passed and
+       two expected failures in 810 s; ``eggtimer size`` in 375 s (screen 37 s, large signal 256 s, prediction
+       83 s); rebuilt 9 of 9; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners open) taking 987 s, and the faults 5
+       of 5 in 521 s, two of them a tune pass each

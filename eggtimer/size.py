@@ -298,8 +298,8 @@ def small_linearity(vctrl, output, targets):
 
 
 def screen(corner_results, targets, follower_tails=2):
-    """Candidates that could pass at every corner, with their screened supply current at the median ratio, ordered by
-    the greatest of it over the corners."""
+    """Candidates that could pass at every corner, each with its greatest screened supply current over the corners,
+    ordered by the fifth stage's offset against its swing, then by that current."""
     low_ratio, middle_ratio, high_ratio = SCREEN_RATIOS
     first = corner_results[0]
     stages = [(load, pair) for load in range(len(first["loads"])) for pair in range(len(first["pairs"]))]

@@ -454,7 +454,8 @@ the samples put it behind, which stands as miss:size_toggle_model. Counted by sa
 
 | run | figure |
 |---|---|
-| `eggtimer size --kit sky130`, 8 cores shared with a signoff run | 154.4 s: screen 15.8 s, large signal 107.3 s, prediction 31.3 s |
+| `eggtimer size --kit sky130` in `taskset -c 0,1 .ci/run` on a clean clone of cbf7698 | 375.1 s on 2 cores: screen 36.6 s, large signal 255.9 s, prediction 82.6 s |
+| the same command, 8 cores shared with a signoff run | 154.4 s: screen 15.8 s, large signal 107.3 s, prediction 31.3 s |
 | candidates | 59,904 screened, 111 kept, 8 rings and 24 candidates at the large-signal level, 1,160 points |
 | transients that confirm the pick | the 15 of `eggtimer confirm --kit sky130` (Confirmation), +0.31 to +3.28% |
 
@@ -665,8 +666,9 @@ plan's budget for it (review table, timed run).
 ## Results
 
 `signoff run signoff/vco_sky130.toml` on the extracted layout (1496 um2) of the sized design, with the prediction and
-duty points that `eggtimer size` wrote and ibias at each corner's factor, in a scratch copy of the tree that carries
-this note, figure per corner:
+duty points that `eggtimer size` wrote and ibias at each corner's factor, figure per corner. The CI run of cbf7698
+(`taskset -c 0,1 .ci/run` on a clean clone) read every figure below value for value, as did a scratch copy of the
+tree before it.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -678,7 +680,9 @@ this note, figure per corner:
 | out at the low / high duty point (MHz) | below 5 / above 20 | 4.58 / 22.10 | 4.47 / 21.23 | 4.57 / 22.06 | 4.58 / 22.23 | 4.65 / 22.55 |
 | prediction (%) | at most 20 | 0.88 | 3.86 | 0.44 | 1.02 | 2.46 |
 
-DRC, LVS, extraction and the faults poly_cut and vctrl_short pass. The prediction row holds at tt, and the stretch
+DRC, LVS, extraction and the rebuilt check pass, and each of the five faults fails its check: poly_cut (drc),
+vctrl_short and crossed_stage (lvs), crossed_stage_range (f_high 0 MHz at every corner) and half_tail (f_high 19.78
+MHz at ss_cold). The prediction row holds at tt, and the stretch
 row prediction_corners at every corner. duty_mc holds 80 of 80 at tt and duty_mc_corners 298 of 320 (Duty under
 mismatch), so the run ends SIGNOFF OPEN with duty_mc_corners in signoff/pending. The out frequencies were read from
 the rising edges of out in the nominal duty runs' waveforms.

@@ -1016,14 +1016,13 @@ def coupling_weight(first, second):
     return 1.0 - math.cos(ring_phase(first) - ring_phase(second))
 
 
-def wiring_from_extraction(path):
+def capacitors(path):
+    """(first node, second node, farads) of every capacitor of an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise ChainError(f"{path}: extracted netlist not found; run 'signoff extract' first")
-    text = re.sub(r"\n\+", " ", path.read_text())
-    totals = dict.fromkeys(ring_nets(), 0.0)
-    seen = False
-    for line in text.splitlines():
+    found = []
+    for line in re.sub(r"\n\+", " ", path.read_text()).splitlines():
         words = line.split()
         if not words or words[0][0] not in "cC":
             continue
@@ -1032,14 +1031,19 @@ def wiring_from_extraction(path):
         value = spice_number(words[3])
         if value is None:
             raise ChainError(f"{path}: unreadable capacitor value in '{line}'")
-        seen = True
-        first, second = words[1:3]
+        found.append((words[1], words[2], value))
+    if not found:
+        raise ChainError(f"{path}: no capacitor found")
+    return found
+
+
+def wiring_from_extraction(path):
+    totals = dict.fromkeys(ring_nets(), 0.0)
+    for first, second, value in capacitors(path):
         weight = coupling_weight(first, second) if {first, second} <= set(totals) else 1.0
         for node in (first, second):
             if node in totals:
                 totals[node] += weight * value * 1e15
-    if not seen:
-        raise ChainError(f"{path}: no capacitor found")
     return totals
 
 
@@ -1047,30 +1051,20 @@ def wiring_from_extraction(path):
 OUTPUT_NETS = {"amp": ("x6_amp",), "mid": ("x6_mid",), "clk": ("clk",), "divider": ("x7_", "out")}
 
 
+def output_group(node):
+    for name, patterns in OUTPUT_NETS.items():
+        if any(node == pattern or (pattern.endswith("_") and node.startswith(pattern)) for pattern in patterns):
+            return name
+    return None
+
+
 def output_wiring_from_extraction(path):
     """Capacitance in fF of every extracted capacitor on the output path's nets, each capacitor counted once a net."""
-    path = Path(path)
-    if not path.is_file():
-        raise ChainError(f"{path}: extracted netlist not found; run 'signoff extract' first")
-    text = re.sub(r"\n\+", " ", path.read_text())
     totals = dict.fromkeys(OUTPUT_NETS, 0.0)
     found = set()
-
-    def group(node):
-        for name, patterns in OUTPUT_NETS.items():
-            if any(node == pattern or (pattern.endswith("_") and node.startswith(pattern)) for pattern in patterns):
-                return name
-        return None
-
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "cC":
-            continue
-        if len(words) < 4 or spice_number(words[3]) is None:
-            raise ChainError(f"{path}: unreadable capacitor '{line}'")
-        groups = {group(node) for node in words[1:3]} - {None}
-        for name in groups:
-            totals[name] += spice_number(words[3]) * 1e15
+    for first, second, value in capacitors(path):
+        for name in {output_group(first), output_group(second)} - {None}:
+            totals[name] += value * 1e15
             found.add(name)
     missing = sorted(set(OUTPUT_NETS) - found)
     if missing:

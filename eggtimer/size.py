@@ -244,13 +244,7 @@ def operating_currents(stage_source, tail_current, drains):
 
 def along(values, position):
     """values (stages, currents) read at fractional current indices position (stages, tails, vctrl)."""
-    valid = np.isfinite(position)
-    safe = np.where(valid, position, 0.0)
-    index = np.minimum(safe.astype(int), values.shape[-1] - 2)
-    fraction = safe - index
-    rows = np.arange(values.shape[0])[:, None, None]
-    low, high = values[rows, index], values[rows, index + 1]
-    return np.where(valid, low + fraction * (high - low), np.nan)
+    return read_at(np.broadcast_to(values[:, None, None, :], position.shape + values.shape[-1:]), position)
 
 
 def first_reaching(values, target):

@@ -638,3 +638,18 @@ def test_buffer_source_against_ngspice(buffer_point):
 def test_buffer_drain_against_ngspice(buffer_point):
     point, (_, left, right) = buffer_point
     assert point.buffer_drain[0] == pytest.approx((left + right) / 2, abs=0.01)
+
+
+def test_output_wiring_sums_each_capacitor_once_a_net(tmp_path):
+    # 1 fF on amp, 2 fF on mid, 3 fF from clk to vss, 4 fF between two divider nets (once for the divider), 5 fF
+    # from out to clk (once for each), 6 fF on a ring net alone.
+    path = tmp_path / "vco.spice"
+    path.write_text("* extracted\nc1 x6_amp vss 1f\nc2 x6_mid vss 2f\nc3 clk vss 3f\nc4 x7_q x7_qb 4f\n"
+                    "c5 out clk 5f\nc6 s1p vss 6f\n")
+    assert chain.output_wiring_from_extraction(path) == pytest.approx({"amp": 1.0, "mid": 2.0, "clk": 8.0, "divider": 9.0})
+    path.write_text("* extracted\nc1 x6_amp vss 1f\nc2 x6_mid vss 2f\nc3 clk vss 3f\n")
+    with pytest.raises(chain.ChainError, match="no capacitor on the output path's divider"):
+        chain.output_wiring_from_extraction(path)
+    path.write_text("* extracted\nc1 x6_amp vss one\n")
+    with pytest.raises(chain.ChainError, match="unreadable capacitor value"):
+        chain.output_wiring_from_extraction(path)

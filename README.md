@@ -9,14 +9,16 @@ The fifth stage feeds the first with its outputs crossed, and the ring runs at 1
 converter on the fifth stage: its PMOS loads are mirrored to one node, one directly and one through an NMOS mirror,
 and a starved inverter and a clock inverter make a rail-to-rail clock. The buffer's tail and the starving of its first
 inverter each have a device on vctrl beside a small mirror of ibias, so the buffer's current follows the ring's tail
-current and out divides the ring up to the top of the control sweep. A flip-flop of six NAND gates divides the clock
-by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the same kind, not by the buffer's offset.
+current and out divides the ring up to the top of the control sweep in the nominal runs. At the cold corners some
+mismatch samples miss edges, which is the open row duty_mc_corners of the pending list. A flip-flop of six NAND gates
+divides the clock by two, so out runs at 5 to 20 MHz with a duty cycle set by two edges of the same kind, not by the
+buffer's offset.
 
 | port | direction | meaning |
 |---|---|---|
 | vctrl | input | control voltage, swept from 10% to 90% of vdd; drives the ring's tails and the buffer's follower devices |
 | ibias | input | bias current from the reference, sunk by the cell; sets a floor under the buffer's tail and under the starving of its first inverter |
-| out | output | rail-to-rail clock from the divider, at half the ring's frequency |
+| out | output | rail-to-rail clock from the divider, at half the ring's frequency; the signoff benches leave it unloaded, and idd_20mhz at ff_hot leaves room for about 15 fF on it |
 | vdd | supply | 1.80 V on SKY130 |
 | vss | supply | ground and substrate |
 

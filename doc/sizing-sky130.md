@@ -9,7 +9,9 @@ run.
 The ring has five stages of the letter's delay cell (Sugimoto, IEICE letter, 1994, section 4, Fig. 3(a)), with the
 tail's gate on vctrl. It runs at 10 to 40 MHz. A push-pull buffer reads the fifth stage and makes a rail-to-rail clock,
 and a static flip-flop divides that clock by two into out, at 5 to 20 MHz. The buffer's tail and the starving of its
-first inverter follow the ring's own tail current, so out divides the ring up to the top of the control sweep.
+first inverter follow the ring's own tail current, so out divides the ring up to the top of the control sweep in the
+nominal runs. At the cold corners some mismatch samples miss edges, which is the open row duty_mc_corners (Duty under
+mismatch).
 
 | device | cell | model | W (um) | L (um) | nf | role |
 |---|---|---|---|---|---|---|
@@ -689,11 +691,25 @@ the rising edges of out in the nominal duty runs' waveforms.
 
 - idd_20mhz at ff_hot reads 29.41 uA, 0.59 uA under its limit. The search predicted 24.31 uA there, 17.3% low, inside
   its 18% margin. At the other corners it read 12 to 16% low.
+- The benches leave out unloaded. A load on out draws C vdd f from the cell's vdd, 39 nA a fF at 1.95 V and 20 MHz,
+  so the 0.59 uA leaves room for about 15 fF on out at ff_hot.
 - ss_cold's f_high reads 28.2 MHz against the search's 29.1 MHz.
 - The hand-sized design of 173f111 read 29.28 uA at ff_hot and 40.7 MHz of f_high at ss_cold, with duty_mc_corners at
   303 of 320.
 
-The stretch rows pushing, startup and jitter have no bench yet.
+The stretch rows pushing, startup and jitter have no bench yet. Scratch transients of the extracted cell at a corner's
+20 MHz point of the prediction and its ibias (scripts not kept) show that the VCO fails two of them.
+
+- Pushing fails at ss_cold, where the ring's tails sit in triode and the supply sets their current. out reads 19.29
+  MHz at 1.60 V, 26.08 MHz at 1.70 V and 11.77 MHz at 1.50 V, 35.2 and 39.0%/100 mV. At the still ring's operating
+  point the tail's drain sits at 0.089 V against a saturation voltage of 0.31 V, and its current grows by 45% from
+  1.60 to 1.70 V. ss_hot reads 1.76%/100 mV up and 4.15% down to 1.50 V, below the specified supply range, where
+  its tails leave saturation too. tt, ff_cold and ff_hot read 0.39 to 0.93%/100 mV each way.
+- Jitter fails at tt and ss_cold. With a white noise current on each ring net and on amp, 4kT gm or 2qI of the
+  devices on that net at the still ring's operating point (trnoise at a 0.1 or 0.2 ns step), out reads 191 to 225 ps
+  rms of period jitter over 152 periods at tt in three draws, and 246 and 250 ps over 146 periods at ss_cold, against
+  50 ps. The same run without noise reads 0.2 ps. This is not the row's method, trnoise sized against .noise on a
+  frozen stage.
 
 The supply-current test (tests/test_post.py, tails, buffer legs with the follower, and C V f of the switched nodes
 against a schematic transient at tt's 20 MHz point) holds its 10% on this design (`pytest tests/test_post.py -k

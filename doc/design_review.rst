@@ -261,3 +261,6 @@ Timed run
        two expected failures in 810 s; ``eggtimer size`` in 375 s (screen 37 s, large signal 256 s, prediction
        83 s); rebuilt 9 of 9; SIGNOFF OPEN with spec 9 of 10 (duty_mc_corners open) taking 987 s, and the faults 5
        of 5 in 521 s, two of them a tune pass each
+   * - ``taskset -c 0-3 .ci/run`` beside ``taskset -c 4,5 .ci/run``, after the notes named out's load and two failing
+       stretch rows
+     - exit 0 after 2196 s and 3263 s, commit 87481c1; SIGNOFF OPEN, spec 9 of 10, faults 5 of 5
